@@ -1,0 +1,259 @@
+namespace eval measure {
+    namespace export *
+}
+
+proc measure::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# table io
+proc measure::read_table {path} {
+    if {![file exists $path]} {
+        error "waveform table $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "waveform table $path has no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "waveform table $path line $row has [llength $values] fields, expected [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![measure::is_number $value]} {
+                error "waveform table $path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "waveform table has no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# edges and samples
+proc measure::crossings {times values level edge} {
+    if {[llength $times] != [llength $values]} {
+        error "crossings: [llength $times] times against [llength $values] values"
+    }
+    if {$edge ni {rise fall}} {
+        error "crossings: edge must be rise or fall, not '$edge'"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous > $level && $value <= $level}]
+        if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+            set fraction [expr {($level - $previous) / double($value - $previous)}]
+            lappend found [expr {$previous_time + $fraction * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+proc measure::sample {times values at} {
+    set count [llength $times]
+    if {$count == 0 || $count != [llength $values]} {
+        error "sample: empty or unequal waveform"
+    }
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "sample: time $at lies outside the waveform"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# mean over a window from a running integral
+proc measure::window_mean {times integral t0 t1} {
+    if {$t1 <= $t0} {
+        error "window_mean: empty window $t0 to $t1"
+    }
+    set e0 [measure::sample $times $integral $t0]
+    set e1 [measure::sample $times $integral $t1]
+    return [expr {($e1 - $e0) / ($t1 - $t0)}]
+}
+
+# worst of a list by magnitude, keeping its sign
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "worst: no values"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+proc measure::median {values} {
+    if {[llength $values] == 0} {
+        error "median: no values"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# switching cycles
+# A cycle runs from one m1 turn-on to the next. It is steady when its
+# rectifier was opened by the detector, its restart current is small and
+# its period is within the tolerance of the late cycles' median.
+proc measure::cycles {on_times off_times rectifier_off_times} {
+    set cycles {}
+    foreach start [lrange $on_times 0 end-1] stop [lrange $on_times 1 end] {
+        set off {}
+        foreach time $off_times {
+            if {$time > $start && $time < $stop} {
+                set off $time
+                break
+            }
+        }
+        set opened {}
+        foreach time $rectifier_off_times {
+            if {$time > $start && $time < $stop} {
+                set opened $time
+            }
+        }
+        if {$off eq "" || $opened eq ""} {
+            lappend cycles [dict create start $start stop $stop complete 0]
+            continue
+        }
+        lappend cycles [dict create start $start stop $stop complete 1 \
+            ton [expr {$off - $start}] rectifier_off $opened period [expr {$stop - $start}]]
+    }
+    return $cycles
+}
+
+proc measure::steady_flags {cycles restart_currents max_restart period_tolerance} {
+    if {[llength $cycles] != [llength $restart_currents]} {
+        error "steady_flags: [llength $cycles] cycles against [llength $restart_currents] restart currents"
+    }
+    set late {}
+    foreach cycle [lrange $cycles end-3 end] {
+        if {[dict get $cycle complete]} {
+            lappend late [dict get $cycle period]
+        }
+    }
+    if {[llength $late] == 0} {
+        return [lrepeat [llength $cycles] 0]
+    }
+    set reference [measure::median $late]
+    set flags {}
+    foreach cycle $cycles current $restart_currents {
+        set steady [dict get $cycle complete]
+        if {$steady} {
+            set period [dict get $cycle period]
+            if {abs($period - $reference) > $period_tolerance * $reference} {
+                set steady 0
+            }
+            if {abs($current) > $max_restart} {
+                set steady 0
+            }
+        }
+        lappend flags $steady
+    }
+    return $flags
+}
+
+# cycles from the start edge until every later cycle is steady
+proc measure::startup_cycles {flags} {
+    set count [llength $flags]
+    if {$count == 0} {
+        error "startup_cycles: no cycles"
+    }
+    if {![lindex $flags end]} {
+        return [expr {$count + 1}]
+    }
+    set first $count
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        if {![lindex $flags $index]} {
+            break
+        }
+        set first $index
+    }
+    return [expr {$first + 1}]
+}
+
+# trim code whose on-time is nearest the target
+# The on-time falls as the code rises, about as 1/(29 + code), so the first
+# measurement predicts the code and its neighbours confirm it.
+proc measure::search_code {target start evaluate {lowest 0} {highest 15} {max_error 0.035}} {
+    set tons [dict create]
+    set ton [{*}$evaluate $start]
+    dict set tons $start $ton
+    set code [expr {int(round(($ton * (29 + $start)) / $target - 29))}]
+    set code [expr {min($highest, max($lowest, $code))}]
+    set visited 0
+    while {$visited < 6} {
+        incr visited
+        if {![dict exists $tons $code]} {
+            dict set tons $code [{*}$evaluate $code]
+        }
+        set ton [dict get $tons $code]
+        set next [expr {$ton > $target ? $code + 1 : $code - 1}]
+        if {$next < $lowest || $next > $highest} {
+            break
+        }
+        if {![dict exists $tons $next]} {
+            dict set tons $next [{*}$evaluate $next]
+        }
+        set next_ton [dict get $tons $next]
+        if {($ton - $target) * ($next_ton - $target) <= 0} {
+            break
+        }
+        set code $next
+    }
+    set best {}
+    dict for {candidate candidate_ton} $tons {
+        if {$best eq "" || abs($candidate_ton - $target) < abs([dict get $tons $best] - $target)} {
+            set best $candidate
+        }
+    }
+    set best_ton [dict get $tons $best]
+    if {abs($best_ton - $target) > $max_error * $target} {
+        error [format "no code within range: nearest is code %d at %.4g s against %.4g s" $best $best_ton $target]
+    }
+    return [list $best $best_ton]
+}

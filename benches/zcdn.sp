@@ -1,0 +1,62 @@
+* zcd_n offset and decision time
+
+.option method=gear
+.param ramp=8m high=0 low=0 tstep=1u
+
+vdd vdd 0 {vdd}
+vnc vnc 0 {-vrail}
+ven en_src 0 pwl(0 0 50n 0 51n {vdd})
+ren en_src en 50
+ibias 0 ibias_src 5u
+rbias ibias_src ibias 1meg
+xring en clk vdd 0 ibias ring_osc
+
+* rail and switch node, each through 10 ohm
+vrail rail_src 0 {-vrail}
+rrail rail_src inn 10
+vramp sw_src sw_mid pwl(0 {-ramp} 0.2u {-ramp} 4.2u {ramp})
+vstep sw_mid 0 pwl(0 {-vrail+low} {tstep} {-vrail+low} {tstep+1n} {-vrail+high})
+rsw sw_src inp 10
+
+xdut inp inn clk out vdd 0 vnc zcd_n
+xload out_b out vdd 0 sg13g2_inv_1
+
+.control
+* offset: the switch node rises slowly through the threshold
+tran 0.2n 4.2u
+let vhalf = v(vdd)[0]/2
+let ttrip = 0
+meas tran ttrip when v(out)=$&vhalf rise=1 td=0.25u
+if ttrip > 0
+  meas tran vtrip find v(inp) at=$&ttrip
+  meas tran vref find v(inn) at=$&ttrip
+  let offset_mv = 1000*(vtrip-vref)
+  echo "offset_mv = $&offset_mv"
+else
+  echo "error: out never tripped"
+  quit 1
+end
+meas tran ivnc avg i(vnc) from=1u to=4u
+let vnc_ua = 1e6*ivnc
+echo "vnc_ua = $&vnc_ua"
+
+* decision: 5 mV below the trip point, then 5 mV above it, stepped just after a clock edge
+set vhalf = $&vhalf
+meas tran tedge when v(clk)=$&vhalf rise=1 td=0.4u
+let tstep = tedge+3n
+set tstep = $&tstep
+let high = offset_mv/1000+5m
+let low = offset_mv/1000-5m
+alterparam ramp=0
+alterparam high=$&high
+alterparam low=$&low
+alterparam tstep=$&tstep
+reset
+tran 0.2n 0.5u
+meas tran tout when v(out)=$vhalf rise=1 td=$tstep
+meas tran tclk when v(clk)=$vhalf rise=last from=$tstep to=$&tout
+let decision_ns = 1e9*(tout-tclk)
+echo "decision_ns = $&decision_ns"
+.endc
+
+.end

@@ -1,0 +1,52 @@
+.subckt lubeboost vi vsw vp vn vnc gnd vdd rst_n start trim3 trim2 trim1 trim0
+
+* analog blocks
+xpol vi gnd pol_a vdd gnd ibias_pol polarity
+xot run_b done_a trim3 trim2 trim1 trim0 vdd gnd ibias_ro ibias_pol ontime
+xro ro_en_b zclk vdd gnd ibias_ro ring_osc
+xzp vsw vp clk_p zp_a vdd gnd zcd_p
+xzn vsw vn clk_n zn_a vdd gnd vnc zcd_n
+xps vsw vp vn gnd in1 in4 in5 polh power_stage
+
+* analog to logic
+xbrst rst_b rst_n vdd gnd sg13g2_buf_1
+xbstart start_b start vdd gnd sg13g2_buf_1
+xbpol pol_b pol_a vdd gnd sg13g2_buf_1
+xbzp zp_b zp_a vdd gnd sg13g2_buf_1
+xbzn zn_b zn_a vdd gnd sg13g2_buf_1
+xbdone done_b done_a vdd gnd sg13g2_buf_1
+aadc [rst_b start_b pol_b zp_b zn_b done_b] [rst_d start_d pol_d zp_d zn_d done_d] lb_adc
+.model lb_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* sequencer, with its 100 MHz clock inside the wrapper
+* The node lists map to the wrapper's vectors most significant bit first.
+aseq [rst_d start_d pol_d zp_d zn_d done_d] [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d] lb_seq
+.model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=10p
+
+* logic to analog
+adac [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d] [phi1_a phi2p_a phi2n_a arm_a run_a ro_en_a polq_a] lb_dac
+.model lb_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+xbphi1 phi1_b phi1_a vdd gnd sg13g2_buf_1
+xbphi2p phi2p_b phi2p_a vdd gnd sg13g2_buf_1
+xbphi2n phi2n_b phi2n_a vdd gnd sg13g2_buf_1
+xbarm arm_b arm_a vdd gnd sg13g2_buf_1
+xbrun run_b run_a vdd gnd sg13g2_buf_1
+xbroen ro_en_b ro_en_a vdd gnd sg13g2_buf_1
+xbpolq polq_b polq_a vdd gnd sg13g2_buf_1
+
+* detector clocks, each only while its own rectifier may conduct
+xckp clk_p zclk phi2p_b vdd gnd sg13g2_and2_1
+xckn clk_n zclk phi2n_b vdd gnd sg13g2_and2_1
+
+* rectifier enable, opened at once by an armed trip
+xtp tripn_p zp_a arm_b vdd gnd sg13g2_nand2_1
+xep en4 phi2p_b tripn_p vdd gnd sg13g2_and2_1
+xtn tripn_n zn_a arm_b vdd gnd sg13g2_nand2_1
+xen en5 phi2n_b tripn_n vdd gnd sg13g2_and2_1
+
+* drive rails
+xls1 phi1_b in1 vdd vp vn gnd level_shifter
+xls4 en4 in4 vdd vp vn gnd level_shifter
+xls5 en5 in5 vdd vp vn gnd level_shifter
+xlsp polq_b polh vdd vp vn gnd level_shifter
+.ends lubeboost

@@ -1,0 +1,72 @@
+.subckt zcd_n inp inn clk out vdd gnd vnc
+
+* input resistors and clamps
+* 5k: clamp current about 0.4 mA at +2.5 V
+xr1 inp sp gnd rppd w=0.5u l=9u
+xr2 inn sn gnd rppd w=0.5u l=9u
+* well at gnd, since the source goes 2.5 V below it
+xmc1 gnd gnd sp gnd sg13_hv_pmos w=2u l=0.5u
+xmc2 gnd gnd sn gnd sg13_hv_pmos w=2u l=0.5u
+
+* clock shifter, vdd and gnd to gnd and vnc
+* the hv latch swings from vnc to vdd, so its nmos are current-limited by gnd-gated devices to let the weak hv pull-ups win at the slow corner
+xc1n clkb clk gnd gnd sg13_lv_nmos w=1u l=0.13u
+xc1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+xc2n clkd clkb gnd gnd sg13_lv_nmos w=1u l=0.13u
+xc2p clkd clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* 16u: about 80 uA at the slow corner with only vdd of gate drive
+xc3p ka clkb vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xc4p kb clkd vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xc3n ka kb la vnc sg13_hv_nmos w=1u l=0.6u
+xc4n kb ka lb vnc sg13_hv_nmos w=1u l=0.6u
+xc3l la gnd vnc vnc sg13_hv_nmos w=0.5u l=1u
+xc4l lb gnd vnc vnc sg13_hv_nmos w=0.5u l=1u
+xc5p ckn ka gnd gnd sg13_hv_pmos w=1u l=0.5u
+xc5n ckn ka vnc vnc sg13_hv_nmos w=0.3u l=0.6u
+
+* tail clock, delayed so the precharge devices are off before the tail conducts
+xd1n cknn ckn vnc vnc sg13_lv_nmos w=0.3u l=0.5u
+xd1p cknn ckn gnd gnd sg13_lv_pmos w=0.6u l=0.5u
+xd2n cknt cknn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xd2p cknt cknn gnd gnd sg13_lv_pmos w=1u l=0.13u
+
+* strongarm, evaluates while ckn is low
+xmt tail cknt gnd gnd sg13_lv_pmos w=2u l=0.5u
+* 80 um2: 0.7 mV sigma for the pair
+xm1 dp sp tail gnd sg13_hv_pmos w=40u l=2u ng=4
+xm2 dn sn tail gnd sg13_hv_pmos w=40u l=2u ng=4
+xm3 op on dp gnd sg13_lv_pmos w=3u l=1u
+xm4 on op dn gnd sg13_lv_pmos w=3u l=1u
+xm5 op on vnc vnc sg13_lv_nmos w=3u l=1u
+xm6 on op vnc vnc sg13_lv_nmos w=3u l=1u
+xmr1 op ckn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xmr2 on ckn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xmr3 dp ckn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xmr4 dn ckn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+
+* buffers, so the latch state does not load op and on unequally
+xb1n ip op vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xb1p ip op gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xb2n in on vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xb2p in on gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+
+* set-reset latch, held while both sides are precharged
+xl1p h in gnd gnd sg13_lv_pmos w=0.5u l=0.13u
+xl2p h hb gnd gnd sg13_lv_pmos w=0.5u l=0.13u
+xl1n h in l1 vnc sg13_lv_nmos w=0.5u l=0.13u
+xl2n l1 hb vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xl3p hb ip gnd gnd sg13_lv_pmos w=0.5u l=0.13u
+xl4p hb h gnd gnd sg13_lv_pmos w=0.5u l=0.13u
+xl3n hb ip l2 vnc sg13_lv_nmos w=0.5u l=0.13u
+xl4n l2 h vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+
+* output shifter, gnd and vnc to vdd and gnd
+* hv latch from vnc to vdd, then an hv inverter to vdd and gnd, so no static current
+xs1n ya h vnc vnc sg13_hv_nmos w=1u l=0.6u
+xs2n yb hb vnc vnc sg13_hv_nmos w=1u l=0.6u
+* 0.3u/2u: weak, so the pull-downs win at 1.3 V gate drive
+xs1p ya yb vdd vdd sg13_hv_pmos w=0.3u l=2u
+xs2p yb ya vdd vdd sg13_hv_pmos w=0.3u l=2u
+xs3p out ya vdd vdd sg13_hv_pmos w=2u l=0.5u
+xs3n out ya gnd gnd sg13_hv_nmos w=1u l=0.6u
+.ends

@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each note records a failure met while building the first whole converter,
+with its cause and the fix. Block figures are from the schematic.
+
+Power stage
+-----------
+
+M1's pull-down forward-biased its own drain
+    In a negative half cycle the clamp drags M1's gate below GND with the
+    switch node, but the gate pull-down (``xpd``) had its bulk at GND. Its
+    drain junction then conducted 1.5 V forward, held the gate 0.3 V above the
+    bulk and left M1 half on while the switch node sat at VN - Vd. The
+    pull-down now sits in M1's isolated well with its bulk on ``m1b``.
+
+M1 cannot be turned off by the clamp alone
+    The clamp from gate to bulk conducts only once the bulk is below GND, and
+    at the end of a negative on-time the switch node is still near GND. The
+    pull-down to GND therefore acts for about 9 ns after M1's input falls in
+    a negative half cycle (an rppd and cap_cmim delay) and then lets go, so M1
+    behaves as a diode until the switch node falls and the clamp takes over.
+
+Whole-converter bench
+---------------------
+
+Input capacitor started empty
+    The first bench set an initial condition on the node between Cin and its
+    ESR as well as on the terminal, so Cin began with no charge. Only the
+    terminal carries the initial condition now.
+
+ngspice never ran and the bench went on
+    Tcl's ``exec`` refused the redirection order, and the bench only failed on
+    a child's exit status. Any error from ``exec`` now fails the bench.
+
+The co-simulated sequencer cannot be restarted
+    After ``reset`` in one ngspice process Icarus keeps its own time, so a
+    second transient sees a sequencer that waits for the analog time to catch
+    up. The trim search therefore runs each code in its own ngspice process
+    with the same netlist and seed. Two runs of a detector bench in separate
+    processes gave equal mismatch figures, which shows that the draw repeats.
+
+Clock edges cost analog timepoints
+    A 100 MHz bench clock through an adc_bridge forced four or more analog
+    timepoints a period even while nothing analog moved. The clock now runs
+    inside the co-simulation wrapper.
+
+Detector latch flipped by coarse time steps
+    With ngspice's truncation tolerance at 3 or more, a step of about 1 ns
+    jumped a detector clock edge and the solver settled the set-reset latch
+    in its other state, so rectifiers opened at 0.2 to 0.8 A. At 2 the trips
+    came at -5 mA. At 1 the transient stalled at M1's turn-off. The bench uses
+    2, with the trapezoidal method, which took a third of the CPU time of
+    gear at the same tolerance.
+
+A stop condition leaves two messages
+    The search run stops when M1 first turns off, and ngspice then prints a
+    non-convergence line and "simulation interrupted". The bench accepts those
+    two lines only in a run whose log shows the stop condition met.
+
+On-time generator
+-----------------
+
+Single-stage amplifier left the input pair starved
+    The tail sat above the mirror gate, which left one input device with
+    80 mV across it, a 12 to 46 mV offset and Ton errors of -3.7% at 1.32 V
+    and -4.6% at 85 C. A second stage (``xm6`` into the diode ``xm7``) now sets
+    the drive at matched current density, and the offset fell to 0.4 mV.
+
+Start-up latched at high current
+    The start-up circuit sensed the amplifier's own diode branch. When the
+    sense node overshot, that branch turned off, the kick came back and the
+    loop latched near 200 uA. It now senses a copy of the mirror gate, which
+    rises with any current.
+
+Phase margin 62 degrees at the fast corner
+    The zero resistor was lengthened from about 7.7 kohm to 15 kohm, which
+    moves the zero below the mirror-gate pole (75.9 degrees fast, 80.5
+    typical, 82.8 slow, ontime_loop).
+
+Level shifter and sequencer
+---------------------------
+
+Shifter kept its state with VDD absent
+    With both inputs low a latch forced on stayed on at VDD = 0 (out at
+    +1.45 V, typical). An inverter on VP whose input is VDD now holds the first
+    stage off until VDD passes about 0.4 V.
+
+Hold state left the latched polarity high
+    Clearing polq at the time-out edge would move M1's off level as a switch
+    turns off, so the sequencer passes DEAD2 first and clears polq on entering
+    HOLD.
+
+Icarus limits
+    ``$isunknown`` on a concatenation reported unknown with every bit known,
+    and ``inside`` is not supported. The testbenches apply ``$isunknown`` to a
+    named vector and use a range function.

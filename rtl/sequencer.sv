@@ -1,0 +1,197 @@
+`timescale 1ns/1ps
+
+module sequencer #(
+  parameter int DEAD1 = 2,
+  parameter int DEAD2 = 3,
+  parameter int BLANKING = 3,
+  parameter int ON_TIMEOUT = 600,
+  parameter int START_TIMEOUT = 600,
+  parameter int DISCHARGE_TIMEOUT = 300,
+  parameter int START_CYCLES = 4
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic start,
+  input  logic pol,
+  input  logic zp,
+  input  logic zn,
+  input  logic done,
+  output logic phi1,
+  output logic phi2p,
+  output logic phi2n,
+  output logic arm,
+  output logic run,
+  output logic ro_en,
+  output logic polq
+);
+
+  localparam logic [2:0] IDLE = 3'd0;
+  localparam logic [2:0] SETUP = 3'd1;
+  localparam logic [2:0] CHARGE = 3'd2;
+  localparam logic [2:0] DEAD_ONE = 3'd3;
+  localparam logic [2:0] DISCHARGE = 3'd4;
+  localparam logic [2:0] DEAD_TWO = 3'd5;
+  localparam logic [2:0] HOLD = 3'd6;
+
+  localparam int LONGEST = ON_TIMEOUT > START_TIMEOUT ? ON_TIMEOUT : START_TIMEOUT;
+  localparam int COUNT_BITS = $clog2(LONGEST + 1);
+  localparam int CYCLE_BITS = $clog2(START_CYCLES + 2);
+
+  logic [1:0] start_sync, pol_sync, zp_sync, zn_sync, done_sync;
+  logic start_last;
+  logic [2:0] state, state_next;
+  logic [COUNT_BITS-1:0] count, count_next;
+  logic [CYCLE_BITS-1:0] cycles, cycles_next;
+  logic timed_out, timed_out_next;
+  logic stop, stop_next;
+  logic polq_next, start_edge, trip, done_seen, pol_seen, timeout;
+  logic [COUNT_BITS-1:0] discharge_limit;
+
+  // input synchronisers
+  // start resets high, so a start held high through reset does not count as an edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_sync <= 2'b11;
+      start_last <= 1'b1;
+      pol_sync <= 2'b00;
+      zp_sync <= 2'b00;
+      zn_sync <= 2'b00;
+      done_sync <= 2'b00;
+    end else begin
+      start_sync <= {start_sync[0], start};
+      start_last <= start_sync[1];
+      pol_sync <= {pol_sync[0], pol};
+      zp_sync <= {zp_sync[0], zp};
+      zn_sync <= {zn_sync[0], zn};
+      done_sync <= {done_sync[0], done};
+    end
+  end
+
+  assign start_edge = start_sync[1] & ~start_last;
+  assign trip = polq ? zp_sync[1] : zn_sync[1];
+  assign done_seen = done_sync[1];
+  assign pol_seen = pol_sync[1];
+  assign discharge_limit = (cycles <= CYCLE_BITS'(START_CYCLES)) ? COUNT_BITS'(START_TIMEOUT) : COUNT_BITS'(DISCHARGE_TIMEOUT);
+
+  // next state
+  always_comb begin
+    state_next = state;
+    count_next = count + 1'b1;
+    cycles_next = cycles;
+    timed_out_next = timed_out;
+    stop_next = stop;
+    timeout = 1'b0;
+
+    case (state)
+      IDLE, HOLD: begin
+        count_next = '0;
+        if (start_edge) begin
+          state_next = SETUP;
+          cycles_next = CYCLE_BITS'(1);
+          timed_out_next = 1'b0;
+          stop_next = 1'b0;
+        end
+      end
+
+      // first clock of charge: polq settles while every switch is still off
+      SETUP: begin
+        state_next = CHARGE;
+        count_next = '0;
+      end
+
+      CHARGE: begin
+        if (done_seen) begin
+          state_next = DEAD_ONE;
+          count_next = '0;
+        end else if (count == COUNT_BITS'(ON_TIMEOUT - 1)) begin
+          timeout = 1'b1;
+        end
+      end
+
+      DEAD_ONE: begin
+        if (count == COUNT_BITS'(DEAD1 - 1)) begin
+          state_next = DISCHARGE;
+          count_next = '0;
+        end
+      end
+
+      DISCHARGE: begin
+        if (arm && trip) begin
+          state_next = DEAD_TWO;
+          count_next = '0;
+          timed_out_next = 1'b0;
+        end else if (count == discharge_limit - 1'b1) begin
+          timeout = 1'b1;
+        end
+      end
+
+      DEAD_TWO: begin
+        if (count == COUNT_BITS'(DEAD2 - 1)) begin
+          count_next = '0;
+          if (stop) begin
+            state_next = HOLD;
+          end else begin
+            state_next = SETUP;
+            if (cycles <= CYCLE_BITS'(START_CYCLES))
+              cycles_next = cycles + 1'b1;
+          end
+        end
+      end
+
+      default: begin
+        state_next = IDLE;
+        count_next = '0;
+      end
+    endcase
+
+    // a second time-out in a row stops the converter after dead2
+    if (timeout) begin
+      state_next = DEAD_TWO;
+      count_next = '0;
+      timed_out_next = 1'b1;
+      stop_next = timed_out;
+    end
+  end
+
+  // polq clears in hold only after dead2, so it never moves while a switch turns off
+  always_comb begin
+    if (state_next == SETUP)
+      polq_next = pol_seen;
+    else if (state_next == HOLD)
+      polq_next = 1'b0;
+    else
+      polq_next = polq;
+  end
+
+  // state and registered outputs
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      count <= '0;
+      cycles <= '0;
+      timed_out <= 1'b0;
+      stop <= 1'b0;
+      polq <= 1'b0;
+      phi1 <= 1'b0;
+      run <= 1'b0;
+      phi2p <= 1'b0;
+      phi2n <= 1'b0;
+      ro_en <= 1'b0;
+      arm <= 1'b0;
+    end else begin
+      state <= state_next;
+      count <= count_next;
+      cycles <= cycles_next;
+      timed_out <= timed_out_next;
+      stop <= stop_next;
+      polq <= polq_next;
+      phi1 <= state_next == CHARGE;
+      run <= state_next == CHARGE;
+      phi2p <= state_next == DISCHARGE && polq_next;
+      phi2n <= state_next == DISCHARGE && !polq_next;
+      ro_en <= state_next == DISCHARGE;
+      arm <= state_next == DISCHARGE && count_next >= COUNT_BITS'(BLANKING);
+    end
+  end
+
+endmodule

@@ -1,0 +1,151 @@
+#!/usr/bin/env tclsh
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches measure.tcl]
+source [file join $root benches netlist.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "FAIL $name: $condition"
+    }
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+proc fails {script pattern} {
+    if {[catch {uplevel 1 $script} message]} {
+        return [string match $pattern $message]
+    }
+    return 0
+}
+
+# a triangle 0 -> 1 -> 0 over 0..2 with unit steps of 0.1
+set times {}
+set values {}
+for {set index 0} {$index <= 20} {incr index} {
+    set time [expr {$index * 0.1}]
+    lappend times $time
+    lappend values [expr {$time <= 1.0 ? $time : 2.0 - $time}]
+}
+
+# crossings: edge and level
+set rises [measure::crossings $times $values 0.25 rise]
+set falls [measure::crossings $times $values 0.25 fall]
+check "one rising crossing" {[llength $rises] == 1}
+check "rising crossing at 0.25" {[near [lindex $rises 0] 0.25 1e-9]}
+check "falling crossing at 1.75" {[near [lindex $falls 0] 1.75 1e-9]}
+check "edges not swapped" {[lindex $rises 0] < [lindex $falls 0]}
+check "bad edge name" {[fails {measure::crossings $times $values 0.5 up} "*rise or fall*"]}
+check "unequal lengths" {[fails {measure::crossings {0 1} {0} 0.5 rise} "*against*"]}
+
+# sample interpolates
+check "sample at 0.55" {[near [measure::sample $times $values 0.55] 0.55 1e-9]}
+check "sample on falling side" {[near [measure::sample $times $values 1.5] 0.5 1e-9]}
+check "sample outside fails" {[fails {measure::sample $times $values 3.0} "*outside*"]}
+
+# window mean from a running integral of a constant 2 is 2, not 1 or 4
+set integral [lmap time $times {expr {2.0 * $time}}]
+check "window mean of 2" {[near [measure::window_mean $times $integral 0.3 1.7] 2.0 1e-9]}
+check "empty window fails" {[fails {measure::window_mean $times $integral 1.0 1.0} "*empty*"]}
+
+# worst keeps sign, either order
+check "worst negative first" {[measure::worst {-3.0 2.0}] == -3.0}
+check "worst negative last" {[measure::worst {2.0 -3.0}] == -3.0}
+check "worst positive last" {[measure::worst {-2.0 3.0}] == 3.0}
+check "worst positive first" {[measure::worst {3.0 -2.0}] == 3.0}
+check "worst of nothing fails" {[fails {measure::worst {}} "*no values*"]}
+
+check "median odd" {[measure::median {5 1 3}] == 3}
+check "median even" {[measure::median {4 1 3 2}] == 2.5}
+
+# cycles: on at 0, 10, 20, 30; off 4 later; rectifier off 8 later
+set on {0 10 20 30}
+set off {4 14 24 34}
+set rectifier {8 18 28}
+set cycles [measure::cycles $on $off $rectifier]
+check "three cycles" {[llength $cycles] == 3}
+check "on-time 4" {[dict get [lindex $cycles 0] ton] == 4}
+check "period 10" {[dict get [lindex $cycles 1] period] == 10}
+check "rectifier off in its cycle" {[dict get [lindex $cycles 2] rectifier_off] == 28}
+set missing [measure::cycles $on $off {18 28}]
+check "cycle without rectifier off is incomplete" {![dict get [lindex $missing 0] complete]}
+
+# steady flags and start-up count
+set on {0 13 23 33 43 53}
+set off {4 17 27 37 47 57}
+set rectifier {8 21 31 41 51}
+set cycles [measure::cycles $on $off $rectifier]
+set flags [measure::steady_flags $cycles {0 80 2 -3 1} 50 0.05]
+check "long first cycle not steady" {[lindex $flags 0] == 0}
+check "large restart current not steady" {[lindex $flags 1] == 0}
+check "late cycles steady" {[lrange $flags 2 end] eq {1 1 1}}
+check "startup at third cycle" {[measure::startup_cycles $flags] == 3}
+check "startup all steady" {[measure::startup_cycles {1 1 1}] == 1}
+check "startup never steady" {[measure::startup_cycles {1 0 1 0}] == 5}
+check "startup of nothing fails" {[fails {measure::startup_cycles {}} "*no cycles*"]}
+check "flags length mismatch fails" {[fails {measure::steady_flags $cycles {0 1} 50 0.05} "*against*"]}
+
+# waveform tables
+set directory [file join [pwd] build tests]
+file mkdir $directory
+set path [file join $directory table.txt]
+set channel [open $path w]
+puts $channel "time il\n0 0.0\n1e-9 0.5\n2e-9 1.0"
+close $channel
+set table [measure::read_table $path]
+check "table column" {[measure::column $table il] eq {0.0 0.5 1.0}}
+check "missing column fails" {[fails {measure::column $table m1g} "*no column*"]}
+set channel [open $path w]
+puts $channel "time il\n0 0.0\n1e-9 nan\n2e-9 1.0"
+close $channel
+check "garbled value fails" {[fails {measure::read_table $path} "*not a number*"]}
+set channel [open $path w]
+puts $channel "time il\n0 0.0\n1e-9\n2e-9 1.0"
+close $channel
+check "short line fails" {[fails {measure::read_table $path} "*fields*"]}
+check "missing table fails" {[fails {measure::read_table [file join $directory none.txt]} "*missing*"]}
+
+# netlist walk
+set path [file join $root tests cases nested.sp]
+set cells [netlist::read_subcircuits [list $path]]
+set devices [netlist::flatten $cells top xdut {a b 0}]
+check "four leaf devices" {[llength $devices] == 4}
+set names [lmap device $devices {dict get $device path}]
+check "hierarchical names" {"xdut.xinner.xm1" in $names}
+set inner [lindex $devices [lsearch $names xdut.xinner.xm1]]
+check "port resolved to parent net" {[dict get $inner d] eq "b"}
+check "inner net named by path" {[dict get $inner g] eq "xdut.mid"}
+check "ground kept" {[dict get $inner s] eq "0"}
+check "continuation line read" {[dict get [lindex $devices [lsearch $names xdut.xm3]] b] eq "0"}
+check "port count mismatch fails" {[fails {netlist::flatten $cells top xdut {a b}} "*ports*"]}
+check "unknown cell fails" {[fails {netlist::flatten $cells nothing xdut {}} "*not defined*"]}
+
+# trim search against the trim law of the on-time block
+proc law {base code} {
+    incr ::evaluations
+    expr {$base * 37.0 / (29 + $code)}
+}
+set ::evaluations 0
+lassign [measure::search_code 4.2e-6 7 {law 4.6e-6}] code ton
+check "search finds code 12" {$code == 12}
+check "search returns its on-time" {[near $ton [law 4.6e-6 12] 1e-12]}
+check "search needs few runs" {$::evaluations <= 5}
+lassign [measure::search_code 4.2e-6 7 {law 3.9e-6}] code ton
+check "search finds code 5 from above" {$code == 5}
+lassign [measure::search_code 4.2e-6 7 {law 4.2e-6}] code ton
+check "search finds code 8 at the nominal law" {$code == 8}
+check "slow process out of range fails" {[fails {measure::search_code 4.2e-6 7 {law 6.0e-6}} "*no code within range*"]}
+check "fast process out of range fails" {[fails {measure::search_code 4.2e-6 7 {law 3.0e-6}} "*no code within range*"]}
+proc broken {code} {error "no on-time measured"}
+check "failed measurement fails the search" {[fails {measure::search_code 4.2e-6 7 broken} "*no on-time*"]}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
