@@ -14,7 +14,7 @@ xring en clk vdd 0 ibias ring_osc
 * rail and switch node, each through 10 ohm
 vrail rail_src 0 {-vrail}
 rrail rail_src inn 10
-vramp sw_src sw_mid pwl(0 {-ramp} 0.2u {-ramp} 4.2u {ramp})
+vramp sw_src sw_mid pwl(0 {-ramp} 0.2u {-ramp} 1.2u {ramp})
 vstep sw_mid 0 pwl(0 {-vrail+low} {tstep} {-vrail+low} {tstep+1n} {-vrail+high})
 rsw sw_src inp 10
 
@@ -23,7 +23,7 @@ xload out_b out vdd 0 sg13g2_inv_1
 
 .control
 * offset: the switch node rises slowly through the threshold
-tran 0.2n 4.2u
+tran 0.2n 1.2u
 let vhalf = v(vdd)[0]/2
 let ttrip = 0
 meas tran ttrip when v(out)=$&vhalf rise=1 td=0.25u
@@ -36,7 +36,7 @@ else
   echo "error: out never tripped"
   quit 1
 end
-meas tran ivnc avg i(vnc) from=1u to=4u
+meas tran ivnc avg i(vnc) from=0.3u to=1.2u
 let vnc_ua = 1e6*ivnc
 echo "vnc_ua = $&vnc_ua"
 

@@ -13,7 +13,7 @@ xring en clk vdd 0 ibias ring_osc
 * rail and switch node, each through 10 ohm
 vrail rail_src 0 {vrail}
 rrail rail_src inn 10
-vramp sw_src sw_mid pwl(0 {ramp} 0.2u {ramp} 4.2u {-ramp})
+vramp sw_src sw_mid pwl(0 {ramp} 0.2u {ramp} 1.2u {-ramp})
 vstep sw_mid 0 pwl(0 {vrail+high} {tstep} {vrail+high} {tstep+1n} {vrail+low})
 rsw sw_src inp 10
 
@@ -22,7 +22,7 @@ xload out_b out vdd 0 sg13g2_inv_1
 
 .control
 * offset: the switch node falls slowly through the threshold
-tran 0.2n 4.2u
+tran 0.2n 1.2u
 let vhalf = v(vdd)[0]/2
 let ttrip = 0
 meas tran ttrip when v(out)=$&vhalf rise=1 td=0.25u

@@ -19,8 +19,8 @@ xd2p clkt clkn vdd vdd sg13_lv_pmos w=1u l=0.13u
 * strongarm
 * weak tail keeps the pair near moderate inversion
 xmt tail clkt gnd gnd sg13_lv_nmos w=0.5u l=0.5u
-* 5% wider than xm2: trip at +1 mV (tt)
-xm1 dp sp tail gnd sg13_hv_nmos w=42u l=2u ng=4
+* 13% wider than xm2: trip at +1 mV (tt)
+xm1 dp sp tail gnd sg13_hv_nmos w=45.2u l=2u ng=4
 * 80 um2: 1.1 mV sigma for the pair
 xm2 dn sn tail gnd sg13_hv_nmos w=40u l=2u ng=4
 * 3 um2 against latch offset
