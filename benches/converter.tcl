@@ -141,8 +141,10 @@ set circuit "lubeboost $mode bench
 * The configuration's reltol of 1e-4 serves the block benches. Here the
 * default is kept, and trtol is 2 rather than the 1 that ngspice sets for
 * XSPICE devices. trtol 1 stalls at m1's turn-off, and 3 or more lets a step
-* jump a detector clock edge and flip its latch.
-.option method=trap reltol=1e-3 xtrtol=2
+* jump a detector clock edge and flip its latch. The trapezoidal rule is
+* damped (xmu below 0.5) because plain trapezoidal steps stalled in a
+* discharge.
+@integration@
 
 * generator and input capacitor
 $emf_source
@@ -188,20 +190,27 @@ xdut vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
 "
 
 # one ngspice process a run, so that the co-simulated sequencer starts at time zero
+# A run that stalls with too small a time step is repeated once with more
+# damping, and the run says so.
+set integrations {
+    ".option method=trap xmu=0.4 reltol=1e-3 xtrtol=2"
+    ".option method=trap xmu=0.3 reltol=1e-3 xtrtol=2"
+}
+set integration [lindex $integrations 0]
 set reversals 0
 proc simulate {name control} {
-    global circuit run_dir reversals
+    global circuit run_dir reversals integration
     set channel [open [file join $run_dir $name.sp] w]
-    puts $channel $circuit
+    puts $channel [string map [list @integration@ $integration] $circuit]
     puts $channel ".control\nset noaskquit\n$control\nquit 0\n.endc\n.end"
     close $channel
     set log [file join $run_dir $name.log]
     if {[catch {exec ngspice -b $name.sp < /dev/null > $log 2>@1} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
-            fail "ngspice exited with status [lindex $code 2] in $name; see $log"
+            error "ngspice exited with status [lindex $code 2] in $name; see $log"
         }
-        fail "ngspice could not run $name: $message"
+        error "ngspice could not run $name: $message"
     }
     set channel [open $log r]
     set text [read $channel]
@@ -218,7 +227,7 @@ proc simulate {name control} {
             continue
         }
         if {[regexp -nocase {^\s*error|fatal|timestep too small|simulation interrupted|without convergence} $line]} {
-            fail "ngspice reported in $name: [string trim $line]"
+            error "ngspice reported in $name: [string trim $line]"
         }
     }
     return $text
@@ -234,7 +243,7 @@ set m1g "v(xdut.xps.m1g)"
 set half_vp [expr {$vrail / 2.0}]
 proc on_time {code} {
     global m1g half_vp step
-    set text [simulate search_$code "
+    if {[catch {simulate search_$code "
 alterparam vdd = 1.2
 alterparam code = $code
 reset
@@ -242,7 +251,9 @@ option temp = 27
 stop when time > 0.3u when $m1g < $half_vp
 tran $step 6u 0 5n
 meas tran ton trig $m1g val=$half_vp rise=1 targ $m1g val=$half_vp fall=1
-echo \"search code $code ton \$&ton\""]
+echo \"search code $code ton \$&ton\""} text]} {
+        fail $text
+    }
     if {![regexp -line "^search code $code ton (\\S+)\$" $text -> ton] || ![measure::is_number $ton]} {
         fail "trim search: no on-time measured at code $code"
     }
@@ -312,7 +323,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata waves.txt il m1g m4g m5g swn polh pola drive1 drive4 drive5 vpn vnn erail eterm qgen evi evp evn econtrol"
-set log_text [simulate corner $control]
+set log_text {}
+foreach integration $integrations {
+    if {![catch {simulate corner $control} log_text]} {
+        break
+    }
+    if {![string match "*too small*" $log_text] || $integration eq [lindex $integrations end]} {
+        fail $log_text
+    }
+    puts "corner run stalled, repeated with more damping: [string map {= :} $log_text]"
+}
 set log [file join $run_dir corner.log]
 set wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
@@ -341,9 +361,11 @@ if {![regexp -line {^rails peak (\S+) (\S+)$} $log_text -> vp_peak vn_peak]} {
     fail "rail peaks missing from $log"
 }
 set cpu_seconds {}
-set cpu_marks [regexp -all -inline -line {Total CPU time \(seconds\) = (\S+)} $log_text]
-if {[llength $cpu_marks] == 4} {
-    set cpu_seconds [expr {[lindex $cpu_marks 3] - [lindex $cpu_marks 1]}]
+# ngspice's rusage cputime reports the time since its previous call, and
+# the last call follows the corner transient
+set cpu_marks [regexp -all -inline -line {since last call \(seconds\) = (\S+)} $log_text]
+if {[llength $cpu_marks] >= 2 && [measure::is_number [lindex $cpu_marks end]]} {
+    set cpu_seconds [lindex $cpu_marks end]
 }
 
 set table [measure::read_table [file join $run_dir waves.txt]]

@@ -78,6 +78,38 @@ Phase margin 62 degrees at the fast corner
     moves the zero below the mirror-gate pole (75.9 degrees fast, 80.5
     typical, 82.8 slow, ontime_loop).
 
+Detectors and ring oscillator
+-----------------------------
+
+zcd_p settled about 7 mV off, depending on its last decision
+    A NAND set-reset latch sat on the StrongARM outputs, and its input
+    capacitance followed the latch state. Equal inverters now buffer both
+    outputs into a NOR latch.
+
+zcd_p decided at random within 3 mV
+    A strong tail (2u/0.13u) ran the hv pair at about 1 V of overdrive and
+    emptied dp and dn in 0.4 ns, so the pair gave almost no gain before the
+    latch. The tail is now 0.5u/0.5u.
+
+Offset sigma stuck near 2.8 mV
+    The precharge devices still conducted as the tail turned on, so their
+    mismatch was written onto dp and dn. The tail clock is now delayed by two
+    inverters. On the same seeds sigma fell from 2.77 to 1.25 mV in zcd_p and
+    from 3.34 to 2.20 mV in zcd_n (five samples, zcdp and zcdn at typical).
+
+zcd_n's clock shifter stuck at the slow corner
+    The hv PMOS pull-up had 1.08 V of gate drive against a threshold near
+    0.85 V and lost to a latch NMOS driven at 2.4 V. The pull-ups are now 16u
+    and the latch NMOS sit in series with current limiters gated from GND.
+
+Detector benches decided wrongly with 1 ns steps
+    The block benches limit the step to 0.2 ns.
+
+Decision time read -13 ns
+    The measurement caught a decision from an earlier clock edge. The input
+    now steps 3 ns after a known edge and the time runs from the last clock
+    rise before the output moves.
+
 Level shifter and sequencer
 ---------------------------
 
