@@ -141,9 +141,8 @@ set circuit "lubeboost $mode bench
 * The configuration's reltol of 1e-4 serves the block benches. Here the
 * default is kept, and trtol is 2 rather than the 1 that ngspice sets for
 * XSPICE devices. trtol 1 stalls at m1's turn-off, and 3 or more lets a step
-* jump a detector clock edge and flip its latch. The trapezoidal rule is
-* damped (xmu below 0.5) because plain trapezoidal steps stalled in a
-* discharge.
+* jump a detector clock edge and flip its latch. A run that stalls is
+* repeated with the trapezoidal rule damped (xmu below 0.5).
 @integration@
 
 * generator and input capacitor
@@ -190,9 +189,10 @@ xdut vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
 "
 
 # one ngspice process a run, so that the co-simulated sequencer starts at time zero
-# A run that stalls with too small a time step is repeated once with more
+# A run that stalls with too small a time step is repeated with more
 # damping, and the run says so.
 set integrations {
+    ".option method=trap reltol=1e-3 xtrtol=2"
     ".option method=trap xmu=0.4 reltol=1e-3 xtrtol=2"
     ".option method=trap xmu=0.3 reltol=1e-3 xtrtol=2"
 }

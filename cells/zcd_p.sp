@@ -1,10 +1,11 @@
 .subckt zcd_p inp inn clk out vdd gnd
 
 * input resistors and clamps
-* 1k: keeps the gate rc near 0.4 ns, clamp current about 1.9 mA at -2.5 V
-xr1 inp sp gnd rppd w=0.5u l=1.8u
+* 5k: clamp current about 0.4 mA at -2.5 V, gate rc about 2 ns
+* 1k made the whole-converter transient stall in a discharge
+xr1 inp sp gnd rppd w=0.5u l=9u
 * matches xr1 so both gates settle alike
-xr2 inn sn gnd rppd w=0.5u l=1.8u
+xr2 inn sn gnd rppd w=0.5u l=9u
 xmc1 gnd gnd sp gnd sg13_hv_nmos w=2u l=0.6u
 * dummy clamp, equal load
 xmc2 gnd gnd sn gnd sg13_hv_nmos w=2u l=0.6u
