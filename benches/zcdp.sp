@@ -1,6 +1,8 @@
 * zcd_p offset and decision time
 
-.option method=gear
+* a 1e12 ohm shunt on every node lets one mismatch sample past a stalled
+* step in the ring oscillator's enable latch
+.option method=gear rshunt=1e12
 .param ramp=8m high=0 low=0 tstep=1u
 
 vdd vdd 0 {vdd}

@@ -9,6 +9,48 @@ and C2 from a second review of the plan and the specification. A run named
 "power" or "rin" is the whole converter on transistors (schematic) through
 ``signoff sim signoff/lubeboost.toml BENCH``.
 
+Figures at the typical corner
+-----------------------------
+
+From the CI run of ``signoff run signoff/lubeboost.toml`` on commit 2dd640e
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - +EMF
+     - -EMF
+     - Run
+   * - inductor current at each M1 turn-on, 0.2 V EMF (R1 target 5 mA)
+     - -22.2 and -22.7 mA
+     - -5.0 and -3.5 mA
+     - rin, tt, +-0.2 V
+   * - inductor current at each M1 turn-on, 1.0 V EMF
+     - -17.0 to -17.1 mA
+     - -12.3 to -12.4 mA
+     - power, tt, +-1.0 V
+   * - peak hv oxide voltage, worst device
+     - 3.18 V (power_stage ``xd2p``)
+     - 3.27 V (zcd_n ``xs1p``)
+     - power, tt, +-1.0 V
+   * - VP mean and peak
+     - 1.4514 V, 1.4570 V
+     - 1.4500 V, 1.4505 V
+     - power, tt, +-1.0 V
+   * - VN mean and peak
+     - -1.4500 V, -1.4505 V
+     - -1.4514 V, -1.4573 V
+     - power, tt, +-1.0 V
+
+The restart current at +0.2 V EMF misses the 5 mA target of R1, so M1
+restarts about 22 mA past the valley. The plan's fallback (DEAD2 ends when
+both detectors see the switch node between the rails) is not built yet. Rin
+at 0.2 V EMF is 1.118 ohm there, inside its limit.
+
+Review table
+------------
+
 .. list-table::
    :header-rows: 1
    :widths: 6 9 30 30 25

@@ -40,9 +40,31 @@ The design follows the split-capacitor converter of *Energy Harvesting IC Design
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout), from the named run of `signoff sim signoff/lubeboost.toml BENCH`. Rows not met are listed in signoff/pending.
+Every figure below comes from the schematic (transistors, no layout). Unless marked, it is from the CI run of `signoff run signoff/lubeboost.toml` on commit 2dd640e (.ci/run on a clean clone). The offset_p figure is from `signoff sim signoff/lubeboost.toml zcdp --samples 30` on the final commit, whose zcdp bench adds a 1e12 ohm node shunt. Rows not met stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow | fast | Status |
+|---|---|---|---|---|---|
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 83.7 / 81.2% | | | met |
+| harvest | >= 74.5% | 83.7 / 81.2% | 83.2 / 66.9% | 65.7 / 84.4% | pending |
+| rin (six EMFs) | 0.85 to 1.15 ohm | 1.051 to 1.118 | 1.052 to 1.111 | 0.971 to 1.126 | met |
+| efficiency | >= 75% | 83.9 / 81.4% | 83.3 / 67.1% | 66.2 / 84.5% | pending |
+| turnoff | +-150 mA | -9.0 to -6.4 / -399 mA | -7.2 to -0.8 / -923 mA | -10.3 / 7.1 to 9.7 mA | pending |
+| turnoff_mismatch (10 seeds each) | +-150 mA | -38 to +864 / -4.5 to +51 mA | | | pending |
+| control_power | <= 0.5 mW | 0.053 / 0.062 mW | | | met |
+| startup | <= 10 cycles | 1 / 3 | 1 / 6 | 4 / 1 | met |
+| offset_p (sigma, 30 seeds) | <= 3 mV | 2.61 mV | | | met |
+| offset_n (sigma, 30 seeds) | <= 3 mV | 2.24 mV | | | met |
+| ontime_stability | >= 60 deg | 80.5 | 82.8 | 75.9 | met |
+| ontime_startup | <= 10 us | 0.013 | 0.589 | 0.27 | met |
+| hv_oxide (project) | <= 3.3 V | 3.18 / 3.27 V | 2.99 / 3.03 V | 3.55 / 3.57 V | pending |
+| crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 1 ns | | | pending |
+| crossing_polarity (project) | >= 1 | 1 / 2 | | | met |
+| supply_ramp_off (project) | <= 0.3 V | 0 V | 0 V | 0.0007 V | met |
+| supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
+| efficiency_stretch | >= 85% (stretch) | 83.9 / 81.4% | | | not met, gates nothing |
+| model rows, sequencer bench and flow rows | | | | | not built, pending |
+
+The misses at the slow and fast corners, and the large turn-off currents, come from early detector trips: now and then a detector opens its rectifier at 0.4 to 0.9 A, the cycle is lost and the next one restarts off the valley. Whether the trip is the circuit's or the simulator's is not settled. A tighter truncation tolerance removed it in a short run at typical (see the design notes), and that is the first thing to settle next. The hv oxide rows miss at the fast corner because the VN..VP inverters see 3.2 V of supply there and overshoot past 3.3 V.
 
 ## Pins
 
