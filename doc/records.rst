@@ -23,7 +23,24 @@ its timepoints.
        and the clocked detector
      - same run
 
-CPU_RECORD
+Measured cost in the CI run of ``signoff run signoff/lubeboost.toml`` on
+commit 2dd640e (schematic, eight runs at a time on this 8-core machine). The
+figure is ngspice's CPU time of the corner transient over the switching
+cycles it holds (``cpu_s_per_cycle`` of the power and rin benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU seconds a switching cycle
+   * - power, tt, +1.0 V / -1.0 V EMF
+     - 119 / 122
+   * - power, slow, +1.0 V / -1.0 V EMF
+     - 141 / 85
+   * - power, fast, +1.0 V / -1.0 V EMF
+     - 85 / 119
+   * - rin, tt, +0.2 V / -0.2 V EMF
+     - 29 / 36
 
 The budget of the plan is 15 CPU-seconds a switching cycle. It is missed by
 about ten times. These attempts were made, each measured on the whole
@@ -48,9 +65,43 @@ ring) or a shorter bench, and are not made yet.
 Continuous integration
 ----------------------
 
-CI_RECORD
+The CI run of commit 2dd640e (.ci/run on a clean clone with an empty HOME)
+took 2,575 s of wall time on this machine's 8 cores, against the aim of
+30 minutes. Its ``signoff run`` ended in SIGNOFF FAIL, because a retried
+run's message carried ngspice's error text (which voids a run), one zcdp
+sample stalled, and the pending list did not yet name every missed row. Those
+three are mended in the following commit, whose pending rows were written from
+that run's printed figures. The earlier CI run of commit 8ce4e2e was stopped
+after 20 minutes, when its typical runs were seen to stall with the 1 kohm
+detector input resistors. A machine with 2 cores would need about four times
+as long, beyond the 120-minute limit, so the cycle counts of the benches are
+kept low (four cycles for power, three for rin, two for a mismatch seed).
 
 Attempts at missed limits
 -------------------------
 
-ATTEMPTS_RECORD
+Each row below stands in signoff/pending. None has three recorded attempts
+yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt
+     - Figure and run
+   * - hv_oxide
+     - 1: 16 fF on each node of zcd_n's clock shifter
+     - 3.42 V to 3.31 V on that shifter (zcd_n block run, fast, schematic)
+   * - hv_oxide
+     - 2: zcd_n's clock shifter cascoded, with an lv latch between VN and GND
+     - met at fast but stuck at slow, so not kept (zcd_n block runs,
+       schematic)
+   * - crossing_overlap
+     - 1: M1's gate clamp from 2 mm to 6 mm
+     - 3 ns to 2 ns (crossing, tt, 0.05 V ramp) and 0 and 1 ns (crossing, tt,
+       +-0.1 V ramp, CI run of 2dd640e), schematic
+   * - harvest, efficiency, turnoff, turnoff_mismatch
+     - 1: zcd_p input resistors from 1 kohm back to 5 kohm, plain
+       trapezoidal rule first and damped ones on a stall
+     - typical met (83.7 and 81.2%), fast +1.0 V 65.7% and slow -1.0 V 66.9%
+       with early trips (power, CI run of 2dd640e), schematic
