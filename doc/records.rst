@@ -77,6 +77,11 @@ detector input resistors. A machine with 2 cores would need about four times
 as long, beyond the 120-minute limit, so the cycle counts of the benches are
 kept low (four cycles for power, three for rin, two for a mismatch seed).
 
+The CI run of commit 3a47a83 (.ci/run on a clean clone with an empty HOME)
+ended in SIGNOFF OPEN, with the planted fault caught and every failing item
+on the pending list. It took 2,576 s of wall time. Its power, rin and zcdn
+figures equal those of the run of 2dd640e digit for digit.
+
 Attempts at missed limits
 -------------------------
 

@@ -26,18 +26,6 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
    ring_osc (gated by ro_en, current-starved) -> each detector while its rectifier may conduct
 ```
 
-## Changes to the published circuit
-
-The design follows the split-capacitor converter of *Energy Harvesting IC Design for an Electromagnetic Generator Based on the Split-Capacitor Approach* (Dancy, M.S. thesis, 2018), sections 3.1 to 3.3. Five changes were made.
-
-| Change | Reason |
-|---|---|
-| L stays 2.1 uH and Ton 4.2 us, so the inductor peaks at 1 A at 1.0 V EMF | 2L/Ton = 1 ohm matches the generator |
-| Gate drivers run from the split outputs, held 1.3 to 1.6 V from ground by the node's shunt load | SG13G2's 3.3 V devices cannot take a +-2.5 V drive |
-| EMF limited to 1.0 V peak | keeps the switch node and the hv oxides within rating |
-| The one-shot moves on chip (rppd current into cap_cmim, 4-bit trim) | no off-chip RC |
-| 22 uF Cin at the generator terminals | keeps the 1 ohm source out of the charging loop, so Rin holds at every EMF |
-
 ## Results
 
 Every figure below comes from the schematic (transistors, no layout). Unless marked, it is from the CI run of `signoff run signoff/lubeboost.toml` on commit 2dd640e (.ci/run on a clean clone). The offset_p figure is from `signoff sim signoff/lubeboost.toml zcdp --samples 30` on the final commit, whose zcdp bench adds a 1e12 ohm node shunt. Rows not met stand in signoff/pending with their reasons.
@@ -65,6 +53,18 @@ Every figure below comes from the schematic (transistors, no layout). Unless mar
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
 The misses at the slow and fast corners, and the large turn-off currents, come from early detector trips: now and then a detector opens its rectifier at 0.4 to 0.9 A, the cycle is lost and the next one restarts off the valley. Whether the trip is the circuit's or the simulator's is not settled. A tighter truncation tolerance removed it in a short run at typical (see the design notes), and that is the first thing to settle next. The hv oxide rows miss at the fast corner because the VN..VP inverters see 3.2 V of supply there and overshoot past 3.3 V.
+
+## Changes to the published circuit
+
+The design follows the split-capacitor converter of *Energy Harvesting IC Design for an Electromagnetic Generator Based on the Split-Capacitor Approach* (Dancy, M.S. thesis, 2018), sections 3.1 to 3.3. Five changes were made.
+
+| Change | Reason |
+|---|---|
+| L stays 2.1 uH and Ton 4.2 us, so the inductor peaks at 1 A at 1.0 V EMF | 2L/Ton = 1 ohm matches the generator |
+| Gate drivers run from the split outputs, held 1.3 to 1.6 V from ground by the node's shunt load | SG13G2's 3.3 V devices cannot take a +-2.5 V drive |
+| EMF limited to 1.0 V peak | keeps the switch node and the hv oxides within rating |
+| The one-shot moves on chip (rppd current into cap_cmim, 4-bit trim) | no off-chip RC |
+| 22 uF Cin at the generator terminals | keeps the 1 ohm source out of the charging loop, so Rin holds at every EMF |
 
 ## Pins
 
