@@ -198,13 +198,15 @@ proc measure::steady_flags {cycles restart_currents max_restart period_tolerance
 }
 
 # cycles from the start edge until every later cycle is steady
-proc measure::startup_cycles {flags} {
+# A run with no steady tail, or shorter than the cycles it needed, reports
+# one more than the larger of the two, so a short run cannot pass.
+proc measure::startup_cycles {flags {min_cycles 0}} {
     set count [llength $flags]
     if {$count == 0} {
         error "startup_cycles: no cycles"
     }
-    if {![lindex $flags end]} {
-        return [expr {$count + 1}]
+    if {![lindex $flags end] || $count < $min_cycles} {
+        return [expr {max($count, $min_cycles) + 1}]
     }
     set first $count
     for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
@@ -214,6 +216,58 @@ proc measure::startup_cycles {flags} {
         set first $index
     }
     return [expr {$first + 1}]
+}
+
+# mean of one waveform over the mean of another, from their running integrals
+proc measure::ratio {times numerator denominator t0 t1} {
+    set bottom [measure::window_mean $times $denominator $t0 $t1]
+    if {$bottom == 0} {
+        error "ratio: the denominator averages zero from $t0 to $t1"
+    }
+    return [expr {[measure::window_mean $times $numerator $t0 $t1] / $bottom}]
+}
+
+# current at every rectifier turn-off after a time, in mA
+proc measure::turnoffs {times current rectifier_off_times after} {
+    set found {}
+    foreach time $rectifier_off_times {
+        if {$time > $after} {
+            lappend found [expr {1e3 * [measure::sample $times $current $time]}]
+        }
+    }
+    return $found
+}
+
+# A time-out opens the rectifier with neither detector reading a trip, or
+# holds m1 on past the longest on-time.
+proc measure::timed_out {cycle times trip_p trip_n level max_ton} {
+    if {![dict get $cycle complete]} {
+        return 0
+    }
+    set opened [dict get $cycle rectifier_off]
+    if {[measure::sample $times $trip_p $opened] < $level && [measure::sample $times $trip_n $opened] < $level} {
+        return 1
+    }
+    expr {[dict get $cycle ton] > $max_ton}
+}
+
+# time that the first signal and either of the others all exceed a level
+proc measure::overlap {times first second third level} {
+    set count [llength $times]
+    foreach values [list $first $second $third] {
+        if {[llength $values] != $count} {
+            error "overlap: [llength $values] values against $count times"
+        }
+    }
+    set total 0.0
+    set previous_time [lindex $times 0]
+    foreach time $times a $first b $second c $third {
+        if {$a > $level && ($b > $level || $c > $level)} {
+            set total [expr {$total + $time - $previous_time}]
+        }
+        set previous_time $time
+    }
+    return $total
 }
 
 # trim code whose on-time is nearest the target

@@ -4,8 +4,8 @@
 xpol vi gnd pol_a vdd gnd ibias_pol polarity
 xot run_b done_a trim3 trim2 trim1 trim0 vdd gnd ibias_ro ibias_pol ontime
 xro ro_en_b zclk vdd gnd ibias_ro ring_osc
-xzp vsw vp clk_p zp_a vdd gnd zcd_p
-xzn vsw vn clk_n zn_a vdd gnd vnc zcd_n
+xzp vsw vp clk_p sense_p_b zp_a vdd gnd zcd_p
+xzn vsw vn clk_n sense_n_b zn_a vdd gnd vnc zcd_n
 xps vsw vp vn gnd in1 in4 in5 polh power_stage
 
 * analog to logic
@@ -20,12 +20,17 @@ aadc [rst_b start_b pol_b zp_b zn_b done_b] [rst_d start_d pol_d zp_d zn_d done_
 
 * sequencer, with its 100 MHz clock inside the wrapper
 * The node lists map to the wrapper's vectors most significant bit first.
-aseq [rst_d start_d pol_d zp_d zn_d done_d] [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d] lb_seq
-.model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=10p
+* The 1 ns output delay stands for clock to output and output buffering.
+aseq [rst_d start_d pol_d zp_d zn_d done_d] [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d sense_p_d sense_n_d] lb_seq
+.model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=1n
 
 * logic to analog
-adac [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d] [phi1_a phi2p_a phi2n_a arm_a run_a ro_en_a polq_a] lb_dac
-.model lb_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+* 500 ps edges stand for the sequencer's outputs on their long wires to the
+* analog blocks, and the kit buffers sharpen them. 100 ps edges right after a
+* long analog step stalled the transient at the event.
+adac [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d sense_p_d sense_n_d]
++ [phi1_a phi2p_a phi2n_a arm_a run_a ro_en_a polq_a sense_p_a sense_n_a] lb_dac
+.model lb_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=500p t_fall=500p
 xbphi1 phi1_b phi1_a vdd gnd sg13g2_buf_1
 xbphi2p phi2p_b phi2p_a vdd gnd sg13g2_buf_1
 xbphi2n phi2n_b phi2n_a vdd gnd sg13g2_buf_1
@@ -33,16 +38,23 @@ xbarm arm_b arm_a vdd gnd sg13g2_buf_1
 xbrun run_b run_a vdd gnd sg13g2_buf_1
 xbroen ro_en_b ro_en_a vdd gnd sg13g2_buf_1
 xbpolq polq_b polq_a vdd gnd sg13g2_buf_1
+xbsensep sense_p_b sense_p_a vdd gnd sg13g2_buf_1
+xbsensen sense_n_b sense_n_a vdd gnd sg13g2_buf_1
 
-* detector clocks, each only while its own rectifier may conduct
-xckp clk_p zclk phi2p_b vdd gnd sg13g2_and2_1
-xckn clk_n zclk phi2n_b vdd gnd sg13g2_and2_1
+* detector clocks, each only while the sequencer senses that detector
+xckp clk_p zclk sense_p_b vdd gnd sg13g2_and2_1
+xckn clk_n zclk sense_n_b vdd gnd sg13g2_and2_1
 
-* rectifier enable, opened at once by an armed trip
-xtp tripn_p zp_a arm_b vdd gnd sg13g2_nand2_1
-xep en4 phi2p_b tripn_p vdd gnd sg13g2_and2_1
-xtn tripn_n zn_a arm_b vdd gnd sg13g2_nand2_1
-xen en5 phi2n_b tripn_n vdd gnd sg13g2_and2_1
+* rectifier enable, dropped at once by an armed trip and held low by a
+* set-reset latch until phi2 falls, whatever the detector decides next
+xtp setn_p zp_a arm_b vdd gnd sg13g2_nand2_1
+xqp trip_p setn_p keep_p vdd gnd sg13g2_nand2_1
+xkp keep_p trip_p phi2p_b vdd gnd sg13g2_nand2_1
+xep en4 phi2p_b keep_p vdd gnd sg13g2_and2_1
+xtn setn_n zn_a arm_b vdd gnd sg13g2_nand2_1
+xqn trip_n setn_n keep_n vdd gnd sg13g2_nand2_1
+xkn keep_n trip_n phi2n_b vdd gnd sg13g2_nand2_1
+xen en5 phi2n_b keep_n vdd gnd sg13g2_and2_1
 
 * drive rails
 xls1 phi1_b in1 vdd vp vn gnd level_shifter

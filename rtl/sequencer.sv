@@ -2,12 +2,14 @@
 
 module sequencer #(
   parameter int DEAD1 = 2,
-  parameter int DEAD2 = 3,
+  parameter int DEAD2 = 4,
+  parameter int DEAD2_LIMIT = 100,
   parameter int BLANKING = 3,
   parameter int ON_TIMEOUT = 600,
   parameter int START_TIMEOUT = 600,
   parameter int DISCHARGE_TIMEOUT = 300,
-  parameter int START_CYCLES = 4
+  parameter int START_CYCLES = 4,
+  parameter int WINDOW_MARGIN = 16
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -22,7 +24,9 @@ module sequencer #(
   output logic arm,
   output logic run,
   output logic ro_en,
-  output logic polq
+  output logic polq,
+  output logic sense_p,
+  output logic sense_n
 );
 
   localparam logic [2:0] IDLE = 3'd0;
@@ -44,8 +48,12 @@ module sequencer #(
   logic [CYCLE_BITS-1:0] cycles, cycles_next;
   logic timed_out, timed_out_next;
   logic stop, stop_next;
-  logic polq_next, start_edge, trip, done_seen, pol_seen, timeout;
+  logic polq_next, start_edge, trip, between, done_seen, pol_seen, timeout;
   logic [COUNT_BITS-1:0] discharge_limit;
+  logic [COUNT_BITS-1:0] last_count, last_count_next, previous_count, previous_count_next;
+  logic [COUNT_BITS-1:0] change, guard, window_open;
+  logic [1:0] counted, counted_next;
+  logic fresh, fresh_next;
 
   // input synchronisers
   // start resets high, so a start held high through reset does not count as an edge
@@ -69,9 +77,20 @@ module sequencer #(
 
   assign start_edge = start_sync[1] & ~start_last;
   assign trip = polq ? zp_sync[1] : zn_sync[1];
+  // both detectors read their trip side while the switch node lies between the rails
+  assign between = zp_sync[1] & zn_sync[1];
   assign done_seen = done_sync[1];
   assign pol_seen = pol_sync[1];
   assign discharge_limit = (cycles <= CYCLE_BITS'(START_CYCLES)) ? COUNT_BITS'(START_TIMEOUT) : COUNT_BITS'(DISCHARGE_TIMEOUT);
+
+  // detector clock window
+  // It opens before the last discharge's trip by the margin plus twice the
+  // change between the last two discharges, so a discharge that shortens
+  // from cycle to cycle (start-up, a slope of the EMF) still falls inside.
+  // Until two trips in a row have been counted the ring runs throughout.
+  assign change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
+  assign guard = (change << 1) + COUNT_BITS'(WINDOW_MARGIN);
+  assign window_open = (counted == 2'd2 && last_count > guard) ? last_count - guard : '0;
 
   // next state
   always_comb begin
@@ -80,6 +99,10 @@ module sequencer #(
     cycles_next = cycles;
     timed_out_next = timed_out;
     stop_next = stop;
+    last_count_next = last_count;
+    previous_count_next = previous_count;
+    counted_next = counted;
+    fresh_next = fresh;
     timeout = 1'b0;
 
     case (state)
@@ -90,6 +113,7 @@ module sequencer #(
           cycles_next = CYCLE_BITS'(1);
           timed_out_next = 1'b0;
           stop_next = 1'b0;
+          counted_next = '0;
         end
       end
 
@@ -112,21 +136,34 @@ module sequencer #(
         if (count == COUNT_BITS'(DEAD1 - 1)) begin
           state_next = DISCHARGE;
           count_next = '0;
+          fresh_next = 1'b0;
         end
       end
 
+      // a trip counts only once the synchroniser has shown no trip sampled
+      // inside this discharge, so a stale latch from before cannot end it
       DISCHARGE: begin
-        if (arm && trip) begin
+        if (!trip && count >= COUNT_BITS'(2))
+          fresh_next = 1'b1;
+        if (arm && fresh && trip) begin
           state_next = DEAD_TWO;
           count_next = '0;
           timed_out_next = 1'b0;
+          previous_count_next = last_count;
+          last_count_next = count;
+          if (counted != 2'd2)
+            counted_next = counted + 1'b1;
         end else if (count == discharge_limit - 1'b1) begin
           timeout = 1'b1;
         end
       end
 
+      // The next charge waits until both detectors put the switch node
+      // between the rails, so no on-time is spent with m1 held off by its
+      // clamp after an early trip or a time-out. DEAD2 is long enough that
+      // the samples come from decisions after the rectifier opened.
       DEAD_TWO: begin
-        if (count == COUNT_BITS'(DEAD2 - 1)) begin
+        if ((count >= COUNT_BITS'(DEAD2 - 1) && between) || count == COUNT_BITS'(DEAD2_LIMIT - 1)) begin
           count_next = '0;
           if (stop) begin
             state_next = HOLD;
@@ -150,7 +187,12 @@ module sequencer #(
       count_next = '0;
       timed_out_next = 1'b1;
       stop_next = timed_out;
+      counted_next = '0;
     end
+
+    // a polarity change, latched on entering setup, voids the window
+    if (state_next == SETUP && pol_seen != polq)
+      counted_next = '0;
   end
 
   // polq clears in hold only after dead2, so it never moves while a switch turns off
@@ -171,6 +213,10 @@ module sequencer #(
       cycles <= '0;
       timed_out <= 1'b0;
       stop <= 1'b0;
+      last_count <= '0;
+      previous_count <= '0;
+      counted <= '0;
+      fresh <= 1'b0;
       polq <= 1'b0;
       phi1 <= 1'b0;
       run <= 1'b0;
@@ -178,19 +224,31 @@ module sequencer #(
       phi2n <= 1'b0;
       ro_en <= 1'b0;
       arm <= 1'b0;
+      sense_p <= 1'b0;
+      sense_n <= 1'b0;
     end else begin
       state <= state_next;
       count <= count_next;
       cycles <= cycles_next;
       timed_out <= timed_out_next;
       stop <= stop_next;
+      last_count <= last_count_next;
+      previous_count <= previous_count_next;
+      counted <= counted_next;
+      fresh <= fresh_next;
       polq <= polq_next;
       phi1 <= state_next == CHARGE;
       run <= state_next == CHARGE;
       phi2p <= state_next == DISCHARGE && polq_next;
       phi2n <= state_next == DISCHARGE && !polq_next;
-      ro_en <= state_next == DISCHARGE;
+      ro_en <= (state_next == DISCHARGE && count_next >= window_open) || state_next == DEAD_TWO;
       arm <= state_next == DISCHARGE && count_next >= COUNT_BITS'(BLANKING);
+      // detectors decide after blanking, the rectifier's own one in
+      // discharge and both in dead2; otherwise they are held clear
+      sense_p <= (state_next == DISCHARGE && polq_next && count_next >= COUNT_BITS'(BLANKING)) ||
+                 state_next == DEAD_TWO;
+      sense_n <= (state_next == DISCHARGE && !polq_next && count_next >= COUNT_BITS'(BLANKING)) ||
+                 state_next == DEAD_TWO;
     end
   end
 

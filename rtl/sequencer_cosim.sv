@@ -6,7 +6,7 @@ module sequencer_cosim #(
   parameter real HALF_PERIOD = 5.0
 ) (
   input  [5:0] din,
-  output [6:0] dout
+  output [8:0] dout
 );
 
   reg clk = 1'b0;
@@ -21,13 +21,15 @@ module sequencer_cosim #(
     .zp(din[2]),
     .zn(din[1]),
     .done(din[0]),
-    .phi1(dout[6]),
-    .phi2p(dout[5]),
-    .phi2n(dout[4]),
-    .arm(dout[3]),
-    .run(dout[2]),
-    .ro_en(dout[1]),
-    .polq(dout[0])
+    .phi1(dout[8]),
+    .phi2p(dout[7]),
+    .phi2n(dout[6]),
+    .arm(dout[5]),
+    .run(dout[4]),
+    .ro_en(dout[3]),
+    .polq(dout[2]),
+    .sense_p(dout[1]),
+    .sense_n(dout[0])
   );
 
 endmodule

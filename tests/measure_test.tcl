@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 source [file join $root benches netlist.tcl]
+source [file join $root benches reference.tcl]
 
 set passed 0
 set failed 0
@@ -91,7 +92,75 @@ check "startup at third cycle" {[measure::startup_cycles $flags] == 3}
 check "startup all steady" {[measure::startup_cycles {1 1 1}] == 1}
 check "startup never steady" {[measure::startup_cycles {1 0 1 0}] == 5}
 check "startup of nothing fails" {[fails {measure::startup_cycles {}} "*no cycles*"]}
+
+# a start-up run of 15 cycles with no steady tail reports more than 10
+check "no steady tail over 15 cycles" {[measure::startup_cycles [lrepeat 15 0]] == 16}
+check "steady only in the last cycle" {[measure::startup_cycles [concat [lrepeat 14 0] 1]] == 15}
+check "steady from cycle 4 of 15" {[measure::startup_cycles [concat {0 0 0} [lrepeat 12 1]] 14] == 4}
+check "run shorter than its start-up needs" {[measure::startup_cycles {1 1 1 1 1} 14] == 15}
 check "flags length mismatch fails" {[fails {measure::steady_flags $cycles {0 1} 50 0.05} "*against*"]}
+
+# rectifier turn-off currents: every turn-off after the first cycle, with an
+# early trip at 600 mA in cycle 2 of a triangle of 1 A peaks
+set times {}
+set current {}
+foreach start {0 10 20 30} {
+    foreach {offset value} {0 0.0 4 1.0 8 0.0} {
+        lappend times [expr {$start + $offset}]
+        lappend current $value
+    }
+    lappend times [expr {$start + 9.5}]
+    lappend current 0.0
+}
+set offs {8 15.6 28 38}
+set found [measure::turnoffs $times $current $offs 10]
+check "turn-offs after the first cycle" {[llength $found] == 3}
+check "early trip of cycle 2 shows" {[near [lindex $found 0] 600.0 1e-6]}
+check "early trip beyond the limit" {abs([lindex $found 0]) > 150}
+check "normal turn-off near zero" {[near [lindex $found 1] 0.0 1e-6]}
+check "first cycle left out" {[measure::turnoffs $times $current {8} 10] eq {}}
+check "turn-off outside the waveform fails" {[fails {measure::turnoffs $times $current {50} 10} "*outside*"]}
+
+# input resistance from the inductor's current while Cin drifts: vi rises
+# from 0.10 to 0.12 V over 10 us with 0.1 A in the inductor, so the
+# converter's own mean is 0.11 / 0.1 = 1.1 ohm, while the generator also
+# carries Cin dv/dt (22 uF at 2 kV/s, 44 mA) and would read 0.764 ohm
+set times {}
+set evi {}
+set qin {}
+set qgen {}
+for {set index 0} {$index <= 100} {incr index} {
+    set time [expr {$index * 1e-7}]
+    lappend times $time
+    lappend evi [expr {0.10 * $time + 1000.0 * $time * $time}]
+    lappend qin [expr {0.1 * $time}]
+    lappend qgen [expr {0.1 * $time + 22e-6 * 2000.0 * $time}]
+}
+check "rin from the inductor with drift" {[near [measure::ratio $times $evi $qin 0 [lindex $times end]] 1.1 1e-9]}
+check "generator current reads low" {[near [measure::ratio $times $evi $qgen 0 [lindex $times end]] [expr {0.11 / 0.144}] 1e-9]}
+check "ratio not inverted" {[measure::ratio $times $evi $qin 0 [lindex $times end]] > 1.0}
+check "zero current fails" {[fails {measure::ratio $times $evi [lrepeat 101 0.0] 0 [lindex $times end]} "*averages zero*"]}
+
+# time-outs: no detector high when the rectifier opened, or a long on-time
+set times {0 1 2 3}
+set high {0 1.2 1.2 1.2}
+set low {0 0 0 0}
+set cycle [dict create complete 1 rectifier_off 2.5 ton 4.2e-6]
+check "trip on zp is no time-out" {[measure::timed_out $cycle $times $high $low 0.6 5.5e-6] == 0}
+check "trip on zn is no time-out" {[measure::timed_out $cycle $times $low $high 0.6 5.5e-6] == 0}
+check "no trip is a time-out" {[measure::timed_out $cycle $times $low $low 0.6 5.5e-6] == 1}
+check "long on-time is a time-out" {[measure::timed_out [dict set cycle ton 6e-6] $times $high $low 0.6 5.5e-6] == 1}
+check "incomplete cycle is no time-out" {[measure::timed_out [dict create complete 0] $times $low $low 0.6 5.5e-6] == 0}
+
+# overlap: m1 above 0.5 V from 2 to 6, a rectifier from 5 to 9, the other never
+set times {0 1 2 3 4 5 6 7 8 9 10}
+set m1 {0 0 1 1 1 1 1 0 0 0 0}
+set rectifier {0 0 0 0 0 0 1 1 1 1 0}
+set idle [lrepeat 11 0]
+check "overlap of 1" {[near [measure::overlap $times $m1 $rectifier $idle 0.5] 1.0 1e-9]}
+check "overlap either rectifier" {[near [measure::overlap $times $m1 $idle $rectifier 0.5] 1.0 1e-9]}
+check "no overlap without m1" {[measure::overlap $times $idle $rectifier $rectifier 0.5] == 0}
+check "overlap length mismatch fails" {[fails {measure::overlap $times $m1 {0 1} $idle 0.5} "*against*"]}
 
 # waveform tables
 set directory [file join [pwd] build tests]
@@ -146,6 +215,35 @@ check "slow process out of range fails" {[fails {measure::search_code 4.2e-6 7 {
 check "fast process out of range fails" {[fails {measure::search_code 4.2e-6 7 {law 3.0e-6}} "*no code within range*"]}
 proc broken {code} {error "no on-time measured"}
 check "failed measurement fails the search" {[fails {measure::search_code 4.2e-6 7 broken} "*no on-time*"]}
+
+# reference comparison
+proc output {name text} {
+    set path [file join $::directory $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+set tight [reference::figures [output tight.log "cycle start 1 us\nharvest_pct = 83.0\nturnoff_ma = -5\nturnoff_ma = -6\nturnoff_ma = -7\ncpu_s = 900"]]
+check "figures in order" {[dict get $tight turnoff_ma] eq {-5 -6 -7}}
+check "other lines ignored" {![dict exists $tight cycle]}
+set loose [reference::figures [output loose.log "harvest_pct = 83.4\nturnoff_ma = -5\nturnoff_ma = -6\nturnoff_ma = -16"]]
+lassign [reference::compare $tight $loose] harvest worst misses
+check "harvest difference" {[near $harvest 0.4 1e-9]}
+check "worst turn-off last" {[near $worst -9.0 1e-9]}
+check "within tolerance" {[llength $misses] == 0}
+set loose [reference::figures [output loose.log "harvest_pct = 82.4\nturnoff_ma = -17.5\nturnoff_ma = -6\nturnoff_ma = -7"]]
+lassign [reference::compare $tight $loose] harvest worst misses
+check "harvest short by 0.6 misses" {[string match "*harvest differs by -0.600*" $misses]}
+check "worst turn-off first" {[near $worst -12.5 1e-9]}
+check "turn-off beyond 10 mA misses" {[string match "*-12.50 mA*" $misses]}
+set loose [reference::figures [output loose.log "harvest_pct = 83.0\nturnoff_ma = -5\nturnoff_ma = -6"]]
+lassign [reference::compare $tight $loose] harvest worst misses
+check "lost turn-off misses" {[string match "*2 turn-offs against 3*" $misses]}
+set loose [reference::figures [output loose.log "turnoff_ma = -5"]]
+check "missing harvest fails" {[fails {reference::compare $tight $loose} "*no harvest_pct*"]}
+check "garbled figure fails" {[fails {reference::figures [output loose.log "harvest_pct = 8x3"]} "*not a number*"]}
+check "missing output fails" {[fails {reference::figures [file join $directory none.log]} "*missing*"]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -5,7 +5,7 @@ module seq_reset_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic start, pol, zp, zn, done;
-  logic phi1, phi2p, phi2n, arm, run, ro_en, polq;
+  logic phi1, phi2p, phi2n, arm, run, ro_en, polq, sense_p, sense_n;
   int unknown_outputs = 0;
   int high_outputs = 0;
   int checks = 0;
@@ -15,13 +15,13 @@ module seq_reset_tb;
   always #5 clk = ~clk;
 
   task automatic check_low(input string phase);
-    logic [6:0] outputs;
-    outputs = {phi1, phi2p, phi2n, arm, run, ro_en, polq};
+    logic [8:0] outputs;
+    outputs = {phi1, phi2p, phi2n, arm, run, ro_en, polq, sense_p, sense_n};
     checks++;
     if ($isunknown(outputs)) begin
       unknown_outputs++;
       $display("FAIL %s at %0t: outputs %b", phase, $time, outputs);
-    end else if (outputs != 7'b0) begin
+    end else if (outputs != 9'b0) begin
       high_outputs++;
       $display("FAIL %s at %0t: outputs %b", phase, $time, outputs);
     end

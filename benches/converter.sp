@@ -1,0 +1,79 @@
+lubeboost whole converter
+
+* models and cells for a run by hand: copy the kit's ngspice .spiceinit and
+* build/rtl/sequencer.vvp into the run folder, set PDK=ihp-sg13g2, and run
+* ngspice on this deck there; the sign-off benches replace these lines
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/power_stage.sp
+.include ../cells/level_shifter.sp
+.include ../cells/ontime.sp
+.include ../cells/zcd_p.sp
+.include ../cells/zcd_n.sp
+.include ../cells/ring_osc.sp
+.include ../cells/polarity.sp
+.include ../cells/lubeboost.sp
+.temp 27
+.param vdd=1.2 vrail=1.45
+
+* bench parameters
+* emf ramps from emf_start to emf_end by ramp_end; the EMF is held where they are equal
+.param emf_start=1.0 emf_end=1.0 ramp_end=1n
+.param vi_start=1.0 code=7
+.param supply_start=1 supply_rise=1u supply_delay=1n released=1
+
+* generator and input capacitor
+vemf emf 0 pwl(0 {emf_start} {ramp_end} {emf_end})
+rs emf vi 1
+cin vi cinx 22u
+resr cinx 0 5m
+
+* inductor with its dcr
+rdcr vi lx 30m tc1=3.9e-3
+l1 lx lsense 2.1u
+vsense lsense vsw 0
+
+* rails and shunt loads
+c1 vp 0 10u
+c2 vn 0 10u
+c3 vp vn 10u
+rshp vp shp 10m
+vshp shp 0 {vrail}
+rshn vn shn 10m
+vshn shn 0 {-vrail}
+vvnc vnc vn 0
+
+* control supply, reset, start and trim
+vsup supply 0 pwl(0 {vdd*supply_start} {supply_delay} {vdd*supply_start} {supply_delay+supply_rise} {vdd})
+rvdd supply vdd 1
+cvdd vdd 0 100n
+vrst rstx 0 pwl(0 0 50n 0 51n {vdd*released})
+rrst rstx rst_n 50
+vstart startx 0 pwl(0 0 150n 0 151n {vdd*released})
+rstart startx start 50
+vt3 t3x 0 {vdd*floor(code/8)}
+vt2 t2x 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1x 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0x 0 {vdd*(code-2*floor(code/2))}
+rt3 t3x trim3 50
+rt2 t2x trim2 50
+rt1 t1x trim1 50
+rt0 t0x trim0 50
+
+xdut vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
+
+.ic v(vi)={vi_start} v(vp)={vrail} v(vn)={-vrail} v(shp)={vrail} v(shn)={-vrail}
+
+* numerics of the sign-off benches
+.option method=gear reltol=1e-3
+
+.control
+set num_threads=1
+tran 1n 30u 0 5n
+plot i(vsense) v(vsw)
+.endc
+
+.end
