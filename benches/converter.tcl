@@ -58,7 +58,7 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 set cycle_estimate [expr {$target_ton * (1.0 + abs($emf) / 2.0 / ($vrail - abs($emf) / 2.0)) + 60e-9}]
 set stop_time [expr {0.3e-6 + ($switching_cycles + 0.3) * $cycle_estimate}]
 set step 1e-9
-set fixed_code 7
+set fixed_code 8
 set crossing_time 30e-6
 set ramp_start 1e-6
 set ramp_time 5e-6

@@ -217,13 +217,13 @@ proc measure::startup_cycles {flags} {
 }
 
 # trim code whose on-time is nearest the target
-# The on-time falls as the code rises, about as 1/(29 + code), so the first
-# measurement predicts the code and its neighbours confirm it.
+# The on-time falls by about 4.3% a code, so the first measurement
+# predicts the code and its neighbours confirm it.
 proc measure::search_code {target start evaluate {lowest 0} {highest 15} {max_error 0.035}} {
     set tons [dict create]
     set ton [{*}$evaluate $start]
     dict set tons $start $ton
-    set code [expr {int(round(($ton * (29 + $start)) / $target - 29))}]
+    set code [expr {$start + int(round(log($ton / $target) / log(1.043)))}]
     set code [expr {min($highest, max($lowest, $code))}]
     set visited 0
     while {$visited < 6} {

@@ -42,8 +42,13 @@ xm19 trim_n2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
 xm20 trim_n3 trim3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
 xm21 trim_n3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
 
-* charging mirror, I0 (29 + code) / 37
-xm22 fixed pgate vdd vdd sg13_lv_pmos w=29u l=2u ng=29 $ 29 fingers
+* charging mirror, I0 (41 + code) / 37
+* The trim sets both the current and the capacitance, so that
+* Ton = k R C0 (1 - 0.0184 code) / (41 + code) falls by 4.2 to 4.35% a
+* step at every code. A current trim alone gives 1/(base + code), whose first
+* step is largest, and cannot span the kit's R C corners within codes 2 to
+* 13 at 4.5% a step.
+xm22 fixed pgate vdd vdd sg13_lv_pmos w=41u l=2u ng=41 $ 41 fingers
 xm23 step0 pgate vdd vdd sg13_lv_pmos w=1u l=2u $ one finger
 xm24 step1 pgate vdd vdd sg13_lv_pmos w=2u l=2u ng=2 $ two fingers
 xm25 step2 pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=4 $ four fingers
@@ -54,16 +59,32 @@ xm29 ramp trim_n1 step1 vdd sg13_lv_pmos w=1u l=0.13u $ as xm28
 xm30 ramp trim_n2 step2 vdd sg13_lv_pmos w=1u l=0.13u $ as xm28
 xm31 ramp trim_n3 step3 vdd sg13_lv_pmos w=1u l=0.13u $ as xm28
 
-* timing capacitor and reset
-xc1 ramp gnd cap_cmim w=68u l=68u $ six 6.9 pF plates, 42 pF in all, set Ton
-xc2 ramp gnd cap_cmim w=68u l=68u $ plate
-xc3 ramp gnd cap_cmim w=68u l=68u $ plate
-xc4 ramp gnd cap_cmim w=68u l=68u $ plate
-xc5 ramp gnd cap_cmim w=68u l=68u $ plate
-xc6 ramp gnd cap_cmim w=68u l=68u $ plate
+* timing capacitor, C0 = 65.7 pF with every trim plate in
+xc1 ramp gnd cap_cmim w=67.3u l=67.3u $ seven 6.8 pF plates, 47.6 pF fixed
+xc2 ramp gnd cap_cmim w=67.3u l=67.3u $ plate
+xc3 ramp gnd cap_cmim w=67.3u l=67.3u $ plate
+xc4 ramp gnd cap_cmim w=67.3u l=67.3u $ plate
+xc5 ramp gnd cap_cmim w=67.3u l=67.3u $ plate
+xc6 ramp gnd cap_cmim w=67.3u l=67.3u $ plate
+xc8 ramp gnd cap_cmim w=67.3u l=67.3u $ plate
+
+* trim plates, each taken out when its bit is set
+* An open switch leaves its plate floating on the ramp, with only the
+* switch's drain junction in series, so the plate adds a few fF.
+xc9 ramp plate0 cap_cmim w=28.3u l=28.3u $ 1.2 pF, 0.0184 C0
+xc10 ramp plate1 cap_cmim w=40u l=40u $ 2.4 pF
+xc11 ramp plate2 cap_cmim w=56.6u l=56.6u $ 4.8 pF
+xc12 ramp plate3 cap_cmim w=56.6u l=56.6u $ 9.6 pF in two plates
+xc13 ramp plate3 cap_cmim w=56.6u l=56.6u $ second plate of bit 3
+xm48 plate0 trim_n0 gnd gnd sg13_lv_nmos w=1u l=0.13u $ plate switches sized to clear their plate with the ramp
+xm49 plate1 trim_n1 gnd gnd sg13_lv_nmos w=2u l=0.13u
+xm50 plate2 trim_n2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xm51 plate3 trim_n3 gnd gnd sg13_lv_nmos w=8u l=0.13u ng=4
+
+* reset
 xm32 run_n run gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ drives the reset gate within a few ns
 xm33 run_n run vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xm32
-xm34 ramp run_n gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ clears the ramp to its 1.5 mV floor within 50 ns of run falling
+xm34 ramp run_n gnd gnd sg13_lv_nmos w=16u l=0.13u ng=8 $ 50 ohm: clears 66 pF to 1 mV within 30 ns
 
 * threshold comparator
 xm35 ctail pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=8 $ eight fingers, 1.1 uA

@@ -84,15 +84,18 @@ Review table
      - power prints the peak gate-source and gate-drain voltage of every hv
        device (``hv_oxide_v``, worst device named) at every corner. The row
        ``hv_oxide`` of the project's configuration holds it to 3.3 V.
+       power_stage_oxide prints the same peaks for the power stage and its
+       shifters by device group, with tight integration.
    * - R3
      - medium
      - In negative DEAD1 the switch node sits at VN - Vd while M1's gate is at
        VN, so M1 conducts 0.5 to 1 A from GND at the fast corner.
-     - Same fix as R2: in a negative half cycle the pull-down holds M1's gate
-       at GND only for about 9 ns after turn-off, then the clamp ties the gate
-       to the bulk, which follows the switch node.
-     - power at the fast corner, negative EMF: efficiency and the oxide peaks.
-       M1's drain current during DEAD1 is not printed on its own yet.
+     - In a negative half cycle M1's gate is pulled to VN from turn-off on,
+       and the clamp ties it to the bulk, which follows the switch node, once
+       the node falls below VN.
+     - power_stage_oxide prints ``m1_drive_v``, M1's gate drive while a
+       rectifier is on, at every corner and both polarities. M1's drain
+       current during DEAD1 is not printed on its own yet.
    * - R4
      - medium
      - A 0.5 ohm shunt source let VP rise 70 mV at full power, above the lv
@@ -128,9 +131,12 @@ Review table
    * - R8
      - low
      - A binary trim with a base of 26.7 units makes the first step 3.75%.
-     - I0 (29 + code)/37: range ratio 1.51, largest step 3.3% (ontime block
-       run, typical).
-     - power and rin print ``trim_code`` and ``trim_ton_us`` at each corner.
+     - The trim sets current and capacitance together,
+       Ton = k R C0 (1 - 0.0184 code) / (41 + code): range ratio 1.87, steps
+       4.2 to 4.35%.
+     - ontime_trim prints the code that each process corner lands on and the
+       step sizes. power and rin print ``trim_code`` and ``trim_ton_us`` at
+       each corner.
    * - C1
      - high
      - The sequencer had no polarity output, so M1's off level followed the
@@ -148,7 +154,7 @@ Review table
      - With VDD absent and the rails charged, each cross-coupled shifter kept
        whatever state it took. M1 and M4a both on would short VP to GND.
      - Each shifter senses VDD from VP and holds its first stage, and so its
-       output, at off while VDD is below about 0.4 V. The second stage is
+       output, at off while VDD is below about 0.6 V. The second stage is
        skewed toward off.
      - vddramp, a whole-converter run that ramps VDD from zero with the rails
        charged and reset held, at every corner, prints ``gate_drive_v`` and

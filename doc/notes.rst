@@ -16,10 +16,77 @@ M1's pull-down forward-biased its own drain
 
 M1 cannot be turned off by the clamp alone
     The clamp from gate to bulk conducts only once the bulk is below GND, and
-    at the end of a negative on-time the switch node is still near GND. The
-    pull-down to GND therefore acts for about 9 ns after M1's input falls in
-    a negative half cycle (an rppd and cap_cmim delay) and then lets go, so M1
-    behaves as a diode until the switch node falls and the clamp takes over.
+    at the end of a negative on-time the switch node is still near GND. A
+    first version pulled the gate to GND for about 9 ns after M1's input fell
+    (an rppd and cap_cmim delay) and then let go. Its replacement is
+    described under the zero-crossing overlap below.
+
+M1 conducted at a zero crossing while M5 turned on
+    After the 9 ns pulse M1's gate sat at GND, and M1 and the clamp share one
+    threshold. At low current the switch node hung about a threshold below
+    GND with M1 conducting as a diode, and the clamp had too little drive to
+    take the gate down with it. When M5 turned on and pulled the node to VN,
+    the gate lagged by 0.55 to 0.67 V for 0.7 to 4.2 ns (power_stage_oxide,
+    tt, EMF -0.05 and -0.02 V). A pull-down to VN (``xpn``) now takes M1's
+    gate to VN for about 40 ns after turn-off in negative half cycles, so M1
+    is off before the node falls and the clamp only has the body-diode drop
+    left to follow. Its gate swings VN..GND, which keeps it within 2.5 V when
+    the clamp drags the gate below VN. The gate drive of M1 while a rectifier
+    is on is now 0.15 V at most, and the overlap is 0 ns at every corner.
+
+A gate held at VN drew 42 mA from VN
+    The first pull-down to VN stayed on for the whole negative half cycle and
+    while the converter waited for its start edge. Whenever the switch node
+    sat above GND with the polarity negative (before the first cycle, and in
+    the ring after a rectifier opens), the bulk switch M2 held the bulk at
+    GND and the clamp, whose gate is GND, conducted from the bulk into a gate
+    held below -Vth. That is a path from GND to VN through M2, the clamp and
+    the pull-down: 42 mA at fast with the node at 0.8 V. Its gate also sat at
+    -0.9 V when the first cycle began, which rang the switch node and made the
+    trim search at fast +1.0 V read a 0.4 ns on-time. The pull-down now acts
+    only for a window after turn-off (an rppd and cap_cmim delay, ``xdr``),
+    and the idle current is 0.1 uA.
+
+xpn lifted M1's bulk above the switch node
+    Below VN the 1 mm pull-down and the clamp fight, and the clamp's current
+    flows through the bulk switch M3 into the switch node. With M3 at 1 mm
+    the bulk sat 0.3 V above the node and M1 saw 0.37 V of gate drive while
+    the body diode conducted (fast). The pull-down is 0.6 mm and M3 2 mm,
+    which leaves 0.13 V and 0.18 V.
+
+Rectifier drivers saw 3.4 V when M1 turned off
+    When M1 turns off in a positive half cycle, x4 jumps past VP + |Vtp|,
+    M4a's channel forms under a gate held at VP and pulls the gate 0.2 V above
+    VP. The final inverter of the M4a driver then had its gate at VN and its
+    drain at VP + 0.2 V (3.44 V at fast). Three times the holding pmos only
+    brought it to 3.33 V, because the kick is set by the capacitive share of
+    the gate. M4a's holding pmos is now driven down only to VN + Vth (the
+    diode ``xf2d``) and the pull-down sits behind a cascode with its gate at
+    GND, so neither sees the kick: 3.22 V. The mirror case pulls M5a's gate
+    below VN in negative half cycles. There a 12 ohm rppd between the driver
+    and the gate keeps the kick off the driver (3.23 V).
+
+A diode-limited gate level floated to the rail
+    The same limit made with a diode-connected pmos on M5a's holding nmos
+    drifted to 6 mV below VP within 4 us, because the nmos pull-down's
+    leakage matches the diode's subthreshold current near zero drop. On
+    ``f2p`` the nmos diode holds VN + 0.27 V after 4 us at fast, because the
+    off pmos leaks far less. M5's driver uses the gate resistor instead.
+
+VN..VP inverters overshot by 60 mV
+    A 0.3 ns input edge kicks an inverter's output past its rail through the
+    gate-drain capacitance by about 5 ps times the input slope, whatever the
+    size, and the next stage then holds its gate 3.26 to 3.28 V from its
+    drain at fast. Cap_cmim edge caps on ``in1b``, ``a``, ``p1``, ``pde``,
+    ``g1`` and ``xn`` bring the nodes to about 1 ns and the drivers to
+    3.23 to 3.25 V.
+
+A conducting switch adds I Ron to its gate-drain voltage
+    M4a's drain sits I Ron above VP while its gate is at VN, and M5a's drain
+    I Ron below VN. At 1.1 A this gave 3.26 and 3.27 V at fast. M4a is now
+    130 mm and M5a 42 mm: 3.247 V at 1.09 A and 3.250 V at 0.98 A. The
+    first cycle from an open-circuit Cin peaks near 1.8 A, which adds about
+    35 mV.
 
 Whole-converter bench
 ---------------------
@@ -106,6 +173,18 @@ Phase margin 62 degrees at the fast corner
     moves the zero below the mirror-gate pole (75.9 degrees fast, 80.5
     typical, 82.8 slow, ontime_loop).
 
+A current trim could not span the corners
+    With I0 (29 + code)/37 the slow process needed code 14 and the fast one
+    code 0. A binary current trim gives 1/(base + code), whose first step is
+    largest, so at 4.5% a step it spans at most 1.45 over codes 2 to 13
+    against the 1.50 that the kit's R C corners need. The code now also takes
+    capacitor plates out, one per bit: Ton = k R C0 (1 - 0.0184 code) /
+    (41 + code), whose steps stay between 4.2 and 4.35% (ontime_trim).
+
+Reset slowed with the larger capacitor
+    C0 grew from 42 to 66 pF, and the 4u reset switch took 58 ns to clear the
+    ramp to 1 mV. It is 16u: 28 ns at the slow corner with code 0.
+
 Detectors and ring oscillator
 -----------------------------
 
@@ -144,7 +223,21 @@ Level shifter and sequencer
 Shifter kept its state with VDD absent
     With both inputs low a latch forced on stayed on at VDD = 0 (out at
     +1.45 V, typical). An inverter on VP whose input is VDD now holds the first
-    stage off until VDD passes about 0.4 V.
+    stage off until VDD passes about 0.6 V (0.4 V while its nmos was lv).
+
+lv devices of the first stage sat across VP
+    The first stage's lv latch and pull-downs saw VP, 1.6 V at fast, plus
+    ripple and edge kicks, and reached 1.71 V against the 1.65 V rating.
+    Every device between GND and VP is now hv. Only the input inverter on
+    VDD stays lv (1.33 V at fast).
+
+The second stage kicked swing 0.35 V past VN
+    The lv pull-down took ``up_b`` down in 50 ps, and the gate-drain
+    capacitance of ``xmp2a`` kicked ``swing`` below VN while ``swing_b`` sat
+    at VP, 3.54 V across the weak nmos latch at fast. The hv pull-downs and
+    20 fF on ``up``, ``up_b``, 10 fF on ``swing``, ``swing_b`` and 50 fF on
+    ``out`` slow every edge to about 0.5 ns: 3.23 V. The delay is 4.4 ns
+    rising and 2.3 ns falling at typical, 6.5 and 4.1 ns at slow.
 
 Hold state left the latched polarity high
     Clearing polq at the time-out edge would move M1's off level as a switch

@@ -131,19 +131,19 @@ check "unknown cell fails" {[fails {netlist::flatten $cells nothing xdut {}} "*n
 # trim search against the trim law of the on-time block
 proc law {base code} {
     incr ::evaluations
-    expr {$base * 37.0 / (29 + $code)}
+    expr {$base * (1 - 0.0184 * $code) / (1 + $code / 41.0)}
 }
 set ::evaluations 0
-lassign [measure::search_code 4.2e-6 7 {law 4.6e-6}] code ton
+lassign [measure::search_code 4.2e-6 8 {law 7.0e-6}] code ton
 check "search finds code 12" {$code == 12}
-check "search returns its on-time" {[near $ton [law 4.6e-6 12] 1e-12]}
+check "search returns its on-time" {[near $ton [law 7.0e-6 12] 1e-12]}
 check "search needs few runs" {$::evaluations <= 5}
-lassign [measure::search_code 4.2e-6 7 {law 3.9e-6}] code ton
+lassign [measure::search_code 4.2e-6 8 {law 5.1e-6}] code ton
 check "search finds code 5 from above" {$code == 5}
-lassign [measure::search_code 4.2e-6 7 {law 4.2e-6}] code ton
+lassign [measure::search_code 4.2e-6 8 {law 5.9e-6}] code ton
 check "search finds code 8 at the nominal law" {$code == 8}
-check "slow process out of range fails" {[fails {measure::search_code 4.2e-6 7 {law 6.0e-6}} "*no code within range*"]}
-check "fast process out of range fails" {[fails {measure::search_code 4.2e-6 7 {law 3.0e-6}} "*no code within range*"]}
+check "slow process out of range fails" {[fails {measure::search_code 4.2e-6 8 {law 9.0e-6}} "*no code within range*"]}
+check "fast process out of range fails" {[fails {measure::search_code 4.2e-6 8 {law 3.6e-6}} "*no code within range*"]}
 proc broken {code} {error "no on-time measured"}
 check "failed measurement fails the search" {[fails {measure::search_code 4.2e-6 7 broken} "*no on-time*"]}
 
