@@ -100,7 +100,7 @@ if {$mode eq "power" && $seed eq ""} {
     # the first cycles from an open-circuit Cin discharge for longer
     set stop_time [expr {$stop_time + 6e-6}]
 }
-set fixed_code 7
+set fixed_code 8
 set max_restart_ma 50.0
 set period_tolerance 0.05
 
