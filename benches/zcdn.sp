@@ -18,7 +18,7 @@ vramp sw_src sw_mid pwl(0 {-ramp} 0.2u {-ramp} 1.2u {ramp})
 vstep sw_mid 0 pwl(0 {-vrail+low} {tstep} {-vrail+low} {tstep+1n} {-vrail+high})
 rsw sw_src inp 10
 
-xdut inp inn clk out vdd 0 vnc zcd_n
+xdut inp inn clk en out vdd 0 vnc zcd_n
 xload out_b out vdd 0 sg13g2_inv_1
 
 .control

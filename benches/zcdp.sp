@@ -19,7 +19,7 @@ vramp sw_src sw_mid pwl(0 {ramp} 0.2u {ramp} 1.2u {-ramp})
 vstep sw_mid 0 pwl(0 {vrail+high} {tstep} {vrail+high} {tstep+1n} {vrail+low})
 rsw sw_src inp 10
 
-xdut inp inn clk out vdd 0 zcd_p
+xdut inp inn clk en out vdd 0 zcd_p
 xload out_b out vdd 0 sg13g2_inv_1
 
 .control

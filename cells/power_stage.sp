@@ -44,13 +44,19 @@ xp2n p2 p1 vn vn sg13_hv_nmos w=20u l=0.6u ng=2
 xp3p pug p2 vp vp sg13_hv_pmos w=200u l=0.5u ng=20 $ drives 2 pF of xpu gate in about 1 ns
 xp3n pug p2 vn vn sg13_hv_nmos w=100u l=0.6u ng=10
 
-* pull-down to gnd in positive half cycles, not a and pol
+* pull-down to gnd for a window after m1 turns off in a positive half cycle,
+* not a and pol and not d1
+* After the window only xkeep and the clamp hold m1g, so when the switch
+* node rings below gnd the gate follows the bulk and m1 stays off. Held at
+* gnd, m1 conducted there from gnd and m1 restarted 11 mA off the valley.
 xx1p xn pol vp vp sg13_hv_pmos w=48u l=0.5u ng=4 $ holds xn against the kick of pde through xy2p
 xx1n xn pol vn vn sg13_hv_nmos w=24u l=0.6u ng=2
-xy1p ys1 a vp vp sg13_hv_pmos w=16u l=0.5u ng=2 $ series pair at twice the width
-xy2p pde xn ys1 vp sg13_hv_pmos w=16u l=0.5u ng=2
+xy1p ys1 a vp vp sg13_hv_pmos w=24u l=0.5u ng=2 $ series three at three times the width
+xy3p ys2 d1 ys1 vp sg13_hv_pmos w=24u l=0.5u ng=2
+xy2p pde xn ys2 vp sg13_hv_pmos w=24u l=0.5u ng=2
 xy1n pde a vn vn sg13_hv_nmos w=4u l=0.6u
 xy2n pde xn vn vn sg13_hv_nmos w=4u l=0.6u
+xy3n pde d1 vn vn sg13_hv_nmos w=4u l=0.6u
 xe1p pde1 pde vp vp sg13_hv_pmos w=30u l=0.5u ng=3
 xe1n pde1 pde vn vn sg13_hv_nmos w=15u l=0.6u ng=2
 xe2p pdg pde1 vp vp sg13_hv_pmos w=300u l=0.5u ng=30 $ drives 3 pF of xpd gate in about 1 ns
@@ -60,9 +66,9 @@ xe2n pdg pde1 vn vn sg13_hv_nmos w=300u l=0.6u ng=30 $ holds pdg at vn while m1g
 * The window ends before the switch node can ring back above gnd, because
 * with the bulk at gnd the clamp conducts from the bulk into a gate held at
 * vn, a path from gnd to vn.
-xdr a dr gnd rppd w=0.5u l=190u $ 100 kohm into 0.6 pF: window of about 40 ns after a falls
+xdr a dr gnd rppd w=0.5u l=190u $ 100 kohm into 0.6 pF: window of about 40 ns after a falls, in either half cycle
 xdc dr vn cap_cmim w=20u l=20u $ 0.6 pF
-xd1p d1 dr vp vp sg13_hv_pmos w=2u l=0.5u $ minimum: drives only xq3
+xd1p d1 dr vp vp sg13_hv_pmos w=2u l=0.5u $ drives only xq3 and xy3
 xd1n d1 dr vn vn sg13_hv_nmos w=1u l=0.6u
 
 * not a and not pol and not d1, on vn..gnd

@@ -1,4 +1,4 @@
-.subckt zcd_n inp inn clk out vdd gnd vnc
+.subckt zcd_n inp inn clk en out vdd gnd vnc
 
 * input resistors and clamps
 * 5k: clamp current about 0.4 mA at +2.5 V
@@ -23,6 +23,23 @@ xc3l la gnd vnc vnc sg13_hv_nmos w=0.5u l=1u
 xc4l lb gnd vnc vnc sg13_hv_nmos w=0.5u l=1u
 xc5p ckn ka gnd gnd sg13_hv_pmos w=1u l=0.5u
 xc5n ckn ka vnc vnc sg13_hv_nmos w=0.3u l=0.6u
+
+* enable shifter, a copy of the clock shifter, so the latch can be cleared
+xe1n enb en gnd gnd sg13_lv_nmos w=1u l=0.13u
+xe1p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xe2n ed enb gnd gnd sg13_lv_nmos w=1u l=0.13u
+xe2p ed enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xe3p ea enb vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xe4p eb ed vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
+xe3n ea eb ma vnc sg13_hv_nmos w=1u l=0.6u
+xe4n eb ea mb vnc sg13_hv_nmos w=1u l=0.6u
+xe3l ma gnd vnc vnc sg13_hv_nmos w=0.5u l=1u
+xe4l mb gnd vnc vnc sg13_hv_nmos w=0.5u l=1u
+* enn = not en and clr = en, between gnd and vnc
+xe5p enn ea gnd gnd sg13_hv_pmos w=1u l=0.5u
+xe5n enn ea vnc vnc sg13_hv_nmos w=0.3u l=0.6u
+xe6p clr enn gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xe6n clr enn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
 
 * tail clock, delayed so the precharge devices are off before the tail conducts
 xd1n cknn ckn vnc vnc sg13_lv_nmos w=0.3u l=0.5u
@@ -50,15 +67,32 @@ xb1p ip op gnd gnd sg13_lv_pmos w=0.75u l=0.13u
 xb2n in on vnc vnc sg13_lv_nmos w=0.5u l=0.13u
 xb2p in on gnd gnd sg13_lv_pmos w=0.75u l=0.13u
 
-* set-reset latch, held while both sides are precharged
-xl1p h in gnd gnd sg13_lv_pmos w=0.5u l=0.13u
-xl2p h hb gnd gnd sg13_lv_pmos w=0.5u l=0.13u
-xl1n h in l1 vnc sg13_lv_nmos w=0.5u l=0.13u
-xl2n l1 hb vnc vnc sg13_lv_nmos w=0.5u l=0.13u
-xl3p hb ip gnd gnd sg13_lv_pmos w=0.5u l=0.13u
-xl4p hb h gnd gnd sg13_lv_pmos w=0.5u l=0.13u
-xl3n hb ip l2 vnc sg13_lv_nmos w=0.5u l=0.13u
-xl4n l2 h vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+* settled decisions, active low: setb = nand(on, ip), on high and op back
+* low (trip); rstb = nand(op, in), op high and on back low (no trip)
+* Each output drives one inverter and one nand input, equal loads.
+xs1a setb on gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xs2a setb ip gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xs1b setb on s1 vnc sg13_lv_nmos w=1u l=0.13u
+xs2b s1 ip vnc vnc sg13_lv_nmos w=1u l=0.13u
+xt1a rstb op gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xt2a rstb in gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xt1b rstb op t1 vnc sg13_lv_nmos w=1u l=0.13u
+xt2b t1 in vnc vnc sg13_lv_nmos w=1u l=0.13u
+
+* nand latch: h = nand(setb, hb), hb = nand(rstb, clr, h); h high is a trip
+* A held state is a static cmos latch: only a settled set or reset, or the
+* clear, moves it.
+xl1p h setb gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xl2p h hb gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xl1n h setb l1 vnc sg13_lv_nmos w=1u l=0.13u
+xl2n l1 hb vnc vnc sg13_lv_nmos w=1u l=0.13u
+xl3p hb rstb gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xl4p hb clr gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+xl5p hb h gnd gnd sg13_lv_pmos w=0.75u l=0.13u
+* three in series at three times the width
+xl3n hb rstb l2 vnc sg13_lv_nmos w=1.5u l=0.13u
+xl4n l2 clr l3 vnc sg13_lv_nmos w=1.5u l=0.13u
+xl5n l3 h vnc vnc sg13_lv_nmos w=1.5u l=0.13u
 
 * output shifter, gnd and vnc to vdd and gnd
 * hv latch from vnc to vdd, then an hv inverter to vdd and gnd, so no static current

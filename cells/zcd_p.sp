@@ -1,4 +1,4 @@
-.subckt zcd_p inp inn clk out vdd gnd
+.subckt zcd_p inp inn clk en out vdd gnd
 
 * input resistors and clamps
 * 5k: clamp current about 0.4 mA at -2.5 V, gate rc about 2 ns
@@ -36,21 +36,42 @@ xmr2 on clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr3 dp clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmr4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* buffers, so the latch state does not load op and on unequally
+* inverters, one on each output, so op and on carry equal loads
 xb1n ip op gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xb1p ip op vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 xb2n in on gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xb2p in on vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 
-* set-reset latch, held while both sides are precharged
-xl1n qb in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xl2n qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xl1p l1 in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl2p qb q l1 vdd sg13_lv_pmos w=1u l=0.13u
-xl3n q ip gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xl4n q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xl3p l2 ip vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl4p q qb l2 vdd sg13_lv_pmos w=1u l=0.13u
+* settled decisions: set = nor(on, ip), on low and op back high (trip);
+* rst = nor(op, in), op low and on back high (no trip)
+* Each output drives one inverter and one nor input, equal loads again.
+* series pmos at twice the width of the nmos, minimum otherwise
+xs1p s1 on vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs2p set ip s1 vdd sg13_lv_pmos w=1u l=0.13u
+xs1n set on gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xs2n set ip gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xt1p t1 op vdd vdd sg13_lv_pmos w=1u l=0.13u
+xt2p rst in t1 vdd sg13_lv_pmos w=1u l=0.13u
+xt1n rst op gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xt2n rst in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+
+* clear while en is low
+xe1n enb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xe1p enb en vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+
+* nor latch: q = nor(rst, enb, qb), qb = nor(set, q)
+* A held state is a static cmos latch: nothing but a settled set or rst,
+* or the clear, can move it.
+xl1p l1 rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xl2p l2 enb l1 vdd sg13_lv_pmos w=1.5u l=0.13u
+xl3p q qb l2 vdd sg13_lv_pmos w=1.5u l=0.13u
+xl1n q rst gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xl2n q enb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xl3n q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xl4p l3 set vdd vdd sg13_lv_pmos w=1u l=0.13u
+xl5p qb q l3 vdd sg13_lv_pmos w=1u l=0.13u
+xl4n qb set gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xl5n qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * output, with a matching dummy load on q
 xo1n out qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
