@@ -49,14 +49,13 @@ if {![file exists $sequencer]} {
 }
 
 # integration settings
-# bench: the cheapest settings found to reproduce the reference run
+# bench: the settings that the benches run on; they are not yet held
+#   against the reference run (see the records). The 10 ns step limit must
+#   not exceed the co-simulator's output delay in lubeboost.sp.
 # reference: the tight run of make reference
 set numerics_sets {
-    bench     {options {method=gear reltol=1e-3 xtrtol=7} tmax 50e-9}
-    reference {options {method=gear reltol=1e-4} tmax 0.5e-9}
-    study1    {options {method=gear reltol=1e-3 xtrtol=7} tmax 50e-9}
-    study2    {options {method=gear reltol=1e-3 xtrtol=7} tmax 20e-9}
-    study3    {options {method=gear reltol=1e-3 xtrtol=7} tmax 10e-9}
+    bench     {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9}
+    reference {options {method=gear reltol=1e-4 rshunt=1e12} tmax 0.5e-9}
 }
 set numerics bench
 if {[info exists ::env(LUBEBOOST_NUMERICS)] && $::env(LUBEBOOST_NUMERICS) ne ""} {

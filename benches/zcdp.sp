@@ -3,7 +3,9 @@
 * a 1e12 ohm shunt on every node lets one mismatch sample past a stalled
 * step in the ring oscillator's enable latch
 .option method=gear rshunt=1e12
-.param ramp=8m high=0 low=0 tstep=1u
+* the ramp spans +-20 mV, more than six times the 3 mV sigma limit, so a
+* sample far out on its tail still trips inside the ramp and gives a figure
+.param ramp=20m high=0 low=0 tstep=1u
 
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 50n 0 51n {vdd})

@@ -20,9 +20,14 @@ aadc [rst_b start_b pol_b zp_b zn_b done_b] [rst_d start_d pol_d zp_d zn_d done_
 
 * sequencer, with its 100 MHz clock inside the wrapper
 * The node lists map to the wrapper's vectors most significant bit first.
-* The 1 ns output delay stands for clock to output and output buffering.
+* The 10 ns output delay stands for one clock of output registers and
+* buffering. It is at least the benches' 10 ns step limit: d_cosim then
+* delivers every output inside the step that ends after it, and never cuts
+* back a step that the analog solver has already taken. With 1 ns it cut
+* such steps, Icarus ran ahead of a retried step, and the transient stopped
+* at the late output (see the design notes).
 aseq [rst_d start_d pol_d zp_d zn_d done_d] [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d sense_p_d sense_n_d] lb_seq
-.model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=1n
+.model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=10n
 
 * logic to analog
 * 500 ps edges stand for the sequencer's outputs on their long wires to the
@@ -55,6 +60,12 @@ xtn setn_n zn_a arm_b vdd gnd sg13g2_nand2_1
 xqn trip_n setn_n keep_n vdd gnd sg13g2_nand2_1
 xkn keep_n trip_n phi2n_b vdd gnd sg13g2_nand2_1
 xen en5 phi2n_b keep_n vdd gnd sg13g2_and2_1
+* 20 fF on each node of the two trip latches, as in the detectors: a held
+* state must not move within one coarse solver step
+xctp trip_p gnd cap_cmim w=3.6u l=3.6u
+xckp2 keep_p gnd cap_cmim w=3.6u l=3.6u
+xctn trip_n gnd cap_cmim w=3.6u l=3.6u
+xckn2 keep_n gnd cap_cmim w=3.6u l=3.6u
 
 * drive rails
 xls1 phi1_b in1 vdd vp vn gnd level_shifter

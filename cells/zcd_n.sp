@@ -93,6 +93,10 @@ xl5p hb h gnd gnd sg13_lv_pmos w=0.75u l=0.13u
 xl3n hb rstb l2 vnc sg13_lv_nmos w=1.5u l=0.13u
 xl4n l2 clr l3 vnc sg13_lv_nmos w=1.5u l=0.13u
 xl5n l3 h vnc vnc sg13_lv_nmos w=1.5u l=0.13u
+* 20 fF on each latch node, as in zcd_p: a held state must not move within
+* one coarse solver step
+xch h vnc cap_cmim w=3.6u l=3.6u
+xchb hb vnc cap_cmim w=3.6u l=3.6u
 
 * output shifter, gnd and vnc to vdd and gnd
 * hv latch from vnc to vdd, then an hv inverter to vdd and gnd, so no static current

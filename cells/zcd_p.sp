@@ -73,6 +73,12 @@ xl5p qb q l3 vdd sg13_lv_pmos w=1u l=0.13u
 xl4n qb set gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xl5n qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
+* 20 fF on each latch node: a held state must not move within one coarse
+* solver step, so a wrong Newton solution across the latch costs enough
+* charge to be rejected; it adds about 0.5 ns to a decision
+xcq q gnd cap_cmim w=3.6u l=3.6u
+xcqb qb gnd cap_cmim w=3.6u l=3.6u
+
 * output, with a matching dummy load on q
 xo1n out qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xo1p out qb vdd vdd sg13_lv_pmos w=0.75u l=0.13u

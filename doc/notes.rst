@@ -113,29 +113,66 @@ Clock edges cost analog timepoints
     inside the co-simulation wrapper.
 
 Detector latch flipped by coarse time steps
-    With ngspice's truncation tolerance at 3 or more, a step of about 1 ns
-    jumped a detector clock edge and the solver settled the set-reset latch
-    in its other state, so rectifiers opened at 0.2 to 0.8 A. At 2 the trips
-    came at -5 mA. At 1 the transient stalled at M1's turn-off. The bench uses
-    2, with the trapezoidal method, which took a third of the CPU time of
-    gear at the same tolerance.
+    With trapezoidal integration and a truncation tolerance of 3 or more, a
+    step of about 1 ns jumped a detector clock edge and the solver settled
+    the set-reset latch in its other state, so rectifiers opened at 0.2 to
+    0.8 A. The first detectors also read an undecided StrongARM as a trip,
+    because the latch's nor gates took both outputs falling together as a
+    set. Each detector now passes only a settled decision: its set gate needs
+    one StrongARM output low with the other back high, and the latch behind
+    it is a static cmos latch that only a settled set, a settled reset or the
+    clear can move. The latch clears while the sequencer does not sense that
+    detector, so every discharge starts from no trip.
 
 Detector trips early now and then
-    In some cycles a detector opens its rectifier at 0.4 to 0.9 A. The cycle
-    is lost and the next one restarts off the valley, which costs harvest and
-    efficiency at the slow and fast corners and shows as large turn-off
-    currents. In a short run at typical a truncation tolerance of 2 removed
-    the trips that a tolerance of 3 or more showed, so the cause may be the
-    simulator's steps across a clock edge rather than the circuit. This is
-    open. The next step is a detector run at the whole converter's
-    conditions with a tight tolerance, and a latch that holds its state
-    across the precharge edge by design.
+    In the first circuit a detector opened its rectifier at 0.4 to 0.9 A in
+    some cycles at the slow and fast corners. The cycle was lost and the next
+    one restarted off the valley. The settled-decision latch above is the
+    fix in the circuit. Whether it removes every early trip is shown only by
+    the whole-converter runs at every corner, which are listed as open in the
+    pending list until they have been run on this circuit.
 
-1 kohm detector inputs stalled the transient
-    With 1 kohm input resistors zcd_p's clamp and kickback drove the switch
-    node hard enough that the whole-converter transient stalled in a
-    discharge at typical. The resistors are back at 5 kohm, which passed the
-    same runs.
+A held latch flipped in a quiet precharge
+    With the settled-decision latch alone, the power bench at typical, +1.0 V
+    (gear, reltol 1e-3, truncation tolerance 7) still opened M4 at 1.67 A,
+    0.05 us into the first discharge: zcd_p's latch went from no trip to
+    trip inside one 0.3 ns step while its clock was low and neither set nor
+    reset moved. No circuit force moves a static latch there; the solver
+    accepted a Newton solution on the latch's other side, because the
+    charge that the flip moves on a node of a few femtofarads stays within
+    a loose truncation tolerance. The same deck with a tolerance of 2 ran
+    cleanly through the whole discharge, at 3.2 times the CPU time (721
+    against 223 s to 8 us). The fix is in the circuit: 20 fF of cap_cmim on
+    each node of zcd_p's and zcd_n's latches and of the two trip latches at
+    the top level, so a flip costs enough charge to be rejected, and a
+    coupled spike has margin too. With them the deck at tolerance 7 ran to
+    12 us and zcd_p tripped at +8 mA (runs by hand of the power bench's
+    corner deck, schematic).
+
+A stalled transient near a switching edge
+    Runs of the power bench stopped with "Timestep too small" (a step of
+    6.25e-20 s, an eighth of ngspice's smallest step) near M1's turn-off or
+    in the dead time before M5 turns on, with 1.7 A in the inductor. In the
+    trim search at typical, +1.0 V, the stop came at 4.346 us, exactly the
+    co-simulator's 1 ns output delay after an Icarus output at 4.345 us, and
+    right after d_cosim's "time reversal" message. d_cosim runs Icarus to
+    the end of each step that the analog solver has taken; when Icarus
+    reports an output more than its output delay before that end, d_cosim
+    cuts the step back to the output. The retried step was cut shorter
+    still by the hard edge, Icarus stood ahead of it, and the late output
+    left the solver with no step that converged. The fix is to make the
+    cut-back impossible: the co-simulator's output delay is now 10 ns and
+    the benches' step limit 10 ns, so every output falls within the delay
+    of the end of its step and is delivered without cutting it. The 10 ns
+    stands for one clock of output registers; the sequencer's dead times
+    and on-time count in clocks from the same delayed outputs, so they do
+    not move. The stopped search deck, run by hand, ran through with it
+    (on-time 4.1665 us) and still stopped without it. Before that, two
+    other trials did not remove the stops and were taken out: about 1 kohm
+    of rppd between each bridge and its buffer, and abstol 1e-9 with vntol
+    1e-4 (a run by hand at -1.0 V stopped with them at 4.379 us and ran
+    through with ngspice's defaults, but the defaults alone stopped again
+    later in the search at +1.0 V).
 
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a

@@ -62,6 +62,72 @@ converter at the typical corner (schematic):
 Further cuts need fewer switching stages in a ring period (a three-stage
 ring) or a shorter bench, and are not made yet.
 
+Cost of the circuit with the counted window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Profile of the power bench's own deck at typical, +1.0 V EMF, from an
+open-circuit Cin, run by hand to 12.2 us and to 5.0 us with ngspice's
+``rusage all`` (schematic, commit after 1845bfc with the bridge wires).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Timepoints a microsecond
+   * - charge (phi1 high, ring stopped)
+     - 20
+   * - discharge with the ring running
+     - 2,000 to 2,200
+   * - edges around M1's turn-off and restart
+     - 430 to 680 in the half microsecond that holds them
+
+To 5.0 us (charge and the first 0.65 us of discharge) the gear run took
+22,714 transient iterations for 1,782 accepted and 1,179 rejected timepoints,
+about 13 Newton iterations for each accepted one, at 2.2 ms an iteration.
+The operating point took another 7,473 iterations (16 s) in each ngspice
+process. These settings were tried on that deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings (all gear, reltol 1e-3, xtrtol 7, 50 ns step limit)
+     - Transient iterations
+     - Rejected timepoints
+     - Transient CPU s
+   * - as they were
+     - 22,714
+     - 1,179
+     - 50.5
+   * - itl4 = 30
+     - 22,714
+     - 1,179
+     - 50.3
+   * - trapezoidal instead of gear
+     - 19,139
+     - 1,128
+     - 43.5
+   * - abstol 1e-9, vntol 1e-4
+     - 14,460
+     - 776
+     - 36.5
+   * - maxord 1
+     - ngspice aborted
+     -
+     -
+
+abstol 1e-9 and vntol 1e-4 were the bench's settings for a few runs. They
+stopped the transient near switching edges (design notes, "A stalled
+transient near a switching edge") and were taken out: the bench now runs
+gear, reltol 1e-3 and a truncation tolerance of 7 with ngspice's default
+abstol and vntol, plus a 1e12 ohm shunt on every node. None of these
+settings has been held against ``make reference`` yet; that stands in
+signoff/pending.
+
+rin at typical, +0.2 V EMF, on the abstol 1e-9 and vntol 1e-4 settings:
+25 CPU-seconds a switching cycle (``cpu_s_per_cycle``, 150 CPU-s for the
+whole run with its trim search; ``signoff sim signoff/lubeboost.toml rin
+--corner tt --at emf=0.2``, schematic, before the latch capacitors).
+
 Continuous integration
 ----------------------
 
