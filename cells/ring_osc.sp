@@ -14,10 +14,14 @@ xml2 en n0 enq gnd sg13_lv_nmos w=0.3u l=0.13u
 xml3 en n0b enq vdd sg13_lv_pmos w=0.45u l=0.13u
 xml4 enqb enq gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 xml5 enqb enq vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xml6 enq enqb kn gnd sg13_lv_nmos w=0.15u l=0.13u
-xml7 kn n0b gnd gnd sg13_lv_nmos w=0.15u l=0.13u
-xml8 enq enqb kp vdd sg13_lv_pmos w=0.15u l=0.13u
-xml9 kp n0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+* keeper: a minimum inverter restores enq from enqb and a transmission gate
+* closes the loop while n0 is low. Every node is driven or joined to a
+* driven node; a clocked keeper stack left its middle node floating and
+* kicked 0.3 V below ground by n0b, and the transient stalled there.
+xml6 fb enqb gnd gnd sg13_lv_nmos w=0.15u l=0.13u
+xml7 fb enqb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xml8 enq n0b fb gnd sg13_lv_nmos w=0.15u l=0.13u
+xml9 enq n0 fb vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * stage 0, starved nand
 * 0.5u/0.5u switches set the stage load, about 60 mhz at tt with 2.5 uA a stage

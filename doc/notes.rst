@@ -174,6 +174,27 @@ A stalled transient near a switching edge
     through with ngspice's defaults, but the defaults alone stopped again
     later in the search at +1.0 V).
 
+Stops in clocked discharges
+    With the co-simulator's cut-backs gone, the whole-converter runs of
+    commit e08eb4a still stopped with "Timestep too small" (a step of
+    1.25e-20 s), now in the middle of discharges, while the ring oscillator
+    clocks a detector and nothing in the power stage switches: 4 of 6
+    power runs, 9 of 10 mismatch seeds at +1.0 V and 12 of the 17 rin runs
+    that ended (signoff run on a copy of e08eb4a, stopped before its end to
+    leave time for CI). The stop is repeatable deck for deck: slow +1.0 V
+    stopped at 6.830 us by hand too, and also with itl4 = 100; trapezoidal
+    integration stopped at 6.631 us and gmin = 1e-10 at 7.030 us. All nodes
+    saved over the last 30 ns showed the ring switching, and one node out
+    of range: the middle of the ring enable latch's clocked keeper stack,
+    floating between two off transistors and kicked to -0.30 V by n0b. The
+    keeper is now an inverter closed through a transmission gate, with no
+    floating node. With it the same decks went further but still stopped:
+    slow +1.0 V at 7.157 us and typical +1.0 V at 20.78 us instead of 13.98
+    us. The node or device behind these stops is not found yet; ngspice
+    names no node, so the collapse comes from the truncation-error limit,
+    not from Newton. This is open, and every converter row stands in
+    signoff/pending because of it.
+
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a
     stalled run, and signoff voids any run whose output carries such text,
