@@ -12,8 +12,12 @@ and C2 from a second review of the plan and the specification. A run named
 Figures at the typical corner
 -----------------------------
 
-From the CI run of ``signoff run signoff/lubeboost.toml`` on commit 2dd640e
-(schematic):
+From ``signoff run signoff/lubeboost.toml`` on a copy of commit e08eb4a
+(schematic), stopped after its converter runs to leave time for CI. The
+nominal power runs at typical stopped before their end (design notes,
+"Stops in clocked discharges"), so the power figures below come from the
+one mismatch seed at +1.0 V that ran through (seed 7, a mismatch draw, not
+the nominal circuit).
 
 .. list-table::
    :header-rows: 1
@@ -23,30 +27,36 @@ From the CI run of ``signoff run signoff/lubeboost.toml`` on commit 2dd640e
      - -EMF
      - Run
    * - inductor current at each M1 turn-on, 0.2 V EMF (R1 target 5 mA)
-     - -22.2 and -22.7 mA
-     - -5.0 and -3.5 mA
+     - -0.0, 12.7, 21.0, 15.0, 16.4, 16.2 mA
+     - -0.2, -17.1, -26.3, -20.9, -18.8, -19.8 mA
      - rin, tt, +-0.2 V
    * - inductor current at each M1 turn-on, 1.0 V EMF
-     - -17.0 to -17.1 mA
-     - -12.3 to -12.4 mA
-     - power, tt, +-1.0 V
-   * - peak hv oxide voltage, worst device
-     - 3.18 V (power_stage ``xd2p``)
-     - 3.27 V (zcd_n ``xs1p``)
-     - power, tt, +-1.0 V
+     - 0.2, 0.4, 5.8, 8.9, 11.4 mA
+     - no figure: the run stopped
+     - power, tt, +1.0 V, seed 7
+   * - peak hv oxide voltage over every hv device
+     - 3.25 V (rin at +0.2 V and +0.5 V; power seed 7)
+     - 3.25 V (rin at -0.2 V)
+     - rin, tt; power, tt, seed 7
+   * - peak lv oxide voltage over every lv device (no row yet)
+     - 1.85 V (rin at +0.2 V)
+     - 1.66 V (rin at -0.2 V)
+     - rin, tt
    * - VP mean and peak
-     - 1.4514 V, 1.4570 V
-     - 1.4500 V, 1.4505 V
-     - power, tt, +-1.0 V
+     - 1.4515 V, 1.4571 V
+     - no figure
+     - power, tt, +1.0 V, seed 7
    * - VN mean and peak
      - -1.4500 V, -1.4505 V
-     - -1.4514 V, -1.4573 V
-     - power, tt, +-1.0 V
+     - no figure
+     - power, tt, +1.0 V, seed 7
 
-The restart current at +0.2 V EMF misses the 5 mA target of R1, so M1
-restarts about 22 mA past the valley. The plan's fallback (DEAD2 ends when
-both detectors see the switch node between the rails) is not built yet. Rin
-at 0.2 V EMF is 1.118 ohm there, inside its limit.
+The first M1 turn-on of each run starts from rest; the later ones restart
+12 to 26 mA past the valley at 0.2 V EMF, against R1's 5 mA target. The
+fallback that is built (DEAD2 ends once both detectors put the switch node
+between the rails) does not yet bring it within 5 mA. Rin at 0.2 V EMF is
+0.958 and 0.926 ohm there, inside its limit. lv devices see up to 1.85 V,
+above their 1.65 V rating; the project row for it comes with the next issue.
 
 Review table
 ------------

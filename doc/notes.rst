@@ -184,16 +184,18 @@ Stops in clocked discharges
     leave time for CI). The stop is repeatable deck for deck: slow +1.0 V
     stopped at 6.830 us by hand too, and also with itl4 = 100; trapezoidal
     integration stopped at 6.631 us and gmin = 1e-10 at 7.030 us. All nodes
-    saved over the last 30 ns showed the ring switching, and one node out
-    of range: the middle of the ring enable latch's clocked keeper stack,
-    floating between two off transistors and kicked to -0.30 V by n0b. The
+    saved over the last 30 ns of the slow deck were read: the nodes that
+    moved most in the last step were the ring's, and of the lv blocks'
+    nodes one was out of range: the middle of the ring enable latch's
+    clocked keeper stack, floating between two off transistors and kicked
+    to -0.30 V by n0b. The
     keeper is now an inverter closed through a transmission gate, with no
     floating node. With it the same decks went further but still stopped:
     slow +1.0 V at 7.157 us and typical +1.0 V at 20.78 us instead of 13.98
     us. The node or device behind these stops is not found yet; ngspice
-    names no node, so the collapse comes from the truncation-error limit,
-    not from Newton. This is open, and every converter row stands in
-    signoff/pending because of it.
+    names no node, which suggests that the truncation-error limit rather
+    than Newton drives the step down; that is not confirmed. This is open,
+    and every converter row stands in signoff/pending because of it.
 
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a

@@ -128,6 +128,45 @@ rin at typical, +0.2 V EMF, on the abstol 1e-9 and vntol 1e-4 settings:
 whole run with its trim search; ``signoff sim signoff/lubeboost.toml rin
 --corner tt --at emf=0.2``, schematic, before the latch capacitors).
 
+Cost with latch capacitors and a 10 ns step limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/lubeboost.toml -j 6`` on a copy of commit
+e08eb4a (schematic, six runs at a time on this machine's 8 cores), the runs
+that ran through printed these CPU seconds a switching cycle
+(``cpu_s_per_cycle``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU s a cycle
+     - CPU s for the run
+   * - power, tt, +1.0 V, mismatch seed 7 (5 cycles)
+     - 135
+     - 809
+   * - rin, tt, +0.2 V (6 cycles)
+     - 101
+     - 705
+   * - rin, tt, -0.2 V
+     - 116
+     - 809
+   * - rin, tt, +0.5 V
+     - 122
+     - 852
+   * - rin, slow, +0.5 V
+     - 95.3
+     - 667
+   * - rin, fast, +0.2 V
+     - 51.5
+     - 361
+
+The aim of 15 CPU-seconds a cycle is missed by a factor of 3.4 to 9. The
+detector clock runs through the whole discharge until two trips in a row
+have been counted, and rin's and a seed's runs are only five or six cycles
+long, so most of their cycles pay for a clocked discharge; the 10 ns step
+limit adds about 400 timepoints to each on-time.
+
 Continuous integration
 ----------------------
 
@@ -176,3 +215,18 @@ yet.
        trapezoidal rule first and damped ones on a stall
      - typical met (83.7 and 81.2%), fast +1.0 V 65.7% and slow -1.0 V 66.9%
        with early trips (power, CI run of 2dd640e), schematic
+
+The CI run of commit 1845bfc, from an earlier session, ended in SIGNOFF FAIL
+after 2,305 s: the trim search of power at tt +1.0 V stopped at M1's
+turn-off right after a co-simulator time reversal, and the planted fault
+zcd_p_narrow_pair gave no value instead of a failing one.
+
+The CI run of commit 14bfc5e (.ci/run on a clean clone with an empty HOME,
+bash's ``time`` around it) ended in SIGNOFF OPEN with exit 0: every failing
+item is on the pending list and the planted fault zcd_p_short_latch is
+caught. It took 97 minutes of wall time on this machine's 8 cores and 710
+CPU-minutes (706.7 user, 3.2 system), against the aims of 30 minutes and
+200 CPU-minutes, both missed. A 2-core machine would need about 6 hours.
+The cost is in the whole-converter runs: 49 runs of up to 30 minutes each,
+which the stops in clocked discharges cut short in about half the cases.
+

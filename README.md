@@ -28,31 +28,34 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout). Unless marked, it is from the CI run of `signoff run signoff/lubeboost.toml` on commit 2dd640e (.ci/run on a clean clone). The offset_p figure is from `signoff sim signoff/lubeboost.toml zcdp --samples 30` on the final commit, whose zcdp bench adds a 1e12 ohm node shunt. Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 14bfc5e (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`), unless marked. Rows not met stand in signoff/pending with their reasons.
+
+The whole-converter transient still stops with "Timestep too small" in the middle of many clocked discharges (design notes, "Stops in clocked discharges"). A stopped run gives no figure, so every converter row is open, and the figures below are those of the runs that ran through. Where a run ran through, the converter did its job: at typical, +1.0 V, mismatch seed 3 harvested 85.5% and turned its rectifiers off at -15.3 to -14.1 mA; at fast, +1.0 V, the nominal circuit harvested 89.7%, though two of its rectifier turn-offs came at 1265 and 100 mA. A run that passes the bench's 30-minute limit is stopped and gives no figure either ("timed out").
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 83.7 / 81.2% | | | met |
-| harvest | >= 74.5% | 83.7 / 81.2% | 83.2 / 66.9% | 65.7 / 84.4% | pending |
-| rin (six EMFs) | 0.85 to 1.15 ohm | 1.051 to 1.118 | 1.052 to 1.111 | 0.971 to 1.126 | met |
-| efficiency | >= 75% | 83.9 / 81.4% | 83.3 / 67.1% | 66.2 / 84.5% | pending |
-| turnoff | +-150 mA | -9.0 to -6.4 / -399 mA | -7.2 to -0.8 / -923 mA | -10.3 / 7.1 to 9.7 mA | pending |
-| turnoff_mismatch (10 seeds each) | +-150 mA | -38 to +864 / -4.5 to +51 mA | | | pending |
-| control_power | <= 0.5 mW | 0.053 / 0.062 mW | | | met |
-| startup | <= 10 cycles | 1 / 3 | 1 / 6 | 4 / 1 | met |
-| offset_p (sigma, 30 seeds) | <= 3 mV | 2.61 mV | | | met |
-| offset_n (sigma, 30 seeds) | <= 3 mV | 2.24 mV | | | met |
-| ontime_stability | >= 60 deg | 80.5 | 82.8 | 75.9 | met |
-| ontime_startup | <= 10 us | 0.013 | 0.589 | 0.27 | met |
-| hv_oxide (project) | <= 3.3 V | 3.18 / 3.27 V | 2.99 / 3.03 V | 3.55 / 3.57 V | pending |
-| crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 1 ns | | | pending |
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | stopped / stopped | | | pending |
+| harvest | >= 74.5% | stopped / stopped | stopped / stopped | 89.7% / timed out | pending |
+| rin (six EMFs) | 0.85 to 1.15 ohm | 0.940 to 1.057 (3 of 6 ran through) | 0.920, 1.043 (2 of 6) | 0.970 to 1.047 (4 of 6) | pending |
+| turnoff | +-150 mA | stopped | stopped | -2.6 to +1265 mA (two above 90 mA, the rest within +-7 mA) / timed out | pending |
+| efficiency | >= 75% | stopped | stopped | 86.3% / timed out | pending |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | +1.0 V: seed 3 -15.3 to -14.1 mA, 9 seeds stopped; -1.0 V: 8 seeds -25.8 to +43.9 mA except one turn-off at -768 mA (seed 4), 2 seeds stopped | | | pending |
+| control_power | <= 0.5 mW | stopped | | | pending |
+| startup | <= 10 cycles | stopped | stopped | 4 / timed out | pending |
+| hv_oxide (project) | <= 3.3 V | 3.25 V (rin) | 2.97 V (rin) | 3.52 V (power, rin) | pending |
+| offset_p (sigma, 30 seeds) | <= 3 mV | 2.60 mV | | | met |
+| offset_n (sigma, 30 seeds) | <= 3 mV | 3.16 mV | | | pending |
+| ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
+| ontime_startup | <= 10 us | 0.121 | 0.557 | 0.273 | met |
+| crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 0 ns | | | met |
 | crossing_polarity (project) | >= 1 | 1 / 2 | | | met |
-| supply_ramp_off (project) | <= 0.3 V | 0 V | 0 V | 0.0007 V | met |
+| supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
 | supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
-| efficiency_stretch | >= 85% (stretch) | 83.9 / 81.4% | | | not met, gates nothing |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
-The misses at the slow and fast corners, and the large turn-off currents, come from early detector trips: now and then a detector opens its rectifier at 0.4 to 0.9 A, the cycle is lost and the next one restarts off the valley. Whether the trip is the circuit's or the simulator's is not settled. A tighter truncation tolerance removed it in a short run at typical (see the design notes), and that is the first thing to settle next. The hv oxide rows miss at the fast corner because the VN..VP inverters see 3.2 V of supply there and overshoot past 3.3 V.
+The planted fault zcd_p_short_latch (the StrongARM's nmos latch pair at minimum length) is caught: offset_p rises to 3.86 mV. The planted fault zcd_p_narrow_pair is a listed miss: with the pair a tenth as wide, 4 of 30 samples never trip, so offset_p gives no value rather than a failing one. That CI run ended in SIGNOFF OPEN after 97 minutes of wall time and 710 CPU-minutes on this machine's 8 cores.
+
+The hv oxide row misses at the fast corner (3.52 V); the lv devices see up to 1.85 V at typical (rin, +0.2 V, run of e08eb4a), above their 1.65 V rating, and have no row yet.
 
 ## Changes to the published circuit
 
@@ -79,7 +82,7 @@ The design follows the split-capacitor converter of *Energy Harvesting IC Design
 | rst_n, start | in | VDD | asynchronous reset, and start on a rising edge |
 | trim3 to trim0 | in | VDD | on-time trim code |
 
-The 100 MHz sequencer clock is generated on the digital side of the co-simulation (rtl/sequencer_cosim.sv), because no analog block sees it and its edges would otherwise cost analog timepoints.
+The 100 MHz sequencer clock is generated on the digital side of the co-simulation (rtl/sequencer_cosim.sv), because no analog block sees it and its edges would otherwise cost analog timepoints. The sequencer's outputs reach the analog side 10 ns after the clock edge that sets them, one clock of output registers, which is also the benches' step limit, so the co-simulator never has to cut back a step that the analog solver has taken.
 
 ## Building and testing
 
