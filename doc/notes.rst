@@ -167,7 +167,7 @@ A stalled transient near a switching edge
     stands for one clock of output registers; the sequencer's dead times
     and on-time count in clocks from the same delayed outputs, so they do
     not move. The stopped search deck, run by hand, ran through with it
-    (on-time 4.1665 us) and still stopped without it. Before that, two
+    (on-time 4.1665 us, schematic) and still stopped without it. Before that, two
     other trials did not remove the stops and were taken out: about 1 kohm
     of rppd between each bridge and its buffer, and abstol 1e-9 with vntol
     1e-4 (a run by hand at -1.0 V stopped with them at 4.379 us and ran
@@ -180,8 +180,8 @@ Stops in clocked discharges
     1.25e-20 s), now in the middle of discharges, while the ring oscillator
     clocks a detector and nothing in the power stage switches: 4 of 6
     power runs, 9 of 10 mismatch seeds at +1.0 V and 12 of the 17 rin runs
-    that ended (signoff run on a copy of e08eb4a, stopped before its end to
-    leave time for CI). The stop is repeatable deck for deck: slow +1.0 V
+    that ended (signoff run on a copy of e08eb4a, schematic, stopped
+    before its end to leave time for CI). The stop is repeatable deck for deck: slow +1.0 V
     stopped at 6.830 us by hand too, and also with itl4 = 100; trapezoidal
     integration stopped at 6.631 us and gmin = 1e-10 at 7.030 us. All nodes
     saved over the last 30 ns of the slow deck were read: the nodes that
@@ -206,7 +206,9 @@ A retried run was voided by its own message
 One zcdp seed stalled in the ring oscillator's enable latch
     Sample 17 stopped with too small a step at node ``xring.n0b``. A 1e12 ohm
     shunt on every node of that bench lets it through, and the 30-seed sigma
-    is 2.61 mV.
+    is 2.61 mV. The enable latch's floating keeper node, found later in the
+    whole converter (see "Stops in clocked discharges"), is now gone; the
+    shunt stays in the bench, as no zcdp run without it has been made since.
 
 A stop condition leaves two messages
     The search run stops when M1 first turns off, and ngspice then prints a
