@@ -18,6 +18,8 @@ xml5 enqb enq vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 * closes the loop while n0 is low. Every node is driven or joined to a
 * driven node; a clocked keeper stack left its middle node floating and
 * kicked 0.3 V below ground by n0b, and the transient stalled there.
+* All four are minimum size: the keeper only holds enq, and is open while
+* the 0.3u/0.45u input gate drives it, so it never fights that gate.
 xml6 fb enqb gnd gnd sg13_lv_nmos w=0.15u l=0.13u
 xml7 fb enqb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xml8 enq n0b fb gnd sg13_lv_nmos w=0.15u l=0.13u
