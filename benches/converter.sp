@@ -67,6 +67,17 @@ xdut vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
 
 .ic v(vi)={vi_start} v(vp)={vrail} v(vn)={-vrail} v(shp)={vrail} v(shn)={-vrail}
 
+* step pacer, numerics only and no part of the design
+* While ro_en is high the ring oscillator, the clock gates and a detector
+* switch every few ns. A solver step of 1 ns or more across those edges let
+* Newton's method wander until the kit's PSP model returned NaN, which no
+* retry of the step clears, and the run stopped with too small a step
+* (design notes, "Stops in clocked discharges"). A 150 MHz sine on 1 pF,
+* switched by ro_en, holds the truncation-error step near 0.5 ns while the
+* ring runs. The source only senses ro_en_b and drives its own node.
+bpace pace 0 v=v(xdut.ro_en_b)*sin(2*3.14159265*150e6*time)
+cpace pace 0 1p
+
 * numerics of the sign-off benches
 .option method=gear reltol=1e-3
 

@@ -68,20 +68,23 @@ set integration [dict get $numerics_sets $numerics options]
 set tmax [dict get $numerics_sets $numerics tmax]
 
 # run length by switching cycles
-# A start-up run goes from an open-circuit Cin and needs 14 cycles, so that
-# a start-up over 10 cycles shows; a mismatch sample and rin start from the
-# steady terminal voltage.
+# Every run starts with Cin at the steady terminal voltage, EMF/2. From an
+# open-circuit Cin the first discharges last about 9 us at 1.0 V EMF, all
+# of it clocked, which cost about 20 minutes of a typical run and left no
+# time for a steady tail within the bench's limit (records, "Cost with the
+# step pacer"). The start-up from an open-circuit Cin is not run here.
+# The nominal power run holds eight cycles, so a start-up of up to six
+# cycles still leaves a steady tail of two; a mismatch sample holds five.
 set target_ton 4.2e-6
 set min_cycles 0
 switch $mode {
     power {
+        set vi_start [expr {$emf / 2.0}]
         if {$seed ne ""} {
             set switching_cycles 5
-            set vi_start [expr {$emf / 2.0}]
         } else {
-            set switching_cycles 15
-            set min_cycles 14
-            set vi_start $emf
+            set switching_cycles 8
+            set min_cycles 6
         }
     }
     rin {
@@ -95,10 +98,6 @@ switch $mode {
 }
 set cycle_estimate [expr {$target_ton * (1.0 + abs($emf) / 2.0 / ($vrail - abs($emf) / 2.0)) + 60e-9}]
 set stop_time [expr {0.3e-6 + ($switching_cycles + 0.5) * $cycle_estimate}]
-if {$mode eq "power" && $seed eq ""} {
-    # the first cycles from an open-circuit Cin discharge for longer
-    set stop_time [expr {$stop_time + 6e-6}]
-}
 set fixed_code 8
 set max_restart_ma 50.0
 set period_tolerance 0.05

@@ -181,21 +181,41 @@ Stops in clocked discharges
     clocks a detector and nothing in the power stage switches: 4 of 6
     power runs, 9 of 10 mismatch seeds at +1.0 V and 12 of the 17 rin runs
     that ended (signoff run on a copy of e08eb4a, schematic, stopped
-    before its end to leave time for CI). The stop is repeatable deck for deck: slow +1.0 V
-    stopped at 6.830 us by hand too, and also with itl4 = 100; trapezoidal
-    integration stopped at 6.631 us and gmin = 1e-10 at 7.030 us. All nodes
-    saved over the last 30 ns of the slow deck were read: the nodes that
-    moved most in the last step were the ring's, and of the lv blocks'
-    nodes one was out of range: the middle of the ring enable latch's
-    clocked keeper stack, floating between two off transistors and kicked
-    to -0.30 V by n0b. The
-    keeper is now an inverter closed through a transmission gate, with no
-    floating node. With it the same decks went further but still stopped:
-    slow +1.0 V at 7.157 us and typical +1.0 V at 20.78 us instead of 13.98
-    us. The node or device behind these stops is not found yet; ngspice
-    names no node, which suggests that the truncation-error limit rather
-    than Newton drives the step down; that is not confirmed. This is open,
-    and every converter row stands in signoff/pending because of it.
+    before its end to leave time for CI). A floating node in the ring
+    enable latch's keeper was found and removed (commit 14bfc5e); the
+    runs then went further but still stopped: slow +1.0 V at 7.157 us and
+    typical +1.0 V at 20.78 us.
+
+    Cause, found on the slow +1.0 V deck of the power bench (schematic,
+    commit 4e9349a), which stops at 7.157 us every time: the deck was run
+    by hand with the kit's compiled PSP and r3_cmc models loaded through a
+    wrapper outside the project that logged each model evaluation (time,
+    terminal voltages, residuals). After an accepted point at 7.1565 us the
+    solver tried a 1.23 ns step while the ring, the clock gates and zcd_p
+    switched. Newton's method wandered by volts in those blocks for 16
+    iterations, then diverged (3 kV at iteration 17, 2e7 V at iteration
+    21), and from iteration 22 the PSP model returned NaN. The solver cut
+    the step twelve times down to 1e-19 s, but each retry starts from the
+    last failed iterate, which held NaN, so every iteration of every retry
+    was NaN and the run ended. ngspice names no node because NaN passes
+    its node test. Counted on the same deck over 4.45 to 5.5 us (the first
+    microsecond of a clocked discharge): 23 failed steps, most of them
+    1.0 to 1.5 ns long; each failed step costs 100 iterations, and one in
+    some hundreds diverges far enough to give NaN.
+
+    Fix: a step pacer in the test circuit (numerics only, no part of the
+    design), a 150 MHz sine on 1 pF switched by ro_en, which holds the
+    truncation-error step near 0.5 ns while the ring runs. On the same
+    deck and window it gave 5 failed steps instead of 23 and 29,231
+    Newton iterations instead of 30,247; at 300 MHz, 4 and 30,935. Tighter
+    settings cost more for less: a truncation tolerance of 2 gave 5 failed
+    steps for 44,826 iterations, of 1 gave 8 for 54,123, and reltol 1e-4
+    gave 1 failed step in the first 0.64 us for 69,102 iterations. The
+    three failed steps logged in full at small steps (66 to 142 ps, one
+    without the pacer and two with it) were of another kind: every node
+    settled within 5 to 9 iterations, yet the step was not accepted within
+    100 iterations, and none held NaN. What keeps such a step from being
+    accepted is not found.
 
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a
@@ -310,3 +330,15 @@ Icarus limits
     ``$isunknown`` on a concatenation reported unknown with every bit known,
     and ``inside`` is not supported. The testbenches apply ``$isunknown`` to a
     named vector and use a range function.
+
+Whole clocked discharges set the cost of a run
+    Until two trips in a row were counted the ring ran through the whole
+    discharge, so every run paid for two clocked discharges before its
+    window opened, and a microsecond with the ring running costs about ten
+    times a microsecond without it (records, "Cost with the step pacer").
+    With one trip counted the window now opens at half the last discharge
+    less the margin; the sequencer testbench checks it on a 102-clock
+    discharge (window at 35 clocks with one trip counted, at 86 with two)
+    and a discharge that then falls back to 32 clocks, whose trip waits
+    for the window. A discharge that shortens by more than half from the
+    first counted cycle to the next trips late by the difference.

@@ -167,6 +167,86 @@ have been counted, and rin's and a seed's runs are only five or six cycles
 long, so most of their cycles pay for a clocked discharge; the 10 ns step
 limit adds about 400 timepoints to each on-time.
 
+Cost with the step pacer
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Profile of the power bench's slow +1.0 V deck (schematic, commit 4e9349a,
+started from an open-circuit Cin), run by hand to 5.5 us with the kit's
+models loaded through a wrapper outside the project that counted model
+evaluations (design notes, "Stops in clocked discharges"). One Newton
+iteration evaluates 452 PSP instances and takes about 3.4 ms here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings, 4.45 to 5.5 us (ring running)
+     - Attempted steps
+     - Newton iterations
+     - Failed steps (100 iterations each)
+   * - bench (gear, reltol 1e-3, xtrtol 7, 10 ns limit)
+     - 3,629
+     - 30,247
+     - 23
+   * - bench, truncation tolerance 2
+     - 7,897
+     - 44,826
+     - 5
+   * - bench, truncation tolerance 1
+     - 10,826
+     - 54,123
+     - 8
+   * - bench with reltol 1e-4 (to 5.09 us only)
+     - 16,874
+     - 69,102
+     - 1
+   * - bench with the step pacer at 150 MHz
+     - 4,249
+     - 29,231
+     - 5
+   * - bench with the step pacer at 300 MHz
+     - 5,441
+     - 30,935
+     - 4
+
+The charge before it (0 to 4.45 us, ring stopped) took 736 steps and 3,030
+iterations on the bench's settings. A microsecond with the ring running
+costs about ten times a microsecond of charge, so the clocked discharges set
+the cost of a run. From an open-circuit Cin the first discharges at 1.0 V
+EMF last about 9 us (the peak current is about 2 A), and a typical power run
+from there with the pacer had reached only 8.6 us after 10 minutes; every run now starts
+with Cin at EMF/2.
+
+Whole runs, ``signoff sim signoff/lubeboost.toml power --corner tt --at
+emf=E --samples 0`` on the working tree after commit 4e9349a with the step
+pacer and the start at EMF/2 (schematic, eight cycles, four or five runs at
+a time on this machine's 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU s a cycle
+     - CPU s for the run
+   * - power, tt, +1.0 V, half window after one counted trip
+     - 88.4
+     - 796
+   * - power, tt, -1.0 V, half window after one counted trip
+     - 117
+     - 1,057
+   * - power, tt, -1.0 V, ring throughout until two counted trips
+     - 130
+     - 1,166
+
+The aim of 15 CPU-seconds a cycle stays missed, by a factor of 6 to 8.
+The half window (the sequencer's window opens at half the last discharge
+less the margin once one trip is counted) took 10% off the -1.0 V run.
+With the pacer the stops became rarer but did not end. Of the five power
+runs made with it from EMF/2, two stopped: typical +1.0 V with the ring
+throughout until two counted trips at 31.0 us, and slow +1.0 V with the
+half window at 20.1 us; the other three ran through. Three runs from an
+open-circuit Cin were stopped by hand after about 10 minutes; the slow one
+had passed 7.157 us, where that deck stopped without the pacer.
+
 Continuous integration
 ----------------------
 

@@ -51,7 +51,7 @@ module sequencer #(
   logic polq_next, start_edge, trip, between, done_seen, pol_seen, timeout;
   logic [COUNT_BITS-1:0] discharge_limit;
   logic [COUNT_BITS-1:0] last_count, last_count_next, previous_count, previous_count_next;
-  logic [COUNT_BITS-1:0] change, guard, window_open;
+  logic [COUNT_BITS-1:0] change, guard, guard_first, window_open;
   logic [1:0] counted, counted_next;
   logic fresh, fresh_next;
 
@@ -87,10 +87,18 @@ module sequencer #(
   // It opens before the last discharge's trip by the margin plus twice the
   // change between the last two discharges, so a discharge that shortens
   // from cycle to cycle (start-up, a slope of the EMF) still falls inside.
-  // Until two trips in a row have been counted the ring runs throughout.
+  // With one trip counted there is no change yet: the window then opens at
+  // half the last discharge less the margin, so a discharge may shorten by
+  // half before its trip falls outside. Until the first trip is counted
+  // (at start, after a time-out or a polarity change) the ring runs
+  // throughout. The half window saves about half a clocked discharge in
+  // every run that starts at steady state, the costliest part of its
+  // simulation (records, "Cost with the step pacer").
   assign change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
   assign guard = (change << 1) + COUNT_BITS'(WINDOW_MARGIN);
-  assign window_open = (counted == 2'd2 && last_count > guard) ? last_count - guard : '0;
+  assign guard_first = (last_count >> 1) + COUNT_BITS'(WINDOW_MARGIN);
+  assign window_open = (counted == 2'd2 && last_count > guard) ? last_count - guard :
+                       (counted == 2'd1 && last_count > guard_first) ? last_count - guard_first : '0;
 
   // next state
   always_comb begin

@@ -361,6 +361,23 @@ module seq_tb;
     normal_cycle(1'b1, "cycle 20 positive, second trip in a row");
     normal_cycle(1'b1, "cycle 20 positive windowed", 32 - WINDOW_MARGIN);
 
+    // a long discharge, 102 clocks to the synchronised trip: with one trip
+    // counted the ring starts at half of it less the margin, with two at
+    // the margin
+    missed_trip(300, "cycle 20a");
+    trip_clocks = 100;
+    normal_cycle(1'b1, "long discharge after a time-out");
+    normal_cycle(1'b1, "long discharge, one trip counted", 102 - (51 + WINDOW_MARGIN));
+    normal_cycle(1'b1, "long discharge, two trips counted", 102 - WINDOW_MARGIN);
+    // a discharge that falls back to 32 clocks at once trips when the ring starts
+    trip_clocks = 30;
+    @(posedge phi2) #1;
+    @(negedge phi2) #1;
+    check(clocks(phi2_rise, ro_en_rise) == 102 - WINDOW_MARGIN, "long then short: window from the last cycle");
+    check(in_range(clocks(phi2_rise, phi2_fall), 102 - WINDOW_MARGIN + 3, 102 - WINDOW_MARGIN + 5),
+          "long then short: trip held to the window");
+    all_off = phi2_fall;
+
     // on-time time-out
     stuck_done("cycle 21");
     normal_cycle(1'b1, "cycle 22 positive");
