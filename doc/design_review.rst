@@ -12,12 +12,9 @@ and C2 from a second review of the plan and the specification. A run named
 Figures at the typical corner
 -----------------------------
 
-From ``signoff run signoff/lubeboost.toml`` on a copy of commit e08eb4a
-(schematic), stopped after its converter runs to leave time for CI. The
-nominal power runs at typical stopped before their end (design notes,
-"Stops in clocked discharges"), so the power figures below come from the
-one mismatch seed at +1.0 V that ran through (seed 7, a mismatch draw, not
-the nominal circuit).
+From the CI run of commit 84d96a8 (.ci/run on a clean clone, ``signoff run
+signoff/lubeboost.toml``, schematic). Every run starts with Cin at EMF/2;
+power holds eight cycles and rin six.
 
 .. list-table::
    :header-rows: 1
@@ -27,35 +24,40 @@ the nominal circuit).
      - -EMF
      - Run
    * - inductor current at each M1 turn-on, 0.2 V EMF (R1 target 5 mA)
-     - -0.0, 12.7, 21.0, 15.0, 16.4, 16.2 mA
-     - -0.2, -17.1, -26.3, -20.9, -18.8, -19.8 mA
+     - -0.0, 12.8, 6.2, 7.1, 6.7, 17.9 mA
+     - -0.2, -17.1, -19.0, -23.4, -19.6, -23.3 mA
      - rin, tt, +-0.2 V
    * - inductor current at each M1 turn-on, 1.0 V EMF
-     - 0.2, 0.4, 5.8, 8.9, 11.4 mA
-     - no figure: the run stopped
-     - power, tt, +1.0 V, seed 7
+     - 0.2, 2.8, 5.4, 4.6, 3.6, 14.4, 4.4, 6.0 mA
+     - -0.6, -11.5, -17.3, -15.8, -14.8, -12.1, -13.6, -14.9 mA
+     - power, tt, +-1.0 V
+   * - inductor current at each rectifier turn-off, 1.0 V EMF
+     - -0.4 to 5.1 mA
+     - 5.3 to 12.1 mA
+     - power, tt, +-1.0 V
    * - peak hv oxide voltage over every hv device
-     - 3.25 V (rin at +0.2 V and +0.5 V; power seed 7)
-     - 3.25 V (rin at -0.2 V)
-     - rin, tt; power, tt, seed 7
+     - 3.25 V (zcd_n's xs1p)
+     - 3.25 V (zcd_n's xs1p)
+     - power and rin, tt
    * - peak lv oxide voltage over every lv device (no row yet)
-     - 1.85 V (rin at +0.2 V)
-     - 1.66 V (rin at -0.2 V)
-     - rin, tt
+     - 1.83 V
+     - 1.68 V
+     - power, tt, +-1.0 V
    * - VP mean and peak
      - 1.4515 V, 1.4571 V
-     - no figure
-     - power, tt, +1.0 V, seed 7
+     - 1.4500 V, 1.4505 V
+     - power, tt, +-1.0 V
    * - VN mean and peak
      - -1.4500 V, -1.4505 V
-     - no figure
-     - power, tt, +1.0 V, seed 7
+     - -1.4515 V, -1.4571 V
+     - power, tt, +-1.0 V
 
 The first M1 turn-on of each run starts from rest; the later ones restart
-12 to 26 mA past the valley at 0.2 V EMF, against R1's 5 mA target. The
+6 to 23 mA past the valley at 0.2 V EMF, against R1's 5 mA target. The
 fallback that is built (DEAD2 ends once both detectors put the switch node
 between the rails) does not yet bring it within 5 mA. Rin at 0.2 V EMF is
-0.958 and 0.926 ohm there, inside its limit. lv devices see up to 1.85 V,
+1.001 and 0.927 ohm there (mean terminal voltage over the inductor's mean
+current, over the steady cycles), inside its limit. lv devices see up to 1.83 V,
 above their 1.65 V rating; the project row for it comes with the next issue.
 
 Review table
@@ -129,9 +131,12 @@ Review table
      - high for a 2-core CI, medium for the 30-minute aim
      - About 0.6 M timepoints and 250 PSP instances gave 5 to 10 CPU-minutes a
        run and up to 60 minutes of CI on 8 cores.
-     - Steady benches start from the steady state. The 100 MHz clock runs
+     - Every converter run starts with Cin at EMF/2. The 100 MHz clock runs
        inside the co-simulation wrapper, so its edges cost no analog
-       timepoints. The measured cost is recorded in the records.
+       timepoints. The detector clock runs in a counted window: from half
+       the last discharge less a margin once one trip is counted, from the
+       margin plus twice the change once two are. The measured cost, 52 to
+       152 CPU-seconds a cycle against 15, is recorded in the records.
      - Records: CPU seconds a switching cycle and CI wall time.
    * - R7
      - low

@@ -295,6 +295,12 @@ yet.
        trapezoidal rule first and damped ones on a stall
      - typical met (83.7 and 81.2%), fast +1.0 V 65.7% and slow -1.0 V 66.9%
        with early trips (power, CI run of 2dd640e), schematic
+   * - harvest, efficiency, turnoff, turnoff_mismatch, startup, rin
+     - 2: the step pacer against Newton divergence in clocked discharges,
+       every run from Cin at EMF/2, the half detector window
+     - typical and fast met (harvest 85.3 to 86.2%, turn-offs -2.7 to
+       +14.9 mA); both slow power runs stop (20.12 and 12.85 us), and 9 of 44
+       converter runs stopped in all (CI run of 84d96a8), schematic
 
 The CI run of commit 1845bfc, from an earlier session, ended in SIGNOFF FAIL
 after 2,305 s: the trim search of power at tt +1.0 V stopped at M1's
@@ -310,3 +316,15 @@ CPU-minutes (706.7 user, 3.2 system), against the aims of 30 minutes and
 The cost is in the whole-converter runs: 49 runs of up to 30 minutes each,
 which the stops in clocked discharges cut short in about half the cases.
 
+The CI run of commit 84d96a8 (.ci/run on a clean clone with an empty HOME
+and CI=true, GNU ``time`` around it) ended in SIGNOFF
+OPEN with exit 0: spec 9 of 26 items passed, with harvest_typical and
+control_power met for the first time, and the planted fault
+zcd_p_short_latch caught. It took 89.8 minutes of wall time on this
+machine's 8 cores and 682 CPU-minutes (40,765 s user, 185 s system), against
+the aims of 30 minutes and 200 CPU-minutes, both still missed; a 2-core
+machine would need about 5.7 hours. Of its 44 whole-converter runs, 9
+stopped with too small a step (slow power and rin at +-1.0 V, which run the
+same deck up to their stop, rin at fast -0.2 V and four mismatch seeds);
+none timed out. Its power runs printed 81.5 to 152 CPU-seconds a switching
+cycle (``cpu_s_per_cycle``, eight runs at a time), rin 51.8 to 136.

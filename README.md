@@ -28,21 +28,21 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 14bfc5e (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`), unless marked. Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 84d96a8 (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`). Every whole-converter run starts with Cin at EMF/2; power holds eight switching cycles, rin six and a mismatch seed five. Rows not met stand in signoff/pending with their reasons.
 
-The whole-converter transient still stops with "Timestep too small" in the middle of many clocked discharges (design notes, "Stops in clocked discharges"). A stopped run gives no figure, so every converter row is open, and the figures below are those of the runs that ran through. Where a run ran through, the converter did its job: at typical, +1.0 V, mismatch seed 3 harvested 85.5% and turned its rectifiers off at -15.3 to -14.1 mA; at fast, +1.0 V, the nominal circuit harvested 89.7%, though two of its rectifier turn-offs came at 1265 and 100 mA. A run that passes the bench's 30-minute limit is stopped and gives no figure either ("timed out").
+The whole-converter transient can still stop with "Timestep too small" (design notes, "Stops in clocked discharges"). The cause is known: Newton's method diverges in a step across the ring oscillator's and a detector's edges, the kit's PSP model returns NaN, and no retry of the step clears it. A step pacer in the test circuit (numerics only) made the stops rarer: 9 of the 44 converter runs of that CI run stopped, both slow power runs among them, and a stopped run gives no figure.
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | stopped / stopped | | | pending |
-| harvest | >= 74.5% | stopped / stopped | stopped / stopped | 89.7% / timed out | pending |
-| rin (six EMFs) | 0.85 to 1.15 ohm | 0.940 to 1.057 (3 of 6 ran through) | 0.920, 1.043 (2 of 6) | 0.970 to 1.047 (4 of 6) | pending |
-| turnoff | +-150 mA | stopped | stopped | -2.6 to +1265 mA (two above 90 mA, the rest within +-7 mA) / timed out | pending |
-| efficiency | >= 75% | stopped | stopped | 86.3% / timed out | pending |
-| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | +1.0 V: seed 3 -15.3 to -14.1 mA, 9 seeds stopped; -1.0 V: 8 seeds -25.8 to +43.9 mA except one turn-off at -768 mA (seed 4), 2 seeds stopped | | | pending |
-| control_power | <= 0.5 mW | stopped | | | pending |
-| startup | <= 10 cycles | stopped | stopped | 4 / timed out | pending |
-| hv_oxide (project) | <= 3.3 V | 3.25 V (rin) | 2.97 V (rin) | 3.52 V (power, rin) | pending |
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 85.3% / 86.2% | | | met |
+| harvest | >= 74.5% | 85.3% / 86.2% | stopped / stopped | 85.3% / 85.8% | pending |
+| rin (six EMFs) | 0.85 to 1.15 ohm | 0.927 to 1.067 | 0.918 to 1.015 (4 of 6; +-1.0 V stopped) | 1.018 to 1.071 (5 of 6; -0.2 V stopped) | pending |
+| turnoff | +-150 mA | -0.4 to +12.1 mA | stopped | -2.7 to +14.9 mA | pending |
+| efficiency | >= 75% | 86.0% / 86.7% | stopped | 86.0% / 86.0% | pending |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -29.8 to +46.4 mA on 16 seeds; seeds 1 and 10 at +1.0 V and 5 and 9 at -1.0 V stopped | | | pending |
+| control_power | <= 0.5 mW | 0.044 / 0.049 mW | | | met |
+| startup | <= 10 cycles | 1 / 1 | stopped | 1 / 1 | pending |
+| hv_oxide (project) | <= 3.3 V | 3.25 V | 2.98 V (rin) | 3.52 V | pending |
 | offset_p (sigma, 30 seeds) | <= 3 mV | 2.60 mV | | | met |
 | offset_n (sigma, 30 seeds) | <= 3 mV | 3.16 mV | | | pending |
 | ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
@@ -51,11 +51,14 @@ The whole-converter transient still stops with "Timestep too small" in the middl
 | crossing_polarity (project) | >= 1 | 1 / 2 | | | met |
 | supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
 | supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
+| efficiency_stretch (stretch) | >= 85% | 86.0% / 86.7% | | | met |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
-The planted fault zcd_p_short_latch (the StrongARM's nmos latch pair at minimum length) is caught: offset_p rises to 3.86 mV. The planted fault zcd_p_narrow_pair is a listed miss: with the pair a tenth as wide, 4 of 30 samples never trip, so offset_p gives no value rather than a failing one. That CI run ended in SIGNOFF OPEN after 97 minutes of wall time and 710 CPU-minutes on this machine's 8 cores.
+The startup figure counts cycles from the start edge with Cin already at EMF/2; the start from an open-circuit Cin is not run, because its first discharges, about 9 us at 1.0 V EMF and all of them clocked, cost more than a bench may take (records, "Cost with the step pacer").
 
-The hv oxide row misses at the fast corner (3.52 V); the lv devices see up to 1.85 V at typical (rin, +0.2 V, run of e08eb4a), above their 1.65 V rating, and have no row yet.
+The planted fault zcd_p_short_latch (the StrongARM's nmos latch pair at minimum length) is caught: offset_p rises to 3.86 mV. The planted fault zcd_p_narrow_pair is a listed miss: with the pair a tenth as wide, 4 of 30 samples never trip, so offset_p gives no value rather than a failing one. That CI run ended in SIGNOFF OPEN after 90 minutes of wall time and 682 CPU-minutes on this machine's 8 cores, against aims of 30 minutes and 200 CPU-minutes; a switching cycle costs 52 to 152 CPU-seconds against the plan's 15 (records).
+
+The hv oxide row misses at the fast corner (3.52 V, in zcd_n's output shifter, which spans VN to VDD); the lv devices see up to 1.91 V at fast and 1.83 V at typical, above their 1.65 V rating, and have no row yet.
 
 ## Changes to the published circuit
 
