@@ -217,6 +217,18 @@ Stops in clocked discharges
     100 iterations, and none held NaN. What keeps such a step from being
     accepted is not found.
 
+    With the pacer the slow +1.0 V run still stops, at 20.12 us (commit
+    84d96a8, by hand and in CI). Logged the same way, with each model's
+    Jacobian and right-hand side checked after it was loaded: the step
+    before the stop converged in four iterations with every model output
+    finite, and the first evaluation of the next step already saw NaN at
+    every node. So the NaN came out of the last linear solve of an
+    accepted step, not out of a model, and ngspice accepted it because its
+    convergence test passes NaN. The same deck with the KLU solver in
+    place of Sparse 1.3 went through 20.12 us and stopped at 33.38 us; that
+    stop was not logged. Neither the matrix at the bad solve nor the slow
+    -1.0 V stop (12.85 us) has been looked at yet.
+
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a
     stalled run, and signoff voids any run whose output carries such text,
