@@ -223,8 +223,10 @@ Stops in clocked discharges
     before the stop converged in four iterations with every model output
     finite, and the first evaluation of the next step already saw NaN at
     every node. So the NaN came out of the last linear solve of an
-    accepted step, not out of a model, and ngspice accepted it because its
-    convergence test passes NaN. The same deck with the KLU solver in
+    accepted step, or out of an element that was not checked (capacitors,
+    the inductor, the sources, the pacer, the bridges), not out of a PSP or
+    rppd model; ngspice accepted the step because its convergence test
+    passes NaN. The same deck with the KLU solver in
     place of Sparse 1.3 went through 20.12 us and stopped at 33.38 us; that
     stop was not logged. Neither the matrix at the bad solve nor the slow
     -1.0 V stop (12.85 us) has been looked at yet.
