@@ -228,8 +228,19 @@ Stops in clocked discharges
     rppd model; ngspice accepted the step because its convergence test
     passes NaN. The same deck with the KLU solver in
     place of Sparse 1.3 went through 20.12 us and stopped at 33.38 us; that
-    stop was not logged. Neither the matrix at the bad solve nor the slow
-    -1.0 V stop (12.85 us) has been looked at yet.
+    stop was not logged. The matrix at the bad solve has not been looked at.
+
+    The slow -1.0 V stop at 12.85 us (CI run of 84d96a8, logged by hand
+    on its deck) is of the first kind: with the ring running and the pacer
+    fully on, the solver tried a 1.16 ns step, Newton's method wandered in
+    zcd_n and its clock gate and diverged to kV from iteration 15, then
+    NaN. A single sine lets such a step through: its third derivative,
+    which the truncation-error estimate reads, passes through zero twice a
+    period. Runs by hand on the CI decks of the two slow stops (not in the
+    project yet, so not in CI): with a second 1 pF pacer driven by the
+    cosine, both ran to their end (58.6 us); with a single 300 MHz sine
+    slow +1.0 V ran to its end and slow -1.0 V stopped at 33.63 us; with
+    KLU slow -1.0 V stopped at 12.39 us.
 
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a
