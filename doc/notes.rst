@@ -236,11 +236,14 @@ Stops in clocked discharges
     zcd_n and its clock gate and diverged to kV from iteration 15, then
     NaN. A single sine lets such a step through: its third derivative,
     which the truncation-error estimate reads, passes through zero twice a
-    period. Runs by hand on the CI decks of the two slow stops (not in the
-    project yet, so not in CI): with a second 1 pF pacer driven by the
-    cosine, both ran to their end (58.6 us); with a single 300 MHz sine
-    slow +1.0 V ran to its end and slow -1.0 V stopped at 33.63 us; with
-    KLU slow -1.0 V stopped at 12.39 us.
+    period. Runs by hand on the CI decks of the runs that stopped (not in
+    the project yet, so not in CI): with a second 1 pF pacer driven by the
+    cosine, both slow power decks ran to their end (58.6 us), and so did
+    rin at fast -0.2 V and mismatch seeds 1 and 10 at +1.0 V; seeds 5 and 9
+    at -1.0 V still stopped, at 24.90 and 11.67 us (before at 31.08 and
+    6.04 us). With a single 300 MHz sine slow +1.0 V ran to its end and
+    slow -1.0 V stopped at 33.63 us; with KLU slow -1.0 V stopped at
+    12.39 us.
 
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a
