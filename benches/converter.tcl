@@ -70,9 +70,10 @@ set tmax [dict get $numerics_sets $numerics tmax]
 # run length by switching cycles
 # Every run starts with Cin at the steady terminal voltage, EMF/2. From an
 # open-circuit Cin the first discharges last about 9 us at 1.0 V EMF, all
-# of it clocked, which cost about 20 minutes of a typical run and left no
-# time for a steady tail within the bench's limit (records, "Cost with the
-# step pacer"). The start-up from an open-circuit Cin is not run here.
+# of it clocked: a typical run from there had reached only 8.6 us after 10
+# minutes, too slow for a steady tail within the bench's limit (records,
+# "Cost with the step pacer"). The start-up from an open-circuit Cin is not
+# run here.
 # The nominal power run holds eight cycles, so a start-up of up to six
 # cycles still leaves a steady tail of two; a mismatch sample holds five.
 set target_ton 4.2e-6

@@ -328,3 +328,13 @@ stopped with too small a step (slow power and rin at +-1.0 V, which run the
 same deck up to their stop, rin at fast -0.2 V and four mismatch seeds);
 none timed out. Its power runs printed 81.5 to 152 CPU-seconds a switching
 cycle (``cpu_s_per_cycle``, eight runs at a time), rin 51.8 to 136.
+
+The averages of that run include the first cycle after the start at EMF/2,
+which is not settled: from the CI run's own waveforms of power at tt
+(schematic, energy into the rails over each cycle, read after the run), the
+first cycle harvested 81.7% at +1.0 V and 82.3% at -1.0 V, the later ones
+84.9 to 87.7%. Averaged from the second cycle on, harvest is 85.8% and
+86.7% instead of the printed 85.3% and 86.2%. The bench's steady test
+(period within 5%, restart within 50 mA) passes that first cycle, and the
+bench prints efficiency, Rin and vi for every cycle but not harvest. Both
+are open; the bench was not changed after that CI run.
