@@ -230,14 +230,14 @@ Stops in clocked discharges
     place of Sparse 1.3 went through 20.12 us and stopped at 33.38 us; that
     stop was not logged. The matrix at the bad solve has not been looked at.
 
-    The slow -1.0 V stop at 12.85 us (CI run of 84d96a8, logged by hand
-    on its deck) is of the first kind: with the ring running and the pacer
+    The slow -1.0 V stop at 12.85 us (CI run of 84d96a8, schematic, logged
+    by hand on its deck) is of the first kind: with the ring running and the pacer
     fully on, the solver tried a 1.16 ns step, Newton's method wandered in
     zcd_n and its clock gate and diverged to kV from iteration 15, then
     NaN. A single sine lets such a step through: its third derivative,
     which the truncation-error estimate reads, passes through zero twice a
-    period. Runs by hand on the CI decks of the runs that stopped (not in
-    the project yet, so not in CI): with a second 1 pF pacer driven by the
+    period. Runs by hand on the CI decks of the runs that stopped
+    (schematic; not in the project yet, so not in CI): with a second 1 pF pacer driven by the
     cosine, both slow power decks ran to their end (58.6 us), and so did
     rin at fast -0.2 V and mismatch seeds 1 and 10 at +1.0 V; seeds 5 and 9
     at -1.0 V still stopped, at 24.90 and 11.67 us (before at 31.08 and
