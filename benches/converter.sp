@@ -73,12 +73,15 @@ xdut vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
 * Newton's method wander until the kit's PSP model returned NaN, which no
 * retry of the step clears, and the run stopped with too small a step
 * (design notes, "Stops in clocked discharges"). A 150 MHz sine on 1 pF,
-* switched by ro_en, holds most truncation-error steps near 0.5 ns while the
-* ring runs; where the sine's third derivative passes zero a step of 1.2 ns
-* still got through (design notes). The source only senses ro_en_b and
-* drives its own node.
+* switched by ro_en, holds the truncation-error steps near 0.5 ns while the
+* ring runs. A single sine let a 1.2 ns step through where its third
+* derivative passes zero, twice a period; the cosine on a second 1 pF has
+* its largest third derivative there, so the pair leaves no such gap
+* (design notes). The sources only sense ro_en_b and drive their own nodes.
 bpace pace 0 v=v(xdut.ro_en_b)*sin(2*3.14159265*150e6*time)
 cpace pace 0 1p
+bpaceq paceq 0 v=v(xdut.ro_en_b)*cos(2*3.14159265*150e6*time)
+cpaceq paceq 0 1p
 
 * numerics of the sign-off benches
 .option method=gear reltol=1e-3

@@ -210,21 +210,10 @@ proc simulate {name control} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    # a stop condition ends the transient with these two lines
-    set stopped [regexp {condition met: stop} $text]
-    foreach line [split $text \n] {
-        # the co-simulation shim reports an analog step rejected behind Icarus time
-        if {[regexp {time reversal .* in Icarus Shim VPI} $line]} {
-            incr reversals
-            continue
-        }
-        if {$stopped && [regexp {^(doAnalyses: Too many iterations without convergence|tran simulation interrupted)$} [string trim $line]]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*error|fatal|timestep too small|simulation interrupted|without convergence} $line]} {
-            error "ngspice reported in $name: [string trim $line]"
-        }
+    if {[catch {measure::log_reversals $text} count]} {
+        error "ngspice reported in $name: $count"
     }
+    incr reversals $count
     return $text
 }
 
@@ -277,6 +266,11 @@ if {$mode in {power rin}} {
 }
 
 # corner run
+# The power and rin runs pause every cpu_interval of simulated time to
+# print their CPU time, so that each switching cycle's cost can be printed.
+# A pause restarts the step control at a small step, like a breakpoint, so
+# the benches that print no cycles run without pauses.
+set cpu_interval 0.25e-6
 dict set parameters vdd $vdd
 dict set parameters code $trim_code
 set control "
@@ -285,7 +279,30 @@ save [join [lmap node [dict keys $saved] {string cat v( $node )}] { }] i(vsense)
 reset
 option temp = $temp
 rusage cputime
+"
+if {$mode in {power rin}} {
+    append control "
+let cpu_t = $cpu_interval
+let paused = 1
+stop when time > $cpu_interval
 tran 1n [format %.4g $stop_time] 0 $tmax
+while paused
+  echo \"cpu mark \$&cpu_t\"
+  rusage cputime
+  let cpu_t = cpu_t + $cpu_interval
+  delete all
+  if cpu_t < [format %.6g [expr {$stop_time - 0.5 * $cpu_interval}]]
+    stop when time > \$&cpu_t
+  else
+    let paused = 0
+  end
+  resume
+end
+"
+} else {
+    append control "tran 1n [format %.4g $stop_time] 0 $tmax\n"
+}
+append control "echo \"cpu mark end\"
 rusage cputime
 rusage totiter
 rusage accept
@@ -365,11 +382,12 @@ if {$oxide_count != $device_count} {
 if {![regexp -line {^rails peak (\S+) (\S+)$} $log_text -> vp_peak vn_peak]} {
     fail "rail peaks missing from $log"
 }
-# ngspice's rusage cputime reports the time since its previous call, and
-# only the second call, after the corner transient, prints it
-if {![regexp -line {since last call \(seconds\) = (\S+)} $log_text -> cpu_seconds] || ![measure::is_number $cpu_seconds]} {
-    fail "cpu time of the corner run missing from $log"
+# ngspice's rusage cputime reports the time since its previous call; the
+# first call, before the transient, prints nothing
+if {[catch {measure::cpu_marks $log_text $stop_time} cpu_marks]} {
+    fail "cpu time of the corner run in $log: $cpu_marks"
 }
+set cpu_seconds [measure::cpu_between $cpu_marks 0.0 $stop_time]
 set timepoints {}
 regexp -line {^Transient timepoints\s*=\s*(\d+)} $log_text -> timepoints
 regexp -line {^Accepted timepoints\s*=\s*(\d+)} $log_text -> timepoints
@@ -443,9 +461,17 @@ foreach cycle $cycles {
     incr index
 }
 set flags [measure::steady_flags $cycles $restart $max_restart_ma $period_tolerance]
+# The first cycle starts from the bench's initial state (Cin at EMF/2, the
+# rails and the sequencer's empty count), not from one the converter
+# reached, so it never counts as settled.
+if {[llength $flags] > 0} {
+    lset flags 0 0
+}
 set startup [measure::startup_cycles $flags $min_cycles]
 
 # every cycle, then the averages over the settled ones
+# harvest is measured against the matched maximum EMF^2 / (4 Rs), Rs = 1 ohm
+set available [expr {$emf * $emf / 4.0}]
 set vterm [measure::column $table vterm]
 set eterm [measure::column $table eterm]
 set erail [measure::column $table erail]
@@ -457,13 +483,15 @@ foreach cycle $cycles flag $flags current $restart {
     set cycle_rin [measure::ratio $times $evi $qin $start $stop]
     set p_term [measure::window_mean $times $eterm $start $stop]
     set p_rail [measure::window_mean $times $erail $start $stop]
-    puts [format "cycle start %.4g us ton %s restart %.1f mA turnoff %s period %.4g us rin %.4f eff %.2f%% vi %.4f timeout %d steady %d" \
+    puts [format "cycle start %.4g us ton %s restart %.1f mA turnoff %s period %.4g us rin %.4f harvest %.2f%% eff %.2f%% vi %.4f timeout %d steady %d cpu %.1f s" \
         [expr {$start * 1e6}] \
         [expr {[dict get $cycle complete] ? [format %.4g [expr {[dict get $cycle ton] * 1e6}]] : "-"}] \
         $current \
         [expr {[dict get $cycle complete] ? [format %.1f [expr {1e3 * [measure::sample $times $il [dict get $cycle rectifier_off]]}]] : "-"}] \
-        [expr {($stop - $start) * 1e6}] $cycle_rin [expr {100.0 * $p_rail / $p_term}] \
-        [measure::sample $times $vterm $start] [dict get $cycle timed_out] $flag]
+        [expr {($stop - $start) * 1e6}] $cycle_rin [expr {100.0 * $p_rail / $available}] \
+        [expr {100.0 * $p_rail / $p_term}] \
+        [measure::sample $times $vterm $start] [dict get $cycle timed_out] $flag \
+        [measure::cpu_between $cpu_marks $start $stop]]
 }
 set steady [lrange $cycles [expr {$startup - 1}] end]
 if {$startup > [llength $cycles]} {
@@ -487,7 +515,6 @@ set p_term [measure::window_mean $times $eterm $t0 $t1]
 set p_control [measure::window_mean $times [measure::column $table econtrol] $t0 $t1]
 set vp_mean [measure::window_mean $times [measure::column $table evp] $t0 $t1]
 set vn_mean [measure::window_mean $times [measure::column $table evn] $t0 $t1]
-set available [expr {$emf * $emf / 4.0}]
 if {$p_term <= 0} {
     fail "no power reached the converter (terminal power $p_term W)"
 }

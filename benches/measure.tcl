@@ -311,3 +311,111 @@ proc measure::search_code {target start evaluate {lowest 0} {highest 15} {max_er
     }
     return [list $best $best_ton]
 }
+
+# CPU time of the simulation, split by simulated time
+# The corner run pauses at marks in simulated time and prints, at each,
+# "cpu mark T" and then ngspice's CPU seconds since the previous mark; the
+# last mark is "end", at the stop time. cpu_marks returns {time seconds}
+# pairs, each the CPU spent from the previous mark (or time zero) to time.
+proc measure::cpu_marks {text stop_time} {
+    set marks {}
+    set pending {}
+    foreach line [split $text \n] {
+        if {[regexp {^cpu mark (\S+)\s*$} $line -> mark]} {
+            if {$pending ne ""} {
+                error "cpu_marks: no cpu time after mark $pending"
+            }
+            if {$mark eq "end"} {
+                set mark $stop_time
+            } elseif {![measure::is_number $mark]} {
+                error "cpu_marks: garbled mark '$mark'"
+            }
+            set pending $mark
+        } elseif {[regexp {since last call \(seconds\) = (\S+)} $line -> seconds]} {
+            if {$pending eq ""} {
+                continue
+            }
+            if {![measure::is_number $seconds] || $seconds < 0} {
+                error "cpu_marks: garbled cpu time '$seconds'"
+            }
+            if {[llength $marks] > 0 && $pending <= [lindex $marks end-1]} {
+                error "cpu_marks: mark $pending does not follow [lindex $marks end-1]"
+            }
+            lappend marks $pending $seconds
+            set pending {}
+        }
+    }
+    if {$pending ne ""} {
+        error "cpu_marks: no cpu time after mark $pending"
+    }
+    if {[llength $marks] == 0} {
+        error "cpu_marks: no cpu marks"
+    }
+    return $marks
+}
+
+# CPU seconds spent from simulated time t0 to t1, shared linearly within a
+# mark's interval
+proc measure::cpu_between {marks t0 t1} {
+    if {$t1 <= $t0} {
+        error "cpu_between: empty window $t0 to $t1"
+    }
+    if {$t1 > [lindex $marks end-1] * (1.0 + 1e-9)} {
+        error "cpu_between: $t1 is after the last mark"
+    }
+    set total 0.0
+    set previous 0.0
+    foreach {time seconds} $marks {
+        set low [expr {max($previous, $t0)}]
+        set high [expr {min($time, $t1)}]
+        if {$high > $low} {
+            set total [expr {$total + $seconds * ($high - $low) / ($time - $previous)}]
+        }
+        set previous $time
+    }
+    return $total
+}
+
+# ngspice log of a bench run: the count of co-simulator time reversals, or
+# an error naming the first line that reports a failure
+# A stop condition ("condition met: stop") pauses a transient and prints
+# two lines: "doAnalyses: Too many iterations without convergence" or
+# "doAnalyses: pause requested", then "tran simulation interrupted" or
+# "simulation interrupted". They pass only as often as stop conditions
+# were met, and in a run with cpu marks only if every mark met its stop.
+proc measure::log_reversals {text} {
+    set lines [split $text \n]
+    set first {^(doAnalyses: Too many iterations without convergence|doAnalyses: pause requested)$}
+    set second {^(tran simulation interrupted|simulation interrupted)$}
+    set stops [regexp -all {condition met: stop} $text]
+    set marks 0
+    foreach line $lines {
+        if {[regexp {^cpu mark \S+\s*$} [string trim $line]] && [string trim $line] ne "cpu mark end"} {
+            incr marks
+        }
+    }
+    set reversals 0
+    set firsts 0
+    set seconds 0
+    foreach line $lines {
+        set trimmed [string trim $line]
+        # the co-simulation shim reports an analog step rejected behind Icarus time
+        if {[regexp {time reversal .* in Icarus Shim VPI} $line]} {
+            incr reversals
+            continue
+        }
+        if {[regexp $first $trimmed] && [incr firsts] <= $stops} {
+            continue
+        }
+        if {[regexp $second $trimmed] && [incr seconds] <= $stops} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error|fatal|timestep too small|simulation interrupted|without convergence|pause requested} $line]} {
+            error $trimmed
+        }
+    }
+    if {$marks > 0 && $stops != $marks} {
+        error "$marks cpu marks against $stops stop conditions met"
+    }
+    return $reversals
+}

@@ -135,9 +135,11 @@ Review table
        inside the co-simulation wrapper, so its edges cost no analog
        timepoints. The detector clock runs in a counted window: from half
        the last discharge less a margin once one trip is counted, from the
-       margin plus twice the change once two are. The measured cost, 52 to
-       152 CPU-seconds a cycle against 15, is recorded in the records.
-     - Records: CPU seconds a switching cycle and CI wall time.
+       margin plus twice the change once two are; the margin is 8 clocks.
+       The power and rin benches print the CPU seconds of every cycle. The
+       measured cost, 38 to 51 CPU-seconds a steady cycle and 400 s for the
+       first two cycles against 15 a cycle, is recorded in the records.
+     - Records: CPU seconds of each switching cycle and CI wall time.
    * - R7
      - low
      - With the rated hv gate lengths M1 needs about 80 mm and 250 pF.

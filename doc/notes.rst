@@ -237,13 +237,39 @@ Stops in clocked discharges
     NaN. A single sine lets such a step through: its third derivative,
     which the truncation-error estimate reads, passes through zero twice a
     period. Runs by hand on the CI decks of the runs that stopped
-    (schematic; not in the project yet, so not in CI): with a second 1 pF pacer driven by the
+    (schematic): with a second 1 pF pacer driven by the
     cosine, both slow power decks ran to their end (58.6 us), and so did
     rin at fast -0.2 V and mismatch seeds 1 and 10 at +1.0 V; seeds 5 and 9
     at -1.0 V still stopped, at 24.90 and 11.67 us (before at 31.08 and
     6.04 us). With a single 300 MHz sine slow +1.0 V ran to its end and
     slow -1.0 V stopped at 33.63 us; with KLU slow -1.0 V stopped at
     12.39 us.
+
+    Fix, second step: the cosine pacer is now in the test circuit
+    beside the sine. abstol 1e-9 and vntol 1e-4 on top of it,
+    tried by hand on the power deck at typical +1.0 V, stopped at
+    12.40 us with too small a step, so they stay out. With both pacers,
+    the 8-clock window margin and the cpu-mark pauses (``signoff sim``
+    power at slow, schematic, working tree after commit 07450cf), slow
+    -1.0 V ran to its end and slow +1.0 V stopped at 12.185 us, in the
+    second cycle's clocked window, where that deck had run through by hand
+    with the 16-clock margin and no pauses. The stops move with any change
+    of the step sequence; their cause is not removed. Logged with the
+    wrapper around the kit's models on that deck (by hand): the stop is of
+    the second kind. The step ending at 12.185000 us, a multiple of the
+    sequencer's 5 ns half clock and the time at which its output opens the
+    detector window (the second cycle's discharge began at 11.126 us, the
+    first lasted 2.265 us), converged with every model input below 1.46 V;
+    the next step, 19.5 ps long, saw NaN at its first evaluation and in
+    all of its twelve retries. So the NaN arises between an accepted step
+    on a co-simulator output event and the next step: in the solution
+    itself or in the event handling there, not in a model.
+
+    The pauses of the cpu marks are a perturbation of the same kind. With
+    them in every bench of the converter, vddramp at the fast corner
+    (reset held, nothing switching) stopped at 3.580 us; without them it
+    ran through as before (0.0006 V of gate drive, ``signoff sim`` by
+    hand). Only power and rin, which print each cycle's cost, now pause.
 
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a
@@ -366,7 +392,14 @@ Whole clocked discharges set the cost of a run
     times a microsecond without it (records, "Cost with the step pacer").
     With one trip counted the window now opens at half the last discharge
     less the margin; the sequencer testbench checks it on a 102-clock
-    discharge (window at 35 clocks with one trip counted, at 86 with two)
+    discharge (window at 43 clocks with one trip counted, at 94 with two)
     and a discharge that then falls back to 32 clocks, whose trip waits
     for the window. A discharge that shortens by more than half from the
     first counted cycle to the next trips late by the difference.
+
+    The margin is now 8 clocks (80 ns) instead of 16. In steady operation
+    the count moves by a clock or two from cycle to cycle and a slope of
+    the EMF is covered by twice the change, so 8 clocks still hold four
+    times the count's own jitter; each steady cycle runs the ring about
+    80 ns less (records, "Cost of each cycle"). The testbench's expected
+    windows follow the margin, and it passes at 8 and at 16.

@@ -247,6 +247,73 @@ half window at 20.1 us; the other three ran through. Three runs from an
 open-circuit Cin were stopped by hand after about 10 minutes; the slow one
 had passed 7.157 us, where that deck stopped without the pacer.
 
+Cost of each cycle
+------------------
+
+The power and rin benches now pause the corner transient every 0.25 us of
+simulated time and print ngspice's CPU time since the last pause, and the
+bench prints the CPU seconds of every switching cycle in its cycle lines.
+A pause is part of the integration settings: ngspice resumes with a small step, as after a
+breakpoint. In a 1 us run of the ring and zcd_p alone (typical, by hand)
+three pauses added 28 accepted timepoints and 457 Newton iterations to
+2,102 and 20,795 (2%). Power at typical, +1.0 V EMF, with the
+cosine step pacer and a window margin of 8 clocks
+(``signoff sim signoff/lubeboost.toml power --corner tt --at emf=1.0
+--samples 0 -j 1``, schematic, working tree after commit 07450cf, with one
+or two other ngspice runs on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - CPU seconds
+     - 257
+     - 143
+     - 45
+     - 50
+     - 51
+     - 48
+     - 40
+     - 38
+
+The corner transient took 711 s in all. The first cycle clocks its whole
+discharge (2.1 us) and the second about half of it, as the plan asks. A
+steady cycle, split by the 0.25 us pauses of cycle 3: the on-time
+(4.3 us, 10 ns steps) about 5 s; M1's turn-off, dead1 and the rectifier's
+turn-on about 8 s; the discharge before the window about 2 s; the ring
+window with the trip, the rectifier's turn-off, dead2 with both detectors
+clocked and M1's turn-on about 30 s. One Newton iteration evaluates 452 PSP
+instances and takes 3.7 to 4.2 ms; 75% of the time is in the PSP model and
+the maths library behind it (``perf`` on a running power deck).
+
+A microsecond with the ring running costs 22,000 to 24,000 Newton
+iterations, and most of them are the detector's: the ring and its clock
+gates alone took 8,550 iterations a microsecond, the ring with zcd_p
+deciding every clock 20,795, and zcd_p cut down to its StrongARM core
+(tail, pair, latch, precharge, no inputs network, no output logic) still
+17,862 (a bench of those blocks alone, typical, by hand). Slower internal
+edges (20 fF on six of zcd_p's logic nodes) raised the count to 23,736;
+ngspice's iteration limit had no effect (no step failed to converge there,
+every rejected step was a truncation-error rejection); the trapezoidal
+rule gave 15,139, but it flipped a held latch in the first circuit (tool
+notes).
+
+So the aim of 15 CPU-seconds a cycle is missed by about three times in a
+steady cycle, and the first two cycles of every run cost 400 s. Cutting
+the window margin from 16 to 8 clocks took the steady ring window from
+230 ns to 160 to 180 ns (hand runs of the same deck to 32 us: 856 against
+about 690 accepted timepoints in the window). Further cuts would have to
+remove switching events from the ring window or make them cheaper for the
+solver; the aim is recorded as missed.
+
 Continuous integration
 ----------------------
 

@@ -9,7 +9,9 @@ module sequencer #(
   parameter int START_TIMEOUT = 600,
   parameter int DISCHARGE_TIMEOUT = 300,
   parameter int START_CYCLES = 4,
-  parameter int WINDOW_MARGIN = 16
+  // clocks of detector window before the expected trip: about four times
+  // the count's cycle-to-cycle jitter in steady operation
+  parameter int WINDOW_MARGIN = 8
 ) (
   input  logic clk,
   input  logic rst_n,

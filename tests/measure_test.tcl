@@ -216,6 +216,36 @@ check "fast process out of range fails" {[fails {measure::search_code 4.2e-6 8 {
 proc broken {code} {error "no on-time measured"}
 check "failed measurement fails the search" {[fails {measure::search_code 4.2e-6 7 broken} "*no on-time*"]}
 
+# cpu marks: 1 s to 0.5, 3 s to 1.0 and 2 s to the end at 1.5
+set cpu_log "Doing analysis\ncpu mark 0.5\nelapsed time since last call (seconds) = 1.0 \ncpu mark 1.0\nelapsed time since last call (seconds) = 3.0\ncpu mark end\nelapsed time since last call (seconds) = 2.0"
+set marks [measure::cpu_marks $cpu_log 1.5]
+check "three marks" {[llength $marks] == 6}
+check "end mark at the stop time" {[near [lindex $marks end-1] 1.5 1e-12]}
+check "whole run" {[near [measure::cpu_between $marks 0.0 1.5] 6.0 1e-9]}
+check "second interval alone" {[near [measure::cpu_between $marks 0.5 1.0] 3.0 1e-9]}
+check "shared across marks" {[near [measure::cpu_between $marks 0.75 1.25] 2.5 1e-9]}
+check "unequal intervals in the other order" {[near [measure::cpu_between $marks 1.0 1.5] 2.0 1e-9]}
+check "swapped window fails" {[fails {measure::cpu_between $marks 1.0 0.5} "*empty*"]}
+check "window past the last mark fails" {[fails {measure::cpu_between $marks 0.5 2.0} "*after the last mark*"]}
+check "mark without cpu fails" {[fails {measure::cpu_marks "cpu mark 0.5\ncpu mark 1.0\nelapsed time since last call (seconds) = 3.0" 1.5} "*no cpu time after mark 0.5*"]}
+check "last mark without cpu fails" {[fails {measure::cpu_marks "cpu mark 0.5" 1.5} "*no cpu time*"]}
+check "garbled cpu fails" {[fails {measure::cpu_marks "cpu mark 0.5\nelapsed time since last call (seconds) = 1.x" 1.5} "*garbled*"]}
+check "garbled mark fails" {[fails {measure::cpu_marks "cpu mark 0.5us\nelapsed time since last call (seconds) = 1.0" 1.5} "*garbled*"]}
+check "no marks fails" {[fails {measure::cpu_marks "elapsed time since last call (seconds) = 1.0" 1.5} "*no cpu marks*"]}
+check "marks out of order fail" {[fails {measure::cpu_marks "cpu mark 1.0\nelapsed time since last call (seconds) = 1.0\ncpu mark 0.5\nelapsed time since last call (seconds) = 1.0" 1.5} "*does not follow*"]}
+
+# ngspice logs
+set paused "Doing analysis\n 270: condition met: stop  when time > 2.5e-07\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\ncpu mark 2.5E-07\nelapsed time since last call (seconds) = 1.0\n\ndoAnalyses: pause requested\n\nsimulation interrupted\n 271: condition met: stop  when time > 5e-07\ncpu mark 5E-07\nelapsed time since last call (seconds) = 1.0\ncpu mark end"
+check "pauses at cpu marks pass" {[measure::log_reversals $paused] == 0}
+check "reversals counted" {[measure::log_reversals "time reversal 1e-9 in Icarus Shim VPI\nok\ntime reversal 2e-9 in Icarus Shim VPI"] == 2}
+check "pause without a stop fails" {[fails {measure::log_reversals "doAnalyses: pause requested\n\nsimulation interrupted\nrails peak 1 -1"} "doAnalyses: pause requested"]}
+check "non-convergence without a stop fails" {[fails {measure::log_reversals "doAnalyses: Too many iterations without convergence\nngspice-45 done"} "*without convergence*"]}
+check "stop condition passes" {[measure::log_reversals "condition met: stop\ndoAnalyses: Too many iterations without convergence\ntran simulation interrupted\nsearch code 7 ton 4e-6"] == 0}
+check "a third pause line for two stops fails" {[fails {measure::log_reversals "$paused\ndoAnalyses: Too many iterations without convergence"} "*without convergence*"]}
+check "a mark without its stop fails" {[fails {measure::log_reversals "$paused\ncpu mark 7.5E-07"} "3 cpu marks against 2 stop*"]}
+check "timestep too small fails after marks" {[fails {measure::log_reversals "$paused\ndoAnalyses: TRAN:  Timestep too small; time = 1e-6"} "*Timestep too small*"]}
+check "error line fails" {[fails {measure::log_reversals "Error: no such vector"} "Error: no such vector"]}
+
 # reference comparison
 proc output {name text} {
     set path [file join $::directory $name]

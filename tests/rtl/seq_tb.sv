@@ -5,7 +5,7 @@ module seq_tb;
   localparam int DEAD2 = 4;
   localparam int DEAD2_LIMIT = 100;
   localparam int START_CYCLES = 4;
-  localparam int WINDOW_MARGIN = 16;
+  localparam int WINDOW_MARGIN = 8;
   localparam real PERIOD = 10.0;
 
   logic clk = 1'b0;
@@ -119,6 +119,11 @@ module seq_tb;
 
   function automatic int clocks(input realtime from, input realtime to);
     return $rtoi((to - from) / PERIOD + 0.5);
+  endfunction
+
+  // a window count, or 0 (the whole discharge) where the rule gives none
+  function automatic int window_of(input int value);
+    return value > 0 ? value : 0;
   endfunction
 
   function automatic bit in_range(input int value, input int low, input int high);
@@ -264,7 +269,7 @@ module seq_tb;
 
     // polarity change during charge and discharge takes effect a cycle later
     fork
-      normal_cycle(1'b1, "cycle 2 positive");
+      normal_cycle(1'b1, "cycle 2 positive", window_of(32 - (16 + WINDOW_MARGIN)));
       begin
         @(posedge phi1);
         repeat (5) @(posedge clk);
@@ -280,9 +285,10 @@ module seq_tb;
     missed_trip(300, "cycle 6");
     normal_cycle(1'b0, "cycle 7 negative");
 
-    // the ring window needs two trips in a row; the synchronised trip
-    // comes 32 clocks into a discharge
-    normal_cycle(1'b0, "cycle 8 negative, second trip in a row");
+    // the synchronised trip comes 32 clocks into a discharge; with one trip
+    // counted the ring starts at half of it less the margin, with two at
+    // the margin
+    normal_cycle(1'b0, "cycle 8 negative, second trip in a row", window_of(32 - (16 + WINDOW_MARGIN)));
     normal_cycle(1'b0, "cycle 9 negative", 32 - WINDOW_MARGIN);
     normal_cycle(1'b0, "cycle 10 negative", 32 - WINDOW_MARGIN);
 
@@ -294,12 +300,14 @@ module seq_tb;
     check(in_range(clocks(phi2_rise, phi2_fall), 32 - WINDOW_MARGIN + 3, 32 - WINDOW_MARGIN + 5), "early trip held to the window");
     all_off = phi2_fall;
 
-    // the window then widens by twice the change, here to the whole discharge
-    normal_cycle(1'b0, "after an early trip");
+    // the window then widens by twice the change: the early trip counted
+    // 35 - WINDOW_MARGIN clocks against 32 before
+    normal_cycle(1'b0, "after an early trip",
+                 window_of((35 - WINDOW_MARGIN) - (2 * (WINDOW_MARGIN - 3) + WINDOW_MARGIN)));
     normal_cycle(1'b0, "shorter discharge, still changing");
-    normal_cycle(1'b0, "shorter discharge, settled", 12 - WINDOW_MARGIN > 0 ? 12 - WINDOW_MARGIN : 0);
+    normal_cycle(1'b0, "shorter discharge, settled", window_of(12 - WINDOW_MARGIN));
     trip_clocks = 30;
-    normal_cycle(1'b0, "longer discharge");
+    normal_cycle(1'b0, "longer discharge", window_of(12 - WINDOW_MARGIN));
 
     // a discharge that grows by 4 clocks a cycle keeps a window 8 clocks wider
     trip_clocks = 34;
@@ -308,7 +316,7 @@ module seq_tb;
     normal_cycle(1'b0, "growing discharge windowed", 36 - 8 - WINDOW_MARGIN);
     trip_clocks = 30;
     normal_cycle(1'b0, "back to 30", 40 - 8 - WINDOW_MARGIN);
-    normal_cycle(1'b0, "settled at 30");
+    normal_cycle(1'b0, "settled at 30", window_of(32 - (2 * 8 + WINDOW_MARGIN)));
     normal_cycle(1'b0, "cycle 13 negative", 32 - WINDOW_MARGIN);
 
     // both detectors are sensed in dead2
@@ -352,13 +360,13 @@ module seq_tb;
       end
     join
     normal_cycle(1'b1, "cycle 16 positive after a change");
-    normal_cycle(1'b1, "cycle 17 positive, second trip in a row");
+    normal_cycle(1'b1, "cycle 17 positive, second trip in a row", window_of(32 - (16 + WINDOW_MARGIN)));
     normal_cycle(1'b1, "cycle 17 positive windowed", 32 - WINDOW_MARGIN);
 
     // a time-out opens it too
     missed_trip(300, "cycle 18");
     normal_cycle(1'b1, "cycle 19 positive after a time-out");
-    normal_cycle(1'b1, "cycle 20 positive, second trip in a row");
+    normal_cycle(1'b1, "cycle 20 positive, second trip in a row", window_of(32 - (16 + WINDOW_MARGIN)));
     normal_cycle(1'b1, "cycle 20 positive windowed", 32 - WINDOW_MARGIN);
 
     // a long discharge, 102 clocks to the synchronised trip: with one trip
