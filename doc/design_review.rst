@@ -137,8 +137,10 @@ Review table
        the last discharge less a margin once one trip is counted, from the
        margin plus twice the change once two are; the margin is 8 clocks.
        The power and rin benches print the CPU seconds of every cycle. The
-       measured cost, 38 to 51 CPU-seconds a steady cycle and 400 s for the
-       first two cycles against 15 a cycle, is recorded in the records.
+       measured cost, 47 to 70 CPU-seconds a later cycle and 465 to 667 s
+       for the first two cycles of power at typical (CI run of 6979f10,
+       eight runs at a time) against 15 a cycle, is recorded in the
+       records; CI took 90 minutes and 681 CPU-minutes.
      - Records: CPU seconds of each switching cycle and CI wall time.
    * - R7
      - low

@@ -271,6 +271,14 @@ Stops in clocked discharges
     ran through as before (0.0006 V of gate drive, ``signoff sim`` by
     hand). Only power and rin, which print each cycle's cost, now pause.
 
+    In the CI run of commit 6979f10, with both pacers, the 8-clock margin
+    and the pauses, 11 of the 44 converter runs stopped (9 in the run of
+    84d96a8): power and rin at slow +1.0 V (12.185 us) and fast -1.0 V
+    (11.225 us), rin at slow -0.5 V and typical -0.2 V, and five mismatch
+    seeds. The cosine pacer did not make the stops rarer in CI; it stays
+    in the bench, as by hand it took four of the six decks that had
+    stopped in the run of 84d96a8 through to their end.
+
 A retried run was voided by its own message
     The bench printed ngspice's "timestep too small" text when it repeated a
     stalled run, and signoff voids any run whose output carries such text,

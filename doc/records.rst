@@ -291,15 +291,17 @@ steady cycle, split by the 0.25 us pauses of cycle 3: the on-time
 turn-on about 8 s; the discharge before the window about 2 s; the ring
 window with the trip, the rectifier's turn-off, dead2 with both detectors
 clocked and M1's turn-on about 30 s. One Newton iteration evaluates 452 PSP
-instances and takes 3.7 to 4.2 ms; 75% of the time is in the PSP model and
-the maths library behind it (``perf`` on a running power deck).
+instances and takes 3.7 to 4.3 ms; about three quarters of the time is in
+the PSP model and the maths library behind it (``perf`` for 20 s on a
+power deck run by hand at typical, in its first clocked discharge).
 
 A microsecond with the ring running costs 22,000 to 24,000 Newton
-iterations, and most of them are the detector's: the ring and its clock
-gates alone took 8,550 iterations a microsecond, the ring with zcd_p
+iterations, and most of them are the detector's: the ring with zcd_p's
+clock gated off took 8,550 iterations a microsecond, the ring with zcd_p
 deciding every clock 20,795, and zcd_p cut down to its StrongARM core
-(tail, pair, latch, precharge, no inputs network, no output logic) still
-17,862 (a bench of those blocks alone, typical, by hand). Slower internal
+(tail, pair, latch and precharge, without its input network, tail delay
+and output logic) still 17,862 (a bench of those blocks alone, typical,
+ideal 5 uA bias, by hand). Slower internal
 edges (20 fF on six of zcd_p's logic nodes) raised the count to 23,736;
 ngspice's iteration limit had no effect (no step failed to converge there,
 every rejected step was a truncation-error rejection); the trapezoidal
@@ -337,8 +339,10 @@ figures equal those of the run of 2dd640e digit for digit.
 Attempts at missed limits
 -------------------------
 
-Each row below stands in signoff/pending. None has three recorded attempts
-yet.
+Each row below stands in signoff/pending. The rows of the whole converter
+now have three recorded attempts each, but what keeps them open is the
+stops of the transient, not a figure out of its limit: every figure that
+came out is met, so none of them is proposed as out of reach.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +372,14 @@ yet.
      - typical and fast met (harvest 85.3 to 86.2%, turn-offs -2.7 to
        +14.9 mA); both slow power runs stop (20.12 and 12.85 us), and 9 of 44
        converter runs stopped in all (CI run of 84d96a8), schematic
+   * - harvest, efficiency, turnoff, turnoff_mismatch, startup, rin
+     - 3: a second pacer driven by the cosine, the detector window's margin
+       from 16 to 8 clocks, the first cycle never counted as settled
+     - every figure that came out is met (harvest 85.8 to 86.8%, turn-offs
+       -1.4 to +11.4 mA, mismatch seeds -31.0 to +45.6 mA, Rin 0.901 to
+       1.065 ohm); 11 of 44 converter runs stopped, power at slow +1.0 V
+       (12.185 us) and fast -1.0 V (11.225 us) among them (CI run of
+       6979f10), schematic
 
 The CI run of commit 1845bfc, from an earlier session, ended in SIGNOFF FAIL
 after 2,305 s: the trim search of power at tt +1.0 V stopped at M1's
@@ -405,3 +417,19 @@ first cycle harvested 81.7% at +1.0 V and 82.3% at -1.0 V, the later ones
 (period within 5%, restart within 50 mA) passes that first cycle, and the
 bench prints efficiency, Rin and vi for every cycle but not harvest. Both
 are open; the bench was not changed after that CI run.
+
+The CI run of commit 6979f10 (.ci/run on a clean clone with an empty HOME
+and CI=true, GNU ``time`` around it) ended in SIGNOFF OPEN with exit 0:
+spec 9 of 26 items passed, the same nine as before, and the planted fault
+zcd_p_short_latch caught. It took 89.9 minutes of wall time on this
+machine's 8 cores and 681 CPU-minutes (40,633 s user, 199 s system),
+against the aims of 30 minutes and 200 CPU-minutes, both still missed; a
+2-core machine would need about 5.7 hours. Of its 44 whole-converter runs,
+11 stopped with too small a step: power and rin at slow +1.0 V (12.185 us)
+and at fast -1.0 V (11.225 us), rin at slow -0.5 V (4.938 us) and typical
+-0.2 V (13.775 us), and mismatch seeds 9 and 10 at +1.0 V and 2, 8 and 10
+at -1.0 V. None timed out. Its power and rin runs printed 44 to 174
+CPU-seconds a switching cycle on average over a run (``cpu_s_per_cycle``,
+eight runs at a time), and every cycle's own figure: power at typical
++1.0 V took 285, 180, 56, 63, 58, 55, 50 and 47 s, at -1.0 V 416, 251,
+63, 70, 52, 53, 56 and 64 s.

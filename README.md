@@ -28,21 +28,21 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 84d96a8 (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`). Every whole-converter run starts with Cin at EMF/2; power holds eight switching cycles, rin six and a mismatch seed five. Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 6979f10 (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`). Every whole-converter run starts with Cin at EMF/2; power holds eight switching cycles, rin six and a mismatch seed five. The first cycle starts from that initial state and never counts as settled, so the averages run from the second cycle on. Rows not met stand in signoff/pending with their reasons.
 
-The whole-converter transient can still stop with "Timestep too small" (design notes, "Stops in clocked discharges"). The cause is known: Newton's method diverges in a step across the ring oscillator's and a detector's edges, the kit's PSP model returns NaN, and no retry of the step clears it. A step pacer in the test circuit (numerics only) made the stops rarer: 9 of the 44 converter runs of that CI run stopped, both slow power runs among them, and a stopped run gives no figure.
+The whole-converter transient can still stop with "Timestep too small" (design notes, "Stops in clocked discharges"). Two kinds are known: Newton's method diverges in a step across the ring oscillator's and a detector's edges and the kit's PSP model returns NaN, or NaN appears right after an accepted step that ends on a sequencer output event. A stopped run gives no figure. Two step pacers in the test circuit (numerics only) hold the solver's step near 0.5 ns while the ring runs; still, 11 of the 44 converter runs of that CI run stopped, among them power at slow +1.0 V and at fast -1.0 V.
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 85.3% / 86.2% | | | met |
-| harvest | >= 74.5% | 85.3% / 86.2% | stopped / stopped | 85.3% / 85.8% | pending |
-| rin (six EMFs) | 0.85 to 1.15 ohm | 0.927 to 1.067 | 0.918 to 1.015 (4 of 6; +-1.0 V stopped) | 1.018 to 1.071 (5 of 6; -0.2 V stopped) | pending |
-| turnoff | +-150 mA | -0.4 to +12.1 mA | stopped | -2.7 to +14.9 mA | pending |
-| efficiency | >= 75% | 86.0% / 86.7% | stopped | 86.0% / 86.0% | pending |
-| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -29.8 to +46.4 mA on 16 seeds; seeds 1 and 10 at +1.0 V and 5 and 9 at -1.0 V stopped | | | pending |
-| control_power | <= 0.5 mW | 0.044 / 0.049 mW | | | met |
-| startup | <= 10 cycles | 1 / 1 | stopped | 1 / 1 | pending |
-| hv_oxide (project) | <= 3.3 V | 3.25 V | 2.98 V (rin) | 3.52 V | pending |
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 85.8% / 86.6% | | | met |
+| harvest | >= 74.5% | 85.8% / 86.6% | stopped / 86.8% | 85.9% / stopped | pending |
+| rin (six EMFs) | 0.85 to 1.15 ohm | 0.950 to 1.065 (5 of 6; -0.2 V stopped) | 0.901 to 1.052 (4 of 6; +1.0 and -0.5 V stopped) | 0.901 to 1.065 (5 of 6; -1.0 V stopped) | pending |
+| turnoff | +-150 mA | -1.4 to +11.4 mA | stopped / +5.1 to +10.7 mA | -0.7 to +5.8 mA / stopped | pending |
+| efficiency | >= 75% | 86.3% / 86.9% | stopped / 87.2% | 86.4% / stopped | pending |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -31.0 to +45.6 mA on 15 seeds; seeds 9 and 10 at +1.0 V and 2, 8 and 10 at -1.0 V stopped | | | pending |
+| control_power | <= 0.5 mW | 0.042 / 0.044 mW | | | met |
+| startup | <= 10 cycles | 2 / 2 | stopped / 2 | 2 / stopped | pending |
+| hv_oxide (project) | <= 3.3 V | 3.27 V | 2.98 V | 3.52 V | pending |
 | offset_p (sigma, 30 seeds) | <= 3 mV | 2.60 mV | | | met |
 | offset_n (sigma, 30 seeds) | <= 3 mV | 3.16 mV | | | pending |
 | ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
@@ -51,14 +51,14 @@ The whole-converter transient can still stop with "Timestep too small" (design n
 | crossing_polarity (project) | >= 1 | 1 / 2 | | | met |
 | supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
 | supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
-| efficiency_stretch (stretch) | >= 85% | 86.0% / 86.7% | | | met |
+| efficiency_stretch (stretch) | >= 85% | 86.3% / 86.9% | | | met |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
 The startup figure counts cycles from the start edge with Cin already at EMF/2; the start from an open-circuit Cin is not run, because its first discharges, about 9 us at 1.0 V EMF and all of them clocked, cost more than a bench may take (records, "Cost with the step pacer").
 
-The planted fault zcd_p_short_latch (the StrongARM's nmos latch pair at minimum length) is caught: offset_p rises to 3.86 mV. The planted fault zcd_p_narrow_pair is a listed miss: with the pair a tenth as wide, 4 of 30 samples never trip, so offset_p gives no value rather than a failing one. That CI run ended in SIGNOFF OPEN after 90 minutes of wall time and 682 CPU-minutes on this machine's 8 cores, against aims of 30 minutes and 200 CPU-minutes; a switching cycle costs 52 to 152 CPU-seconds against the plan's 15 (records).
+The planted fault zcd_p_short_latch (the StrongARM's nmos latch pair at minimum length) is caught. The planted fault zcd_p_narrow_pair is a listed miss: with the pair a tenth as wide, 4 of 30 samples never trip, so offset_p gives no value rather than a failing one. That CI run ended in SIGNOFF OPEN after 90 minutes of wall time and 681 CPU-minutes on this machine's 8 cores, against aims of 30 minutes and 200 CPU-minutes. The power and rin benches print the CPU seconds of every switching cycle: in that run the first two cycles of power at typical took 285 and 180 s at +1.0 V (416 and 251 s at -1.0 V) and the later ones 47 to 70 s, against the plan's 15 (records, "Cost of each cycle").
 
-The hv oxide row misses at the fast corner (3.52 V, in zcd_n's output shifter, which spans VN to VDD); the lv devices see up to 1.91 V at fast and 1.83 V at typical, above their 1.65 V rating, and have no row yet.
+The hv oxide row misses at the fast corner (3.52 V, in zcd_n's output shifter, which spans VN to VDD); the lv devices see up to 1.93 V at fast and 1.88 V at typical (CI run of 6979f10), above their 1.65 V rating, and have no row yet.
 
 ## Changes to the published circuit
 
