@@ -276,7 +276,7 @@ Stops in clocked discharges
     84d96a8): power and rin at slow +1.0 V (12.185 us) and fast -1.0 V
     (11.225 us), rin at slow -0.5 V and typical -0.2 V, and five mismatch
     seeds. The cosine pacer did not make the stops rarer in CI; it stays
-    in the bench, as by hand it took four of the six decks that had
+    in the bench, as by hand it took five of the seven decks that had
     stopped in the run of 84d96a8 through to their end.
 
 A retried run was voided by its own message
