@@ -259,9 +259,10 @@ Stops in clocked discharges
     the second kind. The step ending at 12.185000 us, a multiple of the
     sequencer's 5 ns half clock and the time at which its output opens the
     detector window (the second cycle's discharge began at 11.126 us, the
-    first lasted 2.265 us), converged with every model input below 1.46 V;
-    the next step, 19.5 ps long, saw NaN at its first evaluation and in
-    all of its twelve retries. So the NaN arises between an accepted step
+    first lasted 2.265 us), converged in two iterations with every model
+    input below 1.46 V; it was at least 2 ns long, as no evaluation fell
+    between 12.183 us and it. The next step, 19.5 ps long, saw NaN at its
+    first evaluation and in all of its twelve retries. So the NaN arises between an accepted step
     on a co-simulator output event and the next step: in the solution
     itself or in the event handling there, not in a model.
 
