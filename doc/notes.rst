@@ -247,7 +247,8 @@ Stops in clocked discharges
 
     Fix, second step: the cosine pacer is now in the test circuit
     beside the sine. abstol 1e-9 and vntol 1e-4 on top of it,
-    tried by hand on the power deck at typical +1.0 V, stopped at
+    tried on benches/converter.sp by hand at typical +1.0 V (schematic,
+    working tree after commit 07450cf), stopped at
     12.40 us with too small a step, so they stay out. With both pacers,
     the 8-clock window margin and the cpu-mark pauses (``signoff sim``
     power at slow, schematic, working tree after commit 07450cf), slow
@@ -262,15 +263,16 @@ Stops in clocked discharges
     first lasted 2.265 us), converged in two iterations with every model
     input below 1.46 V; it was at least 2 ns long, as no evaluation fell
     between 12.183 us and it. The next step, 19.5 ps long, saw NaN at its
-    first evaluation and in all of its twelve retries. So the NaN arises between an accepted step
-    on a co-simulator output event and the next step: in the solution
-    itself or in the event handling there, not in a model.
+    first evaluation and in all of its twelve retries. So the NaN arises
+    between an accepted step on a co-simulator output event and the next
+    step: in the solution itself or in the event handling there, not in a
+    model.
 
     The pauses of the cpu marks are a perturbation of the same kind. With
     them in every bench of the converter, vddramp at the fast corner
     (reset held, nothing switching) stopped at 3.580 us; without them it
-    ran through as before (0.0006 V of gate drive, ``signoff sim`` by
-    hand). Only power and rin, which print each cycle's cost, now pause.
+    ran through as before (0.0006 V of gate drive; ``signoff sim`` of
+    vddramp at fast, schematic, working tree before commit 6979f10). Only power and rin, which print each cycle's cost, now pause.
 
     In the CI run of commit 6979f10, with both pacers, the 8-clock margin
     and the pauses, 11 of the 44 converter runs stopped (9 in the run of
@@ -388,6 +390,16 @@ Hold state left the latched polarity high
     Clearing polq at the time-out edge would move M1's off level as a switch
     turns off, so the sequencer passes DEAD2 first and clears polq on entering
     HOLD.
+
+The bench voided its own runs at the cpu-mark pauses
+    The first power run with the pauses ran to its end and was then voided
+    by the bench's log check, which took every "simulation interrupted"
+    line for a failure. A pause prints that line, and at some pauses
+    ngspice prints "condition met: stop" after it rather than before. Fix:
+    the log check (measure::log_reversals, with tests) lets the pause lines
+    pass only as often as stop conditions were met, and, in a run with cpu
+    marks, only when every mark met its stop; a failure line such as "too
+    small a step" is reported first.
 
 Icarus limits
     ``$isunknown`` on a concatenation reported unknown with every bit known,

@@ -120,8 +120,8 @@ stopped the transient near switching edges (design notes, "A stalled
 transient near a switching edge") and were taken out: the bench now runs
 gear, reltol 1e-3 and a truncation tolerance of 7 with ngspice's default
 abstol and vntol, plus a 1e12 ohm shunt on every node. None of these
-settings has been held against ``make reference`` yet; that stands in
-signoff/pending.
+settings has been held against ``make reference`` yet: that run has not
+been made, and the row reference_run of signoff/pending says so.
 
 rin at typical, +0.2 V EMF, on the abstol 1e-9 and vntol 1e-4 settings:
 25 CPU-seconds a switching cycle (``cpu_s_per_cycle``, 150 CPU-s for the
@@ -254,7 +254,8 @@ The power and rin benches now pause the corner transient every 0.25 us of
 simulated time and print ngspice's CPU time since the last pause, and the
 bench prints the CPU seconds of every switching cycle in its cycle lines.
 A pause is part of the integration settings: ngspice resumes with a small step, as after a
-breakpoint. In a 1 us run of the ring and zcd_p alone (typical, by hand)
+breakpoint. In a 1 us run of the ring and zcd_p alone (typical, schematic,
+by hand)
 three pauses added 28 accepted timepoints and 457 Newton iterations to
 2,102 and 20,795 (2%). Power at typical, +1.0 V EMF, with the
 cosine step pacer and a window margin of 8 clocks
@@ -301,7 +302,7 @@ clock gated off took 8,550 iterations a microsecond, the ring with zcd_p
 deciding every clock 20,795, and zcd_p cut down to its StrongARM core
 (tail, pair, latch and precharge, without its input network, tail delay
 and output logic) still 17,862 (a bench of those blocks alone, typical,
-ideal 5 uA bias, by hand). Slower internal
+ideal 5 uA bias, schematic, by hand). Slower internal
 edges (20 fF on six of zcd_p's logic nodes) raised the count to 23,736;
 ngspice's iteration limit had no effect (no step failed to converge there,
 every rejected step was a truncation-error rejection); the trapezoidal
@@ -309,10 +310,12 @@ rule gave 15,139, but it flipped a held latch in the first circuit (tool
 notes).
 
 So the aim of 15 CPU-seconds a cycle is missed by about three times in a
-steady cycle, and the first two cycles of every run cost 400 s. Cutting
-the window margin from 16 to 8 clocks took the steady ring window from
-230 ns to 160 to 180 ns (hand runs of the same deck to 32 us: 856 against
-about 690 accepted timepoints in the window). Further cuts would have to
+steady cycle, and the first two cycles cost 400 s in that run (465 to
+667 s in the CI run of 6979f10). Cutting the window margin from 16 to 8
+clocks took the steady ring window from 230 ns to 160 to 180 ns (two runs
+of benches/converter.sp by hand to 32 us, typical, +1.0 V EMF, schematic,
+both pacers, margin 16 and 8: 856 against about 690 accepted timepoints
+in the window). Further cuts would have to
 remove switching events from the ring window or make them cheaper for the
 solver; the aim is recorded as missed.
 
@@ -416,7 +419,10 @@ first cycle harvested 81.7% at +1.0 V and 82.3% at -1.0 V, the later ones
 86.7% instead of the printed 85.3% and 86.2%. The bench's steady test
 (period within 5%, restart within 50 mA) passes that first cycle, and the
 bench prints efficiency, Rin and vi for every cycle but not harvest. Both
-are open; the bench was not changed after that CI run.
+were open after that CI run. Both are mended since: the first cycle never
+counts as settled, and every cycle line prints its harvest (CI run of
+6979f10, schematic: power at typical +1.0 V harvested 81.7% in its first
+cycle and 85.8% averaged from the second).
 
 The CI run of commit 6979f10 (.ci/run on a clean clone with an empty HOME
 and CI=true, GNU ``time`` around it) ended in SIGNOFF OPEN with exit 0:

@@ -28,7 +28,7 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 6979f10 (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`). Every whole-converter run starts with Cin at EMF/2; power holds eight switching cycles, rin six and a mismatch seed five. The first cycle starts from that initial state and never counts as settled, so the averages run from the second cycle on. Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 6979f10 (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`). Every whole-converter run starts with Cin at EMF/2; power holds eight switching cycles, rin six and a mismatch seed five. The first cycle starts from that initial state and never counts as settled, so the averages run from the second cycle on. None of the whole-converter figures is yet held against the tight reference run of `make reference` (gear, reltol 1e-4, a step limit of 0.5 ns): that run has not been made, so they are not yet shown to stand apart from the integration settings (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
 
 The whole-converter transient can still stop with "Timestep too small" (design notes, "Stops in clocked discharges"). Two kinds are known: Newton's method diverges in a step across the ring oscillator's and a detector's edges and the kit's PSP model returns NaN, or NaN appears right after an accepted step that ends on a sequencer output event. A stopped run gives no figure. Two step pacers in the test circuit (numerics only) hold the solver's step near 0.5 ns while the ring runs; still, 11 of the 44 converter runs of that CI run stopped, among them power at slow +1.0 V and at fast -1.0 V.
 
