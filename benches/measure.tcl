@@ -271,14 +271,22 @@ proc measure::overlap {times first second third level} {
 }
 
 # trim code whose on-time is nearest the target
-# The on-time falls by about 4.3% a code, so the first measurement
-# predicts the code and its neighbours confirm it.
-proc measure::search_code {target start evaluate {lowest 0} {highest 15} {max_error 0.035}} {
+# The on-time falls by 4.2 to 4.35% a code (ontime_trim), so the first
+# measurement predicts the code. A code whose on-time lies within half of
+# min_step of the target is the nearest one and ends the search; otherwise
+# the neighbour towards the target is measured too. Each measurement is a
+# whole ngspice process, so the window saves one in most runs.
+proc measure::search_code {target start evaluate {lowest 0} {highest 15} {max_error 0.035} {min_step 0.04}} {
+    set high [expr {2.0 * (1.0 + $min_step) / (2.0 + $min_step)}]
+    set low [expr {2.0 / (2.0 + $min_step)}]
     set tons [dict create]
     set ton [{*}$evaluate $start]
     dict set tons $start $ton
-    set code [expr {$start + int(round(log($ton / $target) / log(1.043)))}]
-    set code [expr {min($highest, max($lowest, $code))}]
+    set code $start
+    if {$ton / $target > $high || $ton / $target < $low} {
+        set code [expr {$start + int(round(log($ton / $target) / log(1.043)))}]
+        set code [expr {min($highest, max($lowest, $code))}]
+    }
     set visited 0
     while {$visited < 6} {
         incr visited
@@ -286,6 +294,9 @@ proc measure::search_code {target start evaluate {lowest 0} {highest 15} {max_er
             dict set tons $code [{*}$evaluate $code]
         }
         set ton [dict get $tons $code]
+        if {$ton / $target <= $high && $ton / $target >= $low} {
+            break
+        }
         set next [expr {$ton > $target ? $code + 1 : $code - 1}]
         if {$next < $lowest || $next > $highest} {
             break
@@ -310,6 +321,58 @@ proc measure::search_code {target start evaluate {lowest 0} {highest 15} {max_er
         error [format "no code within range: nearest is code %d at %.4g s against %.4g s" $best $best_ton $target]
     }
     return [list $best $best_ton]
+}
+
+# ideal boundary conduction from the generator through Rs into Cin, for the
+# length of a run: the times of the first count + 1 m1 turn-ons after the
+# first, at a constant rail and on-time, with dead times lumped per cycle
+proc measure::cycle_model {emf vrail ton count vi_start {dead 0.1e-6} {step 5e-9}} {
+    set rs 1.0
+    set cin 22e-6
+    set inductance 2.1e-6
+    set emf [expr {abs($emf)}]
+    set vi [expr {abs($vi_start)}]
+    if {$vrail <= $emf} {
+        error "cycle_model: a rail of $vrail V never discharges the inductor from $emf V"
+    }
+    set limit [expr {int(40e-6 / $step)}]
+    set time 0.0
+    set starts [list $time]
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set current 0.0
+        set steps [expr {int(round($ton / $step))}]
+        for {set index 0} {$index < $steps} {incr index} {
+            set current [expr {$current + $vi / $inductance * $step}]
+            set vi [expr {$vi + (($emf - $vi) / $rs - $current) / $cin * $step}]
+        }
+        set time [expr {$time + $steps * $step}]
+        set index 0
+        while {$current > 0} {
+            if {[incr index] > $limit} {
+                error "cycle_model: discharge of cycle [expr {$cycle + 1}] does not end"
+            }
+            set current [expr {$current - ($vrail - $vi) / $inductance * $step}]
+            set vi [expr {$vi + (($emf - $vi) / $rs - max($current, 0.0)) / $cin * $step}]
+        }
+        set time [expr {$time + $index * $step + $dead}]
+        lappend starts $time
+    }
+    return $starts
+}
+
+# the first cycle that ended on a time-out, its index from zero and the
+# current at its rectifier's turn-off and at the next m1 turn-on, in mA
+proc measure::timeout_currents {cycles times current} {
+    set index 0
+    foreach cycle $cycles {
+        if {[dict exists $cycle timed_out] && [dict get $cycle timed_out]} {
+            set opened [expr {1e3 * [measure::sample $times $current [dict get $cycle rectifier_off]]}]
+            set restart [expr {1e3 * [measure::sample $times $current [dict get $cycle stop]]}]
+            return [list $index $opened $restart]
+        }
+        incr index
+    }
+    error "timeout_currents: no cycle ended on a time-out"
 }
 
 # CPU time of the simulation, split by simulated time
@@ -418,4 +481,44 @@ proc measure::log_reversals {text} {
         error "$marks cpu marks against $stops stop conditions met"
     }
     return $reversals
+}
+
+# simulated time at which a transient stopped with too small a step, or
+# empty for a log with no such stop
+# ngspice writes the message on stderr, so it can land inside a line of
+# other output.
+proc measure::stop_time {text} {
+    if {![regexp -nocase {timestep too small} $text]} {
+        return {}
+    }
+    if {![regexp -nocase {timestep too small; time = ([^,\s]+),} $text -> time] || ![measure::is_number $time]} {
+        error "stop_time: garbled stop message in the log"
+    }
+    return $time
+}
+
+# One process on each set of settings in turn, at most limit of them, until
+# one runs through. run is called with the set's name and the attempt's
+# number and returns the log. Returns a dict: attempts, a list of {set stop}
+# with stop empty for the run that went through, and the set and log of
+# that run, both empty when every attempt stopped.
+proc measure::attempts {sets run {limit 3}} {
+    if {[llength $sets] == 0} {
+        error "attempts: no settings to run on"
+    }
+    if {[llength [lsort -unique $sets]] != [llength $sets]} {
+        error "attempts: a set of settings is listed twice in '$sets'"
+    }
+    set attempts {}
+    set number 0
+    foreach set [lrange $sets 0 [expr {$limit - 1}]] {
+        incr number
+        set log [{*}$run $set $number]
+        set stop [measure::stop_time $log]
+        lappend attempts [list $set $stop]
+        if {$stop eq ""} {
+            return [dict create attempts $attempts set $set log $log]
+        }
+    }
+    return [dict create attempts $attempts set {} log {}]
 }

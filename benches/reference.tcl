@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh benches/reference.tcl REFERENCE_LOG BENCH_LOG
+# tclsh benches/reference.tcl REFERENCE_OUTPUT SETTINGS=OUTPUT...
 
 namespace eval reference {
     namespace export *
@@ -60,25 +60,74 @@ proc reference::compare {tight loose {harvest_points 0.5} {turnoff_ma 10.0}} {
     return [list $harvest $worst $misses]
 }
 
+# settings that a bench output names in its "integration" line
+proc reference::integration {path} {
+    if {![file exists $path]} {
+        error "bench output $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^integration (\S+)$} $text -> name]} {
+        error "$path names no integration settings"
+    }
+    return $name
+}
+
+# one line for each set of settings, and whether every set reproduced the
+# reference; a set whose output is missing or garbled did not
+proc reference::report {tight_path outputs} {
+    set tight [reference::figures $tight_path]
+    if {[reference::integration $tight_path] ne "reference"} {
+        error "$tight_path was not run on the reference settings"
+    }
+    set lines {}
+    set reproduced 1
+    foreach {name path} $outputs {
+        if {[catch {
+            set loose [reference::figures $path]
+            set used [reference::integration $path]
+            if {$used ne $name} {
+                error "the run used the settings $used"
+            }
+            lassign [reference::compare $tight $loose] harvest worst misses
+            set line [format "%s: harvest %.3f against %.3f %%, worst turn-off difference %.2f mA, cpu %s against %s s" \
+                $name [lindex [reference::values $loose harvest_pct] 0] [lindex [reference::values $tight harvest_pct] 0] \
+                $worst [lindex [reference::values $loose cpu_s] 0] [lindex [reference::values $tight cpu_s] 0]]
+        } message]} {
+            lappend lines "$name: not reproduced: $message"
+            set reproduced 0
+            continue
+        }
+        if {[llength $misses] > 0} {
+            append line ", not reproduced: [join $misses {, }]"
+            set reproduced 0
+        } else {
+            append line ", reproduced"
+        }
+        lappend lines $line
+    }
+    return [list $lines $reproduced]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/reference.tcl REFERENCE_LOG BENCH_LOG"
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh benches/reference.tcl REFERENCE_OUTPUT SETTINGS=OUTPUT..."
         exit 2
     }
-    if {[catch {
-        set tight [reference::figures [lindex $argv 0]]
-        set loose [reference::figures [lindex $argv 1]]
-        lassign [reference::compare $tight $loose] harvest worst misses
-    } message]} {
-        puts stderr "reference: $message"
+    set outputs {}
+    foreach argument [lrange $argv 1 end] {
+        if {![regexp {^([a-z0-9_]+)=(.+)$} $argument -> name path]} {
+            puts stderr "reference: '$argument' is not SETTINGS=OUTPUT"
+            exit 2
+        }
+        lappend outputs $name $path
+    }
+    if {[catch {reference::report [lindex $argv 0] $outputs} result]} {
+        puts stderr "reference: $result"
         exit 1
     }
-    puts [format "harvest %.3f / %.3f %%, worst turn-off difference %.2f mA, cpu %s / %s s" \
-        [lindex [dict get $tight harvest_pct] 0] [lindex [dict get $loose harvest_pct] 0] $worst \
-        [lindex [dict get $tight cpu_s] 0] [lindex [dict get $loose cpu_s] 0]]
-    if {[llength $misses] > 0} {
-        puts "not reproduced: [join $misses {; }]"
-        exit 1
-    }
-    puts "reproduced"
+    lassign $result lines reproduced
+    puts [join $lines \n]
+    exit [expr {!$reproduced}]
 }

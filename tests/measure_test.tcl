@@ -213,6 +213,35 @@ lassign [measure::search_code 4.2e-6 8 {law 5.9e-6}] code ton
 check "search finds code 8 at the nominal law" {$code == 8}
 check "slow process out of range fails" {[fails {measure::search_code 4.2e-6 8 {law 9.0e-6}} "*no code within range*"]}
 check "fast process out of range fails" {[fails {measure::search_code 4.2e-6 8 {law 3.6e-6}} "*no code within range*"]}
+set ::evaluations 0
+lassign [measure::search_code 4.2e-6 8 {law 5.9e-6}] code ton
+check "code within half a step needs one run" {$::evaluations == 1}
+set ::evaluations 0
+lassign [measure::search_code 4.2e-6 8 {law 5.75e-6}] code ton
+check "code off by more than half a step moves on" {$code == 7 && $::evaluations == 2}
+set misses 0
+set most 0
+for {set base 4.10e-6} {$base < 8.0e-6} {set base [expr {$base + 0.01e-6}]} {
+    set nearest 0
+    for {set candidate 1} {$candidate <= 15} {incr candidate} {
+        if {abs([law $base $candidate] - 4.2e-6) < abs([law $base $nearest] - 4.2e-6)} {
+            set nearest $candidate
+        }
+    }
+    set ::evaluations 0
+    if {[catch {measure::search_code 4.2e-6 8 [list law $base]} result]} {
+        if {abs([law $base $nearest] - 4.2e-6) <= 0.035 * 4.2e-6} {
+            incr misses
+        }
+        continue
+    }
+    if {[lindex $result 0] != $nearest} {
+        incr misses
+    }
+    set most [expr {max($most, $::evaluations)}]
+}
+check "search finds the nearest code over the whole range" {$misses == 0}
+check "search never needs more than four runs" {$most <= 4}
 proc broken {code} {error "no on-time measured"}
 check "failed measurement fails the search" {[fails {measure::search_code 4.2e-6 7 broken} "*no on-time*"]}
 
@@ -246,6 +275,70 @@ check "a mark without its stop fails" {[fails {measure::log_reversals "$paused\n
 check "timestep too small fails after marks" {[fails {measure::log_reversals "$paused\ndoAnalyses: TRAN:  Timestep too small; time = 1e-6"} "*Timestep too small*"]}
 check "error line fails" {[fails {measure::log_reversals "Error: no such vector"} "Error: no such vector"]}
 
+# stops with too small a step, from an excerpt of a real ngspice log (rin,
+# slow, -0.5 V EMF), where ngspice's message landed inside a warning line
+proc case {name} {
+    set channel [open [file join $::root tests cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+set stopped [case stop_slow_rin.log]
+check "recorded stop time" {[near [measure::stop_time $stopped] 4.93837e-6 1e-12]}
+check "run without a stop" {[measure::stop_time $paused] eq ""}
+check "garbled stop fails" {[fails {measure::stop_time [case stop_garbled.log]} "*garbled*"]}
+
+# attempts: the bench set stops, the next one runs through
+proc recorded {logs set number} {
+    lappend ::calls "$number $set"
+    return [dict get $logs $set]
+}
+set ran "Doing analysis\nrails peak 1.45 -1.45"
+set ::calls {}
+set result [measure::attempts {bench pacer_190 limit_8ns} [list recorded [dict create bench $stopped pacer_190 $ran limit_8ns $ran]]]
+check "second attempt runs through" {[dict get $result set] eq "pacer_190"}
+check "attempts listed with their stops" {[dict get $result attempts] eq {{bench 4.93837e-06} {pacer_190 {}}}}
+check "attempt numbers in order" {$::calls eq {{1 bench} {2 pacer_190}}}
+check "log of the run that went through" {[dict get $result log] eq $ran}
+set ::calls {}
+set result [measure::attempts {bench pacer_190} [list recorded [dict create bench $ran pacer_190 $stopped]]]
+check "no retry after a run that went through" {[dict get $result set] eq "bench" && [llength $::calls] == 1}
+set ::calls {}
+set result [measure::attempts {bench pacer_190 limit_8ns reference} [list recorded [dict create bench $stopped pacer_190 $stopped limit_8ns $stopped reference $ran]]]
+check "every attempt stopped gives no set" {[dict get $result set] eq "" && [dict get $result log] eq ""}
+check "at most three attempts" {[llength $::calls] == 3 && [llength [dict get $result attempts]] == 3}
+set ::calls {}
+check "garbled stop ends the attempts" {[fails {measure::attempts {bench pacer_190} [list recorded [dict create bench [case stop_garbled.log] pacer_190 $ran]]} "*garbled*"]}
+check "no attempt after a garbled stop" {[llength $::calls] == 1}
+check "no settings fails" {[fails {measure::attempts {} [list recorded {}]} "*no settings*"]}
+check "settings twice fail" {[fails {measure::attempts {bench bench} [list recorded {}]} "*twice*"]}
+
+# cycle model of the run length: from EMF/2 the period is Ton Vrail / (Vrail - vi)
+set starts [measure::cycle_model 1.0 1.45 4.2e-6 4 0.5]
+check "five turn-ons for four cycles" {[llength $starts] == 5}
+set period [expr {[lindex $starts end] - [lindex $starts end-1]}]
+check "steady period" {[near $period [expr {4.2e-6 * 1.45 / 0.95 + 0.1e-6}] 0.1e-6]}
+set open [measure::cycle_model 1.0 1.45 4.2e-6 4 1.0]
+set first [expr {[lindex $open 1] - [lindex $open 0]}]
+set second [expr {[lindex $open 2] - [lindex $open 1]}]
+check "open-circuit first cycle longest" {$first > 1.3 * $period && $first > $second && $second > $period}
+check "polarity does not matter" {[measure::cycle_model -1.0 1.45 4.2e-6 4 -1.0] eq $open}
+check "rail below the emf fails" {[fails {measure::cycle_model 1.5 1.45 4.2e-6 4 0.75} "*never discharges*"]}
+
+# time-out currents: the current at the turn-off and the next turn-on of the
+# first cycle that timed out, from a ramp of 1 A/s
+set times {0 10 20 30 40}
+set ramp {0.0 0.01 0.02 0.03 0.04}
+set cycles [list [dict create start 0 stop 10 complete 1 rectifier_off 8 timed_out 0] \
+    [dict create start 10 stop 20 complete 1 rectifier_off 17 timed_out 1] \
+    [dict create start 20 stop 30 complete 1 rectifier_off 26 timed_out 1]]
+lassign [measure::timeout_currents $cycles $times $ramp] index opened restart
+check "first timed-out cycle" {$index == 1}
+check "current at the time-out in mA" {[near $opened 17.0 1e-9]}
+check "current at the next turn-on in mA" {[near $restart 20.0 1e-9]}
+lset cycles 1 [dict set ignored timed_out 0]
+check "no time-out fails" {[fails {measure::timeout_currents [lrange $cycles 0 0] $times $ramp} "*no cycle*"]}
+
 # reference comparison
 proc output {name text} {
     set path [file join $::directory $name]
@@ -274,6 +367,23 @@ set loose [reference::figures [output loose.log "turnoff_ma = -5"]]
 check "missing harvest fails" {[fails {reference::compare $tight $loose} "*no harvest_pct*"]}
 check "garbled figure fails" {[fails {reference::figures [output loose.log "harvest_pct = 8x3"]} "*not a number*"]}
 check "missing output fails" {[fails {reference::figures [file join $directory none.log]} "*missing*"]}
+
+# every set against the reference
+set reference_output [output reference.log "harvest_pct = 83.0\nturnoff_ma = -5\nturnoff_ma = -6\ncpu_s = 2400\nintegration reference"]
+set good [output good.log "harvest_pct = 83.2\nturnoff_ma = -4\nturnoff_ma = -7\ncpu_s = 500\nintegration bench"]
+set bad [output bad.log "harvest_pct = 82.0\nturnoff_ma = -4\nturnoff_ma = -7\ncpu_s = 500\nintegration pacer_190"]
+lassign [reference::report $reference_output [list bench $good pacer_190 $bad]] lines reproduced
+check "a set that misses fails the report" {!$reproduced}
+check "reproduced set" {[string match "bench: harvest 83.200 against 83.000 %*reproduced" [lindex $lines 0]]}
+check "missed set" {[string match "pacer_190: *not reproduced: harvest differs by -1.000 points" [lindex $lines 1]]}
+lassign [reference::report $reference_output [list bench $good]] lines reproduced
+check "every set reproduced" {$reproduced}
+lassign [reference::report $reference_output [list limit_8ns $good]] lines reproduced
+check "output of other settings misses" {!$reproduced && [string match "limit_8ns: not reproduced: *used the settings bench" [lindex $lines 0]]}
+lassign [reference::report $reference_output [list bench [file join $directory none.log]]] lines reproduced
+check "missing output misses" {!$reproduced && [string match "bench: not reproduced: *missing" [lindex $lines 0]]}
+check "missing reference fails" {[fails {reference::report [file join $directory none.log] [list bench $good]} "*missing*"]}
+check "reference on other settings fails" {[fails {reference::report $good [list bench $good]} "*not run on the reference*"]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
