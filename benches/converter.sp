@@ -78,17 +78,19 @@ xdut vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
 * derivative passes zero, twice a period; the cosine on a second 1 pF has
 * its largest third derivative there, so the pair leaves no such gap
 * (design notes). The sources only sense ro_en_b and drive their own nodes.
-bpace pace 0 v=v(xdut.ro_en_b)*sin(2*3.14159265*150e6*time)
+* The sign-off benches set pace_freq from their integration settings.
+.param pace_freq=150e6
+bpace pace 0 v=v(xdut.ro_en_b)*sin(2*3.14159265*pace_freq*time)
 cpace pace 0 1p
-bpaceq paceq 0 v=v(xdut.ro_en_b)*cos(2*3.14159265*150e6*time)
+bpaceq paceq 0 v=v(xdut.ro_en_b)*cos(2*3.14159265*pace_freq*time)
 cpaceq paceq 0 1p
 
-* numerics of the sign-off benches
-.option method=gear reltol=1e-3
+* numerics of the sign-off benches' own settings (bench in converter.tcl)
+.option method=gear reltol=1e-3 xtrtol=7 rshunt=1e12
 
 .control
 set num_threads=1
-tran 1n 30u 0 5n
+tran 1n 30u 0 10n
 plot i(vsense) v(vsw)
 .endc
 

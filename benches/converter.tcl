@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh benches/converter.tcl power|rin|crossing|vddramp
+# tclsh benches/converter.tcl power|rin|missed_trip|crossing|vddramp|numerics
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
@@ -17,9 +17,40 @@ proc env_value {name} {
     return $::env($name)
 }
 
+# integration settings
+# Every set keeps the step limit at or below the co-simulator's 10 ns output
+# delay in lubeboost.sp. pacer is the step pacer's frequency and pause the
+# interval of the cpu-mark pauses of power, rin and missed_trip, which
+# restart the step control like a breakpoint. A process that stops with too
+# small a step is run again on the next set of attempt_sets, at most three
+# attempts in all. A set stands in attempt_sets only once make reference has
+# run it, and its figures are results only where the records show that it
+# reproduced the reference there.
+set numerics_sets {
+    bench {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 150e6 pause 0.25e-6}
+    pacer_190 {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 190e6 pause 0.25e-6}
+    limit_8ns {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 8e-9 pacer 150e6 pause 0.25e-6}
+    reference {options {method=gear reltol=1e-4 rshunt=1e12} tmax 0.5e-9 pacer 150e6 pause 0.25e-6}
+}
+set attempt_sets {bench pacer_190 limit_8ns}
+
 set mode [lindex $argv 0]
-if {$mode ni {power rin crossing vddramp}} {
-    fail "first argument must be power, rin, crossing or vddramp, not '$mode'"
+if {$mode eq "numerics"} {
+    puts [join $attempt_sets \n]
+    exit 0
+}
+if {$mode ni {power rin missed_trip crossing vddramp}} {
+    fail "first argument must be power, rin, missed_trip, crossing, vddramp or numerics, not '$mode'"
+}
+
+# LUBEBOOST_NUMERICS runs one set alone, with no further attempt
+if {[info exists ::env(LUBEBOOST_NUMERICS)] && $::env(LUBEBOOST_NUMERICS) ne ""} {
+    set attempt_sets [list $::env(LUBEBOOST_NUMERICS)]
+}
+foreach numerics $attempt_sets {
+    if {![dict exists $numerics_sets $numerics]} {
+        fail "unknown integration settings '$numerics'"
+    }
 }
 
 set run_dir [env_value SIGNOFF_DIR]
@@ -48,60 +79,57 @@ if {![file exists $sequencer]} {
     fail "$sequencer is missing; run make first"
 }
 
-# integration settings
-# bench: the settings that the benches run on; they are not yet held
-#   against the reference run (see the records). The 10 ns step limit must
-#   not exceed the co-simulator's output delay in lubeboost.sp.
-# reference: the tight run of make reference
-set numerics_sets {
-    bench     {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9}
-    reference {options {method=gear reltol=1e-4 rshunt=1e12} tmax 0.5e-9}
-}
-set numerics bench
-if {[info exists ::env(LUBEBOOST_NUMERICS)] && $::env(LUBEBOOST_NUMERICS) ne ""} {
-    set numerics $::env(LUBEBOOST_NUMERICS)
-}
-if {![dict exists $numerics_sets $numerics]} {
-    fail "unknown integration settings '$numerics'"
-}
-set integration [dict get $numerics_sets $numerics options]
-set tmax [dict get $numerics_sets $numerics tmax]
-
 # run length by switching cycles
-# Every run starts with Cin at the steady terminal voltage, EMF/2. From an
-# open-circuit Cin the first discharges last about 9 us at 1.0 V EMF, all
-# of it clocked: a typical run from there had reached only 8.6 us after 10
-# minutes, too slow for a steady tail within the bench's limit (records,
-# "Cost with the step pacer"). The start-up from an open-circuit Cin is not
-# run here.
-# The nominal power run holds eight cycles, so a start-up of up to six
-# cycles still leaves a steady tail of two; a mismatch sample holds five.
+# power starts at the start edge with Cin at the open-circuit EMF and holds
+# twelve cycles, so that a start-up of more than ten cycles shows. rin, the
+# mismatch seeds and missed_trip start from the steady terminal voltage,
+# EMF/2. The stop time comes from an ideal cycle model, with 3% and half a
+# steady cycle to spare.
 set target_ton 4.2e-6
 set min_cycles 0
+set vi_start [expr {$emf / 2.0}]
 switch $mode {
     power {
-        set vi_start [expr {$emf / 2.0}]
         if {$seed ne ""} {
-            set switching_cycles 5
+            set switching_cycles 4
         } else {
-            set switching_cycles 8
-            set min_cycles 6
+            set switching_cycles 12
+            set min_cycles 12
+            set vi_start $emf
         }
     }
     rin {
         set switching_cycles 6
-        set vi_start [expr {$emf / 2.0}]
+    }
+    missed_trip {
+        set switching_cycles 2
     }
     default {
         set switching_cycles 0
         set vi_start 0.0
     }
 }
-set cycle_estimate [expr {$target_ton * (1.0 + abs($emf) / 2.0 / ($vrail - abs($emf) / 2.0)) + 60e-9}]
-set stop_time [expr {0.3e-6 + ($switching_cycles + 0.5) * $cycle_estimate}]
+set start_delay 0.3e-6
+set stop_time 0.0
+if {$mode in {power rin missed_trip}} {
+    if {[catch {measure::cycle_model $emf $vrail $target_ton [expr {$switching_cycles + 1}] $vi_start} model_starts]} {
+        fail $model_starts
+    }
+    set steady_period [expr {[lindex $model_starts end] - [lindex $model_starts end-1]}]
+    set stop_time [expr {$start_delay + 1.03 * [lindex $model_starts end-1] + 0.5 * $steady_period}]
+}
 set fixed_code 8
 set max_restart_ma 50.0
 set period_tolerance 0.05
+
+# missed trip
+# zcd_p's clock is held low from the middle of the third on-time, so the
+# third discharge can only end on its time-out. The run covers the longest
+# start time-out (6 us), a dead2 held for up to 3 us and the next turn-on.
+if {$mode eq "missed_trip"} {
+    set hold_time [expr {$start_delay + [lindex $model_starts 2] + 0.5 * $target_ton}]
+    set stop_time [expr {$hold_time + 0.6 * $target_ton + 6.0e-6 + 3.0e-6 + 0.5e-6}]
+}
 
 # parameters of each mode
 set parameters [dict create emf_start $emf emf_end $emf vi_start $vi_start]
@@ -183,46 +211,82 @@ foreach osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
 }
 close $spiceinit
 
-set circuit "lubeboost $mode bench
-.include $header
-.include $netlist
-.include [file join $root cells lubeboost.sp]
-$test_circuit
-.option $integration
-"
+# the deck of one process: the corner's header, the cells and the test
+# circuit, then the process's parameters and integration settings, which
+# override those of the header and the plain deck
+proc deck_text {numerics values extra} {
+    global mode header netlist root test_circuit numerics_sets
+    set settings [dict get $numerics_sets $numerics]
+    set lines [list "lubeboost $mode bench" ".include $header" ".include $netlist" \
+        ".include [file join $root cells lubeboost.sp]" $test_circuit]
+    dict for {name value} $values {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".param pace_freq=[dict get $settings pacer]" {*}$extra
+    lappend lines ".option [dict get $settings options]"
+    return [join $lines \n]
+}
 
-# one ngspice process a run, so that the co-simulated sequencer starts at time zero
+proc settings_text {numerics} {
+    global numerics_sets
+    set settings [dict get $numerics_sets $numerics]
+    format "%s, step limit %.3g ns, pacer %.4g MHz, pauses %.3g us" [join [dict get $settings options] { }] \
+        [expr {[dict get $settings tmax] * 1e9}] [expr {[dict get $settings pacer] * 1e-6}] \
+        [expr {[dict get $settings pause] * 1e6}]
+}
+
+# one ngspice process a run, so that the co-simulated sequencer starts at
+# time zero; a log that shows a stop is handed back for the next attempt
 set reversals 0
-proc simulate {name control} {
-    global circuit run_dir reversals
-    set channel [open [file join $run_dir $name.sp] w]
-    puts $channel $circuit
-    puts $channel ".control\nset noaskquit\n$control\nquit 0\n.endc\n.end"
+proc run_process {name values extra control numerics number} {
+    global run_dir reversals numerics_sets
+    set file [expr {$number == 1 ? $name : "$name.attempt$number"}]
+    set settings [dict get $numerics_sets $numerics]
+    set channel [open [file join $run_dir $file.sp] w]
+    puts $channel [deck_text $numerics $values $extra]
+    puts $channel ".control\nset noaskquit\n[{*}$control $settings]\nquit 0\n.endc\n.end"
     close $channel
-    set log [file join $run_dir $name.log]
-    if {[catch {exec ngspice -b $name.sp < /dev/null > $log 2>@1} message options]} {
+    file delete [file join $run_dir waves.txt]
+    set log [file join $run_dir $file.log]
+    set status {}
+    if {[catch {exec ngspice -b $file.sp < /dev/null > $log 2>@1} message options]} {
         set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with status [lindex $code 2] in $name; see $log"
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "ngspice could not run $file: $message"
         }
-        error "ngspice could not run $name: $message"
+        set status [lindex $code 2]
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    if {[measure::stop_time $text] ne ""} {
+        return $text
+    }
+    if {$status ne ""} {
+        error "ngspice exited with status $status in $file; see $log"
+    }
     if {[catch {measure::log_reversals $text} count]} {
-        error "ngspice reported in $name: $count"
+        error "ngspice reported in $file: $count"
     }
     incr reversals $count
     return $text
 }
 
-proc parameter_lines {values} {
-    set lines {}
-    dict for {name value} $values {
-        lappend lines "alterparam $name = $value"
+# every attempt is printed; a process whose attempts all stopped fails the run
+proc simulate {name values extra control} {
+    global attempt_sets
+    set result [measure::attempts $attempt_sets [list run_process $name $values $extra $control]]
+    set number 0
+    foreach attempt [dict get $result attempts] {
+        lassign $attempt numerics stop
+        incr number
+        set outcome [expr {$stop eq "" ? "ran through" : [format "stopped at %.6g us" [expr {$stop * 1e6}]]}]
+        puts "attempt $number of $name on $numerics ([settings_text $numerics]): $outcome"
     }
-    return [join $lines \n]
+    if {[dict get $result set] eq ""} {
+        error "every attempt of $name stopped, so the run gives no figure"
+    }
+    return [list [dict get $result set] [dict get $result log] $number]
 }
 
 cd $run_dir
@@ -233,29 +297,28 @@ set started [clock milliseconds]
 # is the one of the corner run. The run stops when m1 first turns off.
 set m1g "v(xdut.xps.m1g)"
 set half_vp [expr {$vrail / 2.0}]
-proc on_time {code} {
-    global m1g half_vp emf tmax
-    if {[catch {simulate search_$code "
-alterparam vdd = 1.2
-alterparam code = $code
-alterparam emf_start = $emf
-alterparam emf_end = $emf
-alterparam vi_start = [expr {$emf / 2.0}]
-reset
-option temp = 27
+proc search_control {code settings} {
+    global m1g half_vp
+    return "option temp = 27
 stop when time > 0.3u when $m1g < $half_vp
-tran 1n 6u 0 $tmax
+tran 1n 6u 0 [dict get $settings tmax]
 meas tran ton trig $m1g val=$half_vp rise=1 targ $m1g val=$half_vp fall=1
-echo \"search code $code ton \$&ton\""} text]} {
-        fail $text
+echo \"search code $code ton \$&ton\""
+}
+proc on_time {code} {
+    global emf
+    set values [dict create vdd 1.2 code $code emf_start $emf emf_end $emf vi_start [expr {$emf / 2.0}]]
+    if {[catch {simulate search_$code $values {} [list search_control $code]} result]} {
+        fail $result
     }
+    set text [lindex $result 1]
     if {![regexp -line "^search code $code ton (\\S+)\$" $text -> ton] || ![measure::is_number $ton]} {
         fail "trim search: no on-time measured at code $code"
     }
     puts [format "search code %d ton %.5g us" $code [expr {$ton * 1e6}]]
     return $ton
 }
-if {$mode in {power rin}} {
+if {$mode in {power rin missed_trip}} {
     if {[catch {measure::search_code $target_ton $fixed_code on_time} result]} {
         fail "trim search: $result"
     }
@@ -266,32 +329,39 @@ if {$mode in {power rin}} {
 }
 
 # corner run
-# The power and rin runs pause every cpu_interval of simulated time to
-# print their CPU time, so that each switching cycle's cost can be printed.
-# A pause restarts the step control at a small step, like a breakpoint, so
-# the benches that print no cycles run without pauses.
-set cpu_interval 0.25e-6
+# power, rin and missed_trip pause at every interval of the settings'
+# pause to print their CPU time, so that each switching cycle's cost can be
+# printed. The benches that print no cycles run without pauses.
 dict set parameters vdd $vdd
 dict set parameters code $trim_code
-set control "
+set extra {}
+if {$mode eq "missed_trip"} {
+    # A bench stimulus stands for a stuck detector. The switch only pulls
+    # the clock gate's output to ground, from the middle of the third on-time.
+    lappend extra "shold xdut.clk_p 0 holdctl 0 lb_hold" \
+        [format "vholdctl holdctl 0 pwl(0 0 %.6g 0 %.6g 1)" $hold_time [expr {$hold_time + 1e-9}]] \
+        ".model lb_hold sw vt=0.5 vh=0.1 ron=10 roff=1e12"
+}
+proc corner_control {settings} {
+    global mode saved stop_time oxide_devices m1g
+    set tmax [dict get $settings tmax]
+    set interval [dict get $settings pause]
+    set control "
 save [join [lmap node [dict keys $saved] {string cat v( $node )}] { }] i(vsense) i(vshp) i(vshn) i(vsup) i(vvnc) i(vemf)
-[parameter_lines $parameters]
-reset
-option temp = $temp
 rusage cputime
 "
-if {$mode in {power rin}} {
-    append control "
-let cpu_t = $cpu_interval
+    if {$mode in {power rin missed_trip}} {
+        append control "
+let cpu_t = $interval
 let paused = 1
-stop when time > $cpu_interval
+stop when time > $interval
 tran 1n [format %.4g $stop_time] 0 $tmax
 while paused
   echo \"cpu mark \$&cpu_t\"
   rusage cputime
-  let cpu_t = cpu_t + $cpu_interval
+  let cpu_t = cpu_t + $interval
   delete all
-  if cpu_t < [format %.6g [expr {$stop_time - 0.5 * $cpu_interval}]]
+  if cpu_t < [format %.6g [expr {$stop_time - 0.5 * $interval}]]
     stop when time > \$&cpu_t
   else
     let paused = 0
@@ -299,30 +369,30 @@ while paused
   resume
 end
 "
-} else {
-    append control "tran 1n [format %.4g $stop_time] 0 $tmax\n"
-}
-append control "echo \"cpu mark end\"
+    } else {
+        append control "tran 1n [format %.4g $stop_time] 0 $tmax\n"
+    }
+    append control "echo \"cpu mark end\"
 rusage cputime
 rusage totiter
 rusage accept
 "
 
-# oxide peaks, gate against source and drain
-foreach kind {hv lv} {
-    foreach device [dict get $oxide_devices $kind] {
-        set name [dict get $device path]
-        set g [node_expression [dict get $device g]]
-        set d [node_expression [dict get $device d]]
-        set s [node_expression [dict get $device s]]
-        append control "let gs = vecmax(abs($g - $s))\n"
-        append control "let gd = vecmax(abs($g - $d))\n"
-        append control "echo \"oxide $kind $name \$&gs \$&gd\"\n"
+    # oxide peaks, gate against source and drain
+    foreach kind {hv lv} {
+        foreach device [dict get $oxide_devices $kind] {
+            set name [dict get $device path]
+            set g [node_expression [dict get $device g]]
+            set d [node_expression [dict get $device d]]
+            set s [node_expression [dict get $device s]]
+            append control "let gs = vecmax(abs($g - $s))\n"
+            append control "let gd = vecmax(abs($g - $d))\n"
+            append control "echo \"oxide $kind $name \$&gs \$&gd\"\n"
+        }
     }
-}
 
-# waveforms for the measurement code
-append control "
+    # waveforms for the measurement code
+    append control "
 let vpmax = vecmax(v(vp))
 let vnmin = vecmin(v(vn))
 echo \"rails peak \$&vpmax \$&vnmin\"
@@ -353,10 +423,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata waves.txt il m1g m4g m5g swn polh zp zn drive1 drive4 drive5 vpn vnn vterm erail eterm qin evi evp evn econtrol"
-if {[catch {simulate corner $control} log_text]} {
-    fail $log_text
+    return $control
 }
-set log [file join $run_dir corner.log]
+if {[catch {simulate corner $parameters $extra corner_control} result]} {
+    fail $result
+}
+lassign $result numerics log_text number
+set log [file join $run_dir [expr {$number == 1 ? "corner" : "corner.attempt$number"}].log]
+
 set wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # oxide and rails
@@ -403,6 +477,7 @@ proc finish {} {
         puts [format "${kind}_oxide_v = %.4f" $peak]
         puts "${kind}_oxide_device $device"
     }
+    puts "oxide_devices hv [llength [dict get $::oxide_devices hv]] lv [llength [dict get $::oxide_devices lv]]"
     puts "integration $numerics"
     puts [format "cpu_s = %.4g" $cpu_seconds]
     if {$timepoints ne ""} {
@@ -461,7 +536,7 @@ foreach cycle $cycles {
     incr index
 }
 set flags [measure::steady_flags $cycles $restart $max_restart_ma $period_tolerance]
-# The first cycle starts from the bench's initial state (Cin at EMF/2, the
+# The first cycle starts from the bench's initial state (Cin precharged, the
 # rails and the sequencer's empty count), not from one the converter
 # reached, so it never counts as settled.
 if {[llength $flags] > 0} {
@@ -493,6 +568,30 @@ foreach cycle $cycles flag $flags current $restart {
         [measure::sample $times $vterm $start] [dict get $cycle timed_out] $flag \
         [measure::cpu_between $cpu_marks $start $stop]]
 }
+
+# missed trip: the third discharge ends on its time-out
+if {$mode eq "missed_trip"} {
+    if {[llength $cycles] < 3} {
+        fail "only [llength $cycles] cycles before the stop time, so no turn-on followed the time-out"
+    }
+    set third [lindex $cycles 2]
+    if {![dict get $third complete] || $hold_time <= [dict get $third start] || $hold_time >= [dict get $third start] + [dict get $third ton]} {
+        fail [format "the detector clock was held from %.4g us, outside the third on-time" [expr {$hold_time * 1e6}]]
+    }
+    if {[catch {measure::timeout_currents $cycles $times $il} result]} {
+        fail "no discharge ended on its time-out: $result"
+    }
+    lassign $result index timeout_ma timeout_restart_ma
+    if {$index != 2} {
+        fail "cycle [expr {$index + 1}] ended on a time-out before the detector clock was held"
+    }
+    puts [format "hold_us %.4g" [expr {$hold_time * 1e6}]]
+    puts "timeouts = $timeouts"
+    puts [format "timeout_ma = %.2f" $timeout_ma]
+    puts [format "timeout_restart_ma = %.2f" $timeout_restart_ma]
+    finish
+}
+
 set steady [lrange $cycles [expr {$startup - 1}] end]
 if {$startup > [llength $cycles]} {
     puts "no steady cycle at the end of the run: figures average every complete cycle"
@@ -532,10 +631,12 @@ if {$mode eq "power"} {
     puts [format "efficiency_pct = %.3f" [expr {100.0 * $p_rail / $p_term}]]
     puts [format "control_mw = %.4f" [expr {1e3 * $p_control}]]
     puts "startup_cycles = $startup"
-    puts "timeouts = $timeouts"
-    foreach current [measure::turnoffs $times $il $rectifier_off [dict get [lindex $cycles 0] stop]] {
-        puts [format "turnoff_ma = %.2f" $current]
-    }
+}
+puts "timeouts = $timeouts"
+foreach current [measure::turnoffs $times $il $rectifier_off [dict get [lindex $cycles 0] stop]] {
+    puts [format "turnoff_ma = %.2f" $current]
+}
+if {$mode eq "power"} {
     puts [format "vp_mean_v = %.4f" $vp_mean]
     puts [format "vp_peak_v = %.4f" $vp_peak]
     puts [format "vn_mean_v = %.4f" $vn_mean]
