@@ -34,22 +34,26 @@ signoff: rtl
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# power with the tight settings and with the bench's own, at tt +1.0 V and
-# slow -1.0 V; too long for CI, so its results are recorded in the records
+# power with the tight settings and with every set the benches may run on,
+# at tt +1.0 V and slow -1.0 V; too long for CI, so its results are recorded
+# in the records
 REFERENCE_POINTS := tt:1.0 slow:-1.0
+REFERENCE_SETS = $(shell $(TCLSH) benches/converter.tcl numerics)
 reference: rtl
 	@mkdir -p build/reference
-	@for point in $(REFERENCE_POINTS); do \
-		corner=$${point%%:*}; emf=$${point#*:}; \
-		for numerics in reference bench; do \
+	@sets="$(REFERENCE_SETS)"; [ -n "$$sets" ] || { echo "no settings to compare" >&2; exit 1; }; \
+	for point in $(REFERENCE_POINTS); do \
+		corner=$${point%%:*}; emf=$${point#*:}; outputs=""; \
+		for numerics in reference $$sets; do \
 			echo "power $$corner emf=$$emf, $$numerics settings"; \
+			run=build/reference/$$corner$$emf.$$numerics; rm -rf $$run; \
 			LUBEBOOST_NUMERICS=$$numerics $(SIGNOFF) sim signoff/lubeboost.toml power --corner $$corner \
-				--at emf=$$emf --samples 0 > build/reference/$$corner$$emf.$$numerics.sim || exit 1; \
-			cp build/signoff/lubeboost.sim.power/spec/power/$${corner}_emf_$$emf/command.log \
-				build/reference/$$corner$$emf.$$numerics.log || exit 1; \
+				--at emf=$$emf --samples 0 --out $$run > $$run.sim; \
+			cp $$run/spec/power/$${corner}_emf_$$emf/command.log $$run.log || : > $$run.log; \
+			[ $$numerics = reference ] || outputs="$$outputs $$numerics=$$run.log"; \
 		done; \
-		$(TCLSH) benches/reference.tcl build/reference/$$corner$$emf.reference.log \
-			build/reference/$$corner$$emf.bench.log || status=1; \
+		echo "power $$corner emf=$$emf against the reference:"; \
+		$(TCLSH) benches/reference.tcl build/reference/$$corner$$emf.reference.log $$outputs || status=1; \
 	done; exit $${status:-0}
 
 clean:
