@@ -406,6 +406,7 @@ let evn = integ(v(vn))
 let econtrol = integ(v(supply)*i(vsup)*(-1) - v(vnc)*i(vvnc))
 let vterm = v(vi)
 let m1g = $m1g
+let phi1 = v(xdut.phi1_b)
 let m4g = v(xdut.xps.m4g)
 let m5g = v(xdut.xps.m5g)
 let swn = v(vsw)
@@ -418,11 +419,11 @@ let drive4 = v(vp) - v(xdut.xps.m4g)
 let drive5 = v(xdut.xps.m5g) - v(vn)
 let vpn = v(vp)
 let vnn = v(vn)
-linearize il m1g m4g m5g swn polh zp zn drive1 drive4 drive5 vpn vnn vterm erail eterm qin evi evp evn econtrol
+linearize il m1g phi1 m4g m5g swn polh zp zn drive1 drive4 drive5 vpn vnn vterm erail eterm qin evi evp evn econtrol
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata waves.txt il m1g m4g m5g swn polh zp zn drive1 drive4 drive5 vpn vnn vterm erail eterm qin evi evp evn econtrol"
+wrdata waves.txt il m1g phi1 m4g m5g swn polh zp zn drive1 drive4 drive5 vpn vnn vterm erail eterm qin evi evp evn econtrol"
     return $control
 }
 if {[catch {simulate corner $parameters $extra corner_control} result]} {
@@ -516,9 +517,8 @@ if {$mode eq "crossing"} {
 # cycles
 set m1_on [measure::crossings $times [measure::column $table m1g] $half_vp rise]
 set m1_off [measure::crossings $times [measure::column $table m1g] $half_vp fall]
-set rectifier_off [lsort -real [concat \
-    [measure::crossings $times [measure::column $table m4g] 0.0 rise] \
-    [measure::crossings $times [measure::column $table m5g] 0.0 fall]]]
+set m4_off [measure::crossings $times [measure::column $table m4g] 0.0 rise]
+set rectifier_off [lsort -real [concat $m4_off [measure::crossings $times [measure::column $table m5g] 0.0 fall]]]
 if {[llength $m1_on] < 2} {
     fail "only [llength $m1_on] m1 turn-on edges in [format %.3g $stop_time] s"
 }
@@ -530,7 +530,11 @@ set timeouts 0
 set index 0
 foreach cycle $cycles {
     lappend restart [expr {1e3 * [measure::sample $times $il [dict get $cycle start]]}]
-    set timed_out [measure::timed_out $cycle $times $zp $zn [expr {$vdd / 2.0}] 5.5e-6]
+    set trip $zn
+    if {[dict get $cycle complete] && [lsearch -exact $m4_off [dict get $cycle rectifier_off]] >= 0} {
+        set trip $zp
+    }
+    set timed_out [measure::timed_out $cycle $times $trip [expr {$vdd / 2.0}] 5.5e-6]
     incr timeouts $timed_out
     lset cycles $index [dict set cycle timed_out $timed_out]
     incr index
@@ -578,10 +582,11 @@ if {$mode eq "missed_trip"} {
     if {![dict get $third complete] || $hold_time <= [dict get $third start] || $hold_time >= [dict get $third start] + [dict get $third ton]} {
         fail [format "the detector clock was held from %.4g us, outside the third on-time" [expr {$hold_time * 1e6}]]
     }
-    if {[catch {measure::timeout_currents $cycles $times $il} result]} {
+    set commands [measure::crossings $times [measure::column $table phi1] [expr {$vdd / 2.0}] rise]
+    if {[catch {measure::timeout_currents $cycles $times $il $commands} result]} {
         fail "no discharge ended on its time-out: $result"
     }
-    lassign $result index timeout_ma timeout_restart_ma
+    lassign $result index timeout_ma timeout_restart_ma gate_on_ma
     if {$index != 2} {
         fail "cycle [expr {$index + 1}] ended on a time-out before the detector clock was held"
     }
@@ -589,47 +594,35 @@ if {$mode eq "missed_trip"} {
     puts "timeouts = $timeouts"
     puts [format "timeout_ma = %.2f" $timeout_ma]
     puts [format "timeout_restart_ma = %.2f" $timeout_restart_ma]
+    puts [format "m1 gate turned on at %.2f mA" $gate_on_ma]
     finish
 }
 
-set steady [lrange $cycles [expr {$startup - 1}] end]
+# averaging window
+# rin averages every steady cycle, as its figure is the converter's own
+# ratio of mean vi to mean inductor current. power averages only the steady
+# tail over which Cin gives up or takes at most 0.2% of the energy through
+# the terminal: from an open-circuit start the rails otherwise take Cin's
+# charge as harvest (4.3 points too much from cycle 4 at tt, +1.0 V).
+set first [expr {$startup - 1}]
 if {$startup > [llength $cycles]} {
-    puts "no steady cycle at the end of the run: figures average every complete cycle"
-    set steady {}
-    foreach cycle $cycles {
-        if {[dict get $cycle complete]} {
-            lappend steady $cycle
-        }
+    set first -1
+    puts "no steady tail at the end of the run, so no averaged figure"
+} elseif {$mode eq "power"} {
+    if {[catch {measure::settled_from $times $vterm $eterm $cycles $first 22e-6 0.002} first]} {
+        fail $first
     }
-}
-if {[llength $steady] == 0} {
-    fail "no complete switching cycle in the run"
-}
-set t0 [dict get [lindex $steady 0] start]
-set t1 [dict get [lindex $steady end] stop]
-
-# figures
-set p_rail [measure::window_mean $times $erail $t0 $t1]
-set p_term [measure::window_mean $times $eterm $t0 $t1]
-set p_control [measure::window_mean $times [measure::column $table econtrol] $t0 $t1]
-set vp_mean [measure::window_mean $times [measure::column $table evp] $t0 $t1]
-set vn_mean [measure::window_mean $times [measure::column $table evn] $t0 $t1]
-if {$p_term <= 0} {
-    fail "no power reached the converter (terminal power $p_term W)"
+    if {$first < 0} {
+        puts "Cin has not settled by the end of the run, so no averaged figure"
+    }
 }
 
 puts "trim_code = $trim_code"
 puts [format "trim_ton_us = %.5g" [expr {$trim_ton * 1e6}]]
-puts "steady_cycles = [llength $steady]"
 foreach current $restart {
     puts [format "restart_ma = %.2f" $current]
 }
-puts [format "vi_settled_mv = %.2f" [expr {1e3 * ([measure::sample $times $vterm $t1] - [measure::sample $times $vterm $t0])}]]
-puts [format "rin_ohm = %.4f" [measure::ratio $times $evi $qin $t0 $t1]]
 if {$mode eq "power"} {
-    puts [format "harvest_pct = %.3f" [expr {100.0 * $p_rail / $available}]]
-    puts [format "efficiency_pct = %.3f" [expr {100.0 * $p_rail / $p_term}]]
-    puts [format "control_mw = %.4f" [expr {1e3 * $p_control}]]
     puts "startup_cycles = $startup"
 }
 puts "timeouts = $timeouts"
@@ -637,10 +630,29 @@ foreach current [measure::turnoffs $times $il $rectifier_off [dict get [lindex $
     puts [format "turnoff_ma = %.2f" $current]
 }
 if {$mode eq "power"} {
-    puts [format "vp_mean_v = %.4f" $vp_mean]
     puts [format "vp_peak_v = %.4f" $vp_peak]
-    puts [format "vn_mean_v = %.4f" $vn_mean]
     puts [format "vn_peak_v = %.4f" $vn_peak]
+}
+
+# figures averaged over the window
+if {$first >= 0} {
+    set t0 [dict get [lindex $cycles $first] start]
+    set t1 [dict get [lindex $cycles end] stop]
+    set p_rail [measure::window_mean $times $erail $t0 $t1]
+    set p_term [measure::window_mean $times $eterm $t0 $t1]
+    if {$p_term <= 0} {
+        fail "no power reached the converter (terminal power $p_term W)"
+    }
+    puts "averaged_cycles = [expr {[llength $cycles] - $first}]"
+    puts [format "vi_settled_mv = %.2f" [expr {1e3 * ([measure::sample $times $vterm $t1] - [measure::sample $times $vterm $t0])}]]
+    puts [format "rin_ohm = %.4f" [measure::ratio $times $evi $qin $t0 $t1]]
+    if {$mode eq "power"} {
+        puts [format "harvest_pct = %.3f" [expr {100.0 * $p_rail / $available}]]
+        puts [format "efficiency_pct = %.3f" [expr {100.0 * $p_rail / $p_term}]]
+        puts [format "control_mw = %.4f" [expr {1e3 * [measure::window_mean $times [measure::column $table econtrol] $t0 $t1]}]]
+        puts [format "vp_mean_v = %.4f" [measure::window_mean $times [measure::column $table evp] $t0 $t1]]
+        puts [format "vn_mean_v = %.4f" [measure::window_mean $times [measure::column $table evn] $t0 $t1]]
+    }
 }
 puts [format "cpu_s_per_cycle = %.3g" [expr {$cpu_seconds / double([llength $cycles] + 1)}]]
 finish

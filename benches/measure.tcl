@@ -218,6 +218,30 @@ proc measure::startup_cycles {flags {min_cycles 0}} {
     return [expr {$first + 1}]
 }
 
+# first cycle, from index first on, of the longest tail over which Cin gives
+# up or takes at most a share of the energy through the converter's
+# terminal, or -1 when no tail settles so
+proc measure::settled_from {times vterm eterm cycles first cin share} {
+    if {[llength $cycles] == 0} {
+        error "settled_from: no cycles"
+    }
+    set t1 [dict get [lindex $cycles end] stop]
+    set v1 [measure::sample $times $vterm $t1]
+    for {set index $first} {$index < [llength $cycles]} {incr index} {
+        set t0 [dict get [lindex $cycles $index] start]
+        set v0 [measure::sample $times $vterm $t0]
+        set stored [expr {0.5 * $cin * ($v1 * $v1 - $v0 * $v0)}]
+        set through [expr {[measure::sample $times $eterm $t1] - [measure::sample $times $eterm $t0]}]
+        if {$through <= 0} {
+            error "settled_from: no energy entered the terminal from $t0 on"
+        }
+        if {abs($stored) <= $share * $through} {
+            return $index
+        }
+    }
+    return -1
+}
+
 # mean of one waveform over the mean of another, from their running integrals
 proc measure::ratio {times numerator denominator t0 t1} {
     set bottom [measure::window_mean $times $denominator $t0 $t1]
@@ -238,14 +262,14 @@ proc measure::turnoffs {times current rectifier_off_times after} {
     return $found
 }
 
-# A time-out opens the rectifier with neither detector reading a trip, or
-# holds m1 on past the longest on-time.
-proc measure::timed_out {cycle times trip_p trip_n level max_ton} {
+# A time-out opens the rectifier while its own detector reads no trip, or
+# holds m1 on past the longest on-time. The other detector is left out: it
+# decides from dead2 on, which starts with the opening.
+proc measure::timed_out {cycle times trip level max_ton} {
     if {![dict get $cycle complete]} {
         return 0
     }
-    set opened [dict get $cycle rectifier_off]
-    if {[measure::sample $times $trip_p $opened] < $level && [measure::sample $times $trip_n $opened] < $level} {
+    if {[measure::sample $times $trip [dict get $cycle rectifier_off]] < $level} {
         return 1
     }
     expr {[dict get $cycle ton] > $max_ton}
@@ -360,15 +384,27 @@ proc measure::cycle_model {emf vrail ton count vi_start {dead 0.1e-6} {step 5e-9
     return $starts
 }
 
-# the first cycle that ended on a time-out, its index from zero and the
-# current at its rectifier's turn-off and at the next m1 turn-on, in mA
-proc measure::timeout_currents {cycles times current} {
+# the first cycle that ended on a time-out: its index from zero and, in mA,
+# the current at its rectifier's turn-off, at the first rise of m1's command
+# after it and at m1's next turn-on at the gate
+proc measure::timeout_currents {cycles times current commands} {
     set index 0
     foreach cycle $cycles {
         if {[dict exists $cycle timed_out] && [dict get $cycle timed_out]} {
-            set opened [expr {1e3 * [measure::sample $times $current [dict get $cycle rectifier_off]]}]
-            set restart [expr {1e3 * [measure::sample $times $current [dict get $cycle stop]]}]
-            return [list $index $opened $restart]
+            set opened [dict get $cycle rectifier_off]
+            set command {}
+            foreach time $commands {
+                if {$time > $opened && $time <= [dict get $cycle stop]} {
+                    set command $time
+                    break
+                }
+            }
+            if {$command eq ""} {
+                error "timeout_currents: no command to turn m1 on after the time-out at $opened"
+            }
+            return [list $index [expr {1e3 * [measure::sample $times $current $opened]}] \
+                [expr {1e3 * [measure::sample $times $current $command]}] \
+                [expr {1e3 * [measure::sample $times $current [dict get $cycle stop]]}]]
         }
         incr index
     }

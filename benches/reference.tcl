@@ -86,11 +86,11 @@ proc reference::report {tight_path outputs} {
     foreach {name path} $outputs {
         if {[catch {
             set loose [reference::figures $path]
+            lassign [reference::compare $tight $loose] harvest worst misses
             set used [reference::integration $path]
             if {$used ne $name} {
                 error "the run used the settings $used"
             }
-            lassign [reference::compare $tight $loose] harvest worst misses
             set line [format "%s: harvest %.3f against %.3f %%, worst turn-off difference %.2f mA, cpu %s against %s s" \
                 $name [lindex [reference::values $loose harvest_pct] 0] [lindex [reference::values $tight harvest_pct] 0] \
                 $worst [lindex [reference::values $loose cpu_s] 0] [lindex [reference::values $tight cpu_s] 0]]

@@ -141,16 +141,32 @@ check "generator current reads low" {[near [measure::ratio $times $evi $qgen 0 [
 check "ratio not inverted" {[measure::ratio $times $evi $qin 0 [lindex $times end]] > 1.0}
 check "zero current fails" {[fails {measure::ratio $times $evi [lrepeat 101 0.0] 0 [lindex $times end]} "*averages zero*"]}
 
+# settled tail: vi at the cycle starts falls towards 0.505 V while 1 J a
+# cycle enters the terminal; with 1 F the tail from cycle 5 (index 5) gives
+# up 0.127% and the one from index 4 0.256%
+set times {0 1 2 3 4 5 6 7}
+set vi {1.0 0.8 0.6 0.55 0.52 0.51 0.505 0.505}
+set energy {0 1 2 3 4 5 6 7}
+set cycles {}
+foreach start [lrange $times 0 end-1] stop [lrange $times 1 end] {
+    lappend cycles [dict create start $start stop $stop complete 1]
+}
+check "settled at 0.2%" {[measure::settled_from $times $vi $energy $cycles 0 1.0 0.002] == 5}
+check "settled at 0.3%" {[measure::settled_from $times $vi $energy $cycles 0 1.0 0.003] == 4}
+check "settled not before the first steady cycle" {[measure::settled_from $times $vi $energy $cycles 6 1.0 0.002] == 6}
+check "rising vi settles the same way" {[measure::settled_from $times [lmap value $vi {expr {1.01 - $value}}] $energy $cycles 0 1.0 0.002] == 5}
+check "never settled" {[measure::settled_from $times {1.0 0.8 0.6 0.55 0.52 0.51 0.505 0.3} $energy $cycles 0 1.0 0.002] == -1}
+check "no energy through the terminal fails" {[fails {measure::settled_from $times $vi [lrepeat 8 0] $cycles 0 1.0 0.002} "*no energy*"]}
+
 # time-outs: no detector high when the rectifier opened, or a long on-time
 set times {0 1 2 3}
 set high {0 1.2 1.2 1.2}
 set low {0 0 0 0}
 set cycle [dict create complete 1 rectifier_off 2.5 ton 4.2e-6]
-check "trip on zp is no time-out" {[measure::timed_out $cycle $times $high $low 0.6 5.5e-6] == 0}
-check "trip on zn is no time-out" {[measure::timed_out $cycle $times $low $high 0.6 5.5e-6] == 0}
-check "no trip is a time-out" {[measure::timed_out $cycle $times $low $low 0.6 5.5e-6] == 1}
-check "long on-time is a time-out" {[measure::timed_out [dict set cycle ton 6e-6] $times $high $low 0.6 5.5e-6] == 1}
-check "incomplete cycle is no time-out" {[measure::timed_out [dict create complete 0] $times $low $low 0.6 5.5e-6] == 0}
+check "trip is no time-out" {[measure::timed_out $cycle $times $high 0.6 5.5e-6] == 0}
+check "no trip is a time-out" {[measure::timed_out $cycle $times $low 0.6 5.5e-6] == 1}
+check "long on-time is a time-out" {[measure::timed_out [dict set cycle ton 6e-6] $times $high 0.6 5.5e-6] == 1}
+check "incomplete cycle is no time-out" {[measure::timed_out [dict create complete 0] $times $low 0.6 5.5e-6] == 0}
 
 # overlap: m1 above 0.5 V from 2 to 6, a rectifier from 5 to 9, the other never
 set times {0 1 2 3 4 5 6 7 8 9 10}
@@ -325,19 +341,20 @@ check "open-circuit first cycle longest" {$first > 1.3 * $period && $first > $se
 check "polarity does not matter" {[measure::cycle_model -1.0 1.45 4.2e-6 4 -1.0] eq $open}
 check "rail below the emf fails" {[fails {measure::cycle_model 1.5 1.45 4.2e-6 4 0.75} "*never discharges*"]}
 
-# time-out currents: the current at the turn-off and the next turn-on of the
-# first cycle that timed out, from a ramp of 1 A/s
+# time-out currents: the current at the turn-off, the command and the next
+# turn-on of the first cycle that timed out, from a ramp of 1 A/s
 set times {0 10 20 30 40}
 set ramp {0.0 0.01 0.02 0.03 0.04}
 set cycles [list [dict create start 0 stop 10 complete 1 rectifier_off 8 timed_out 0] \
-    [dict create start 10 stop 20 complete 1 rectifier_off 17 timed_out 1] \
+    [dict create start 10 stop 20 complete 1 rectifier_off 16 timed_out 1] \
     [dict create start 20 stop 30 complete 1 rectifier_off 26 timed_out 1]]
-lassign [measure::timeout_currents $cycles $times $ramp] index opened restart
+lassign [measure::timeout_currents $cycles $times $ramp {9 18.5 28}] index opened command restart
 check "first timed-out cycle" {$index == 1}
-check "current at the time-out in mA" {[near $opened 17.0 1e-9]}
+check "current at the time-out in mA" {[near $opened 16.0 1e-9]}
+check "current at the command in mA" {[near $command 18.5 1e-9]}
 check "current at the next turn-on in mA" {[near $restart 20.0 1e-9]}
-lset cycles 1 [dict set ignored timed_out 0]
-check "no time-out fails" {[fails {measure::timeout_currents [lrange $cycles 0 0] $times $ramp} "*no cycle*"]}
+check "no command after the time-out fails" {[fails {measure::timeout_currents $cycles $times $ramp {9 15}} "*no command*"]}
+check "no time-out fails" {[fails {measure::timeout_currents [lrange $cycles 0 0] $times $ramp {9}} "*no cycle*"]}
 
 # reference comparison
 proc output {name text} {
