@@ -300,6 +300,62 @@ A stop condition leaves two messages
     non-convergence line and "simulation interrupted". The bench accepts those
     two lines only in a run whose log shows the stop condition met.
 
+The start-up row could not fail
+    power started with Cin at EMF/2 and held eight cycles, and a run with no
+    steady tail reported nine, which meets the ten-cycle limit. power now
+    starts at the start edge with Cin at the open-circuit EMF and holds
+    twelve cycles, so a run with no steady tail reports thirteen. rin, the
+    mismatch seeds (four cycles) and missed_trip still start at EMF/2. The
+    stop time comes from an ideal cycle model of the generator, Cin, L and a
+    held rail (``measure::cycle_model``). At typical, +1.0 V EMF, the model
+    gives 9.6 us for the first cycle and the run took 8.57 us, with a 1.73 A
+    peak and a first discharge of 4.3 us (power, the bench of commit
+    0929f1c, schematic).
+
+Cin's start-up charge was counted as harvest
+    From the open-circuit start Cin gives up about 8 uJ while it droops to
+    EMF/2 with a time constant of about 11 us, and the rails take part of
+    it. The steady test (period within 5% of the late median, restart within
+    50 mA) passed from cycle 4, and harvest averaged from there read 89.6%
+    while the last four cycles harvested 85.6 to 86.6% each. power now
+    averages only the steady tail over which Cin gives up or takes at most
+    0.2% of the energy through the terminal (``measure::settled_from``):
+    cycles 10 to 13 in that run, 86.09%. Efficiency and Rin are ratios at
+    the terminal and moved by 0.04 points and 0.003 ohm. A run whose tail
+    never settles prints no averaged figure. rin keeps every steady cycle, as
+    its figure is the converter's own ratio of mean vi to mean inductor
+    current.
+
+A stopped run gave no figure
+    A process that stops with too small a step is now run again on the next
+    set of ``attempt_sets`` in converter.tcl, at most three attempts in all,
+    and every attempt is printed with its settings and the time of its stop.
+    The stop is read from ngspice's message, which goes to stderr and can
+    land inside a line of other output (the recorded case in tests/cases has
+    it inside a model warning). After the stop the pause loop runs on through
+    its remaining marks with nothing to simulate and writes a truncated
+    waveform, and ngspice exits with status 0, so neither the exit status
+    nor the end of the run shows the stop. rin at slow -0.5 V, which stopped
+    at 4.938 us in the CI run of 6979f10, stopped there again on the bench's
+    settings and ran through on its second attempt (records, "Bench attempts
+    and cost").
+
+A time-out in a positive half cycle read as a trip
+    The time-out test took any detector reading a trip at the rectifier's
+    opening as a trip. zcd_n decides from dead2 on, which starts with the
+    opening, and in missed_trip it read a trip within 10 ns of it, with the
+    switch node at VN - 0.94 V, so the time-out was not found. Only the
+    rectifier's own detector is read now.
+
+M1's gate rose only after the diode current ended
+    In missed_trip the sequencer raised phi1 1.0 us after the time-out, at
+    -707 mA, but M1's clamp held its gate at the switch node (-2.2 V) while
+    M5's body diode conducted, so the gate crossed VP/2 only 0.57 us later,
+    at -1.4 mA. The on-time ramp ran from phi1, so that charge was short by
+    0.57 us. The row takes the current at phi1's rise, where the sequencer
+    decides to restart, and the bench prints the current at the gate too
+    (missed_trip, typical, +0.2 V, schematic).
+
 On-time generator
 -----------------
 

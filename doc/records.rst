@@ -439,3 +439,229 @@ CPU-seconds a switching cycle on average over a run (``cpu_s_per_cycle``,
 eight runs at a time), and every cycle's own figure: power at typical
 +1.0 V took 285, 180, 56, 63, 58, 55, 50 and 47 s, at -1.0 V 416, 251,
 63, 70, 52, 53, 56 and 64 s.
+
+Bench attempts and cost
+-----------------------
+
+The converter benches take their integration settings from one table in
+benches/converter.tcl. A process that stops with too small a step is run
+again on the next set, at most three attempts in all, and the bench prints
+each attempt with its settings and the time at which it stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Options
+     - Step limit
+     - Pacer
+     - Pauses
+     - Use
+   * - bench
+     - gear, reltol 1e-3, xtrtol 7, rshunt 1e12
+     - 10 ns
+     - 150 MHz
+     - 0.25 us
+     - first attempt
+   * - pacer_190
+     - as bench
+     - 10 ns
+     - 190 MHz
+     - 0.25 us
+     - second attempt
+   * - limit_8ns
+     - as bench
+     - 8 ns
+     - 150 MHz
+     - 0.25 us
+     - third attempt
+   * - reference
+     - gear, reltol 1e-4, rshunt 1e12
+     - 0.5 ns
+     - 150 MHz
+     - 0.25 us
+     - ``make reference`` only
+
+``make reference`` runs power at typical +1.0 V and slow -1.0 V on the
+reference set and on each set of the attempts, and compares each with the
+reference (harvest within 0.5 points, every turn-off within 10 mA). It has
+not been run: a reference run costs 40 to 50 CPU-minutes at eight cycles and
+more at the twelve of the open-circuit start. Its wiring was checked by hand
+with a stand-in for signoff outside the project that wrote fixed outputs:
+every set ran in turn at both points, a set 0.7 points off was reported as
+not reproduced, a set with no output too, and the target failed. So no
+figure of any set, the bench's own included, is yet shown to reproduce the
+reference.
+
+Runs made with the bench of this section, each ``signoff sim
+signoff/lubeboost.toml BENCH`` alone or beside one other run, schematic. CPU
+is GNU time around the whole command (trim search, every attempt and the
+measurement).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bench of commit
+     - CPU s
+     - Attempts and figures
+   * - rin, tt, +0.2 V
+     - 0929f1c
+     - 325
+     - one search process (code 8, 4.167 us), bench ran through; Rin
+       0.9495 ohm, turn-offs -5.9 to +30.8 mA (the +30.8 mA in cycle 5,
+       the first decision of a window)
+   * - rin, slow, -0.5 V
+     - 0929f1c
+     - 532
+     - two search processes (codes 8 and 12); bench stopped at 4.93837 us,
+       as in the CI run of 6979f10; pacer_190 ran through: Rin 1.0169 ohm,
+       turn-offs +7.2 to +10.6 mA
+   * - missed_trip, tt, +0.2 V
+     - 877d61a
+     - 656
+     - bench ran through; time-out at -2,070 mA, phi1 rose at -707 mA
+       (both rows missed with the fixed time-outs), M1's gate at -1.4 mA
+   * - power, tt, +1.0 V, from an open-circuit Cin
+     - 0929f1c
+     - 1,478
+     - bench ran through; start-up 4 cycles, harvest 86.09% and efficiency
+       86.29% over cycles 10 to 13, turn-offs -0.6 to +14.3 mA, hv oxide
+       3.253 V, lv oxide 1.794 V (xzn.xm3); cycle CPU 481, 114, 250, 135,
+       then 40 to 79 s
+
+The averages of the power run were taken from its waveform with the
+settled window of commit 877d61a; the bench of the run itself averaged from
+cycle 4 and printed 89.63% (design notes, "Cin's start-up charge was
+counted as harvest").
+
+Cost of the bench's own processes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each trim-search code runs in an ngspice process of its own: load, operating
+point and one on-time to M1's first turn-off. Measured on the search deck of
+rin at slow -0.5 V, code 8 (5.04 us on-time, 27 C), by hand, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU s
+   * - whole process, as the bench ran it
+     - 17.0
+   * - load and parse
+     - 1.3
+   * - alterparam and reset, a second parse
+     - 1.05
+   * - operating point and the first 50 ns
+     - 2.25
+   * - start edge, M1's turn-on and the on-time's start (50 to 350 ns)
+     - 3.2
+   * - on-time, each microsecond
+     - 1.0
+
+The operating point alone takes 425 Newton iterations (1.3 to 1.6 s): its
+direct Newton fails and gmin stepping finds it. With ngspice's ``noopiter``
+it took 441, so it is left as it is. These were cut:
+
+#. The parameters of each process are written into its deck, after the
+   plain deck's own, instead of ``alterparam`` and ``reset``, which parsed
+   the circuit twice: 1.05 s a process. The on-times did not move (5.0436
+   and 4.2737 us at codes 8 and 12, slow, before and after).
+#. The trim search ends on the first code whose on-time lies within half of
+   the smallest trim step (4.0%) of the target, as no neighbour can then be
+   nearer. A test sweeps the trim law over the whole range and finds the
+   nearest code every time in at most four processes. At typical the first
+   code is kept (one process instead of two or three), at slow -0.5 V the
+   second (two instead of three).
+
+Together about 20 CPU-s a run, some 15 CPU-minutes over a CI run. The stop
+of the search already comes at M1's turn-off, and the corner run's own
+operating point is about 2 s, so neither leaves more to cut.
+
+Expected CPU of a CI run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs times CPU-s a run, with today's sequencer (detectors clocked through
+the whole first discharge). The figures are this section's runs where one
+was made, and otherwise the records named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s a run
+     - CPU min
+     - Source
+   * - power, open-circuit start, 12 cycles
+     - 6
+     - 1,480
+     - 148
+     - power, tt, +1.0 V above
+   * - power, mismatch seeds, 4 cycles from EMF/2
+     - 20
+     - 510
+     - 170
+     - cycles 1 to 4 of power at tt +1.0 V, 495 s ("Cost of each cycle"),
+       and one search process
+   * - rin, 6 cycles from EMF/2
+     - 18
+     - 480
+     - 144
+     - 325 at 0.2 V and 532 at 0.5 V above; 610 at 1.0 V from the first
+       six cycles in "Cost of each cycle"
+   * - missed_trip
+     - 1
+     - 656
+     - 11
+     - above
+   * - zcdp: offset_p and its two faults
+     - 90 samples
+     - 40
+     - 60
+     - ``signoff sim`` zcdp, 2 samples, 79 CPU-s
+   * - zcdn: offset_n
+     - 30 samples
+     - 96
+     - 48
+     - ``signoff sim`` zcdn, 2 samples, 193 CPU-s
+   * - crossing
+     - 2
+     - 367
+     - 12
+     - ``signoff sim`` crossing, tt, +0.1 V
+   * - vddramp
+     - 3
+     - 54
+     - 3
+     - ``signoff sim`` vddramp, tt
+   * - ontime_loop and ontime_startup
+     - 3 each
+     - 2 and 10
+     - 1
+     - ``signoff sim``, tt
+   * - total
+     -
+     -
+     - about 600
+     -
+
+The aim is 200 CPU-minutes. What stands between:
+
+- The clocked first discharges, which are the sequencer's part. In the power
+  run above cycle 1 took 481 s of 1,459 (its 4.3 us discharge clocked
+  throughout), cycles 2 and 3 another 364 s, and every mismatch seed and rin
+  run pays for two such cycles. Sparse sampling of the detectors outside the
+  window would take most of it.
+- The steady ring window, 30 to 40 s of a steady cycle at 1.0 V EMF.
+- The detector benches: 108 CPU-minutes for 120 samples, 40 of them for
+  the 60 samples of the two faults of offset_p. A fault aimed at a short
+  row would cost a fraction.
+- Attempts: a run that stops pays again for its time up to the stop, at
+  most twice. With 11 of 44 converter runs stopping (CI run of 6979f10),
+  that adds about an eighth to the converter runs.
+
+A CI run of this bench on a clean clone has not been made, so the total is
+an estimate from the runs above and no summed figure by GNU time exists for
+it yet.
