@@ -23,9 +23,9 @@ proc env_value {name} {
 # interval of the cpu-mark pauses of power, rin and missed_trip, which
 # restart the step control like a breakpoint. A process that stops with too
 # small a step is run again on the next set of attempt_sets, at most three
-# attempts in all. A set stands in attempt_sets only once make reference has
-# run it, and its figures are results only where the records show that it
-# reproduced the reference there.
+# attempts in all. make reference runs every set of attempt_sets, and a
+# set's figures are results only where the records show that it reproduced
+# the reference.
 set numerics_sets {
     bench {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 150e6 pause 0.25e-6}
     pacer_190 {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 190e6 pause 0.25e-6}
@@ -127,6 +127,9 @@ set period_tolerance 0.05
 # third discharge can only end on its time-out. The run covers the longest
 # start time-out (6 us), a dead2 held for up to 3 us and the next turn-on.
 if {$mode eq "missed_trip"} {
+    if {$emf <= 0} {
+        fail "missed_trip holds zcd_p's clock, so it needs a positive EMF, not $emf"
+    }
     set hold_time [expr {$start_delay + [lindex $model_starts 2] + 0.5 * $target_ton}]
     set stop_time [expr {$hold_time + 0.6 * $target_ton + 6.0e-6 + 3.0e-6 + 0.5e-6}]
 }
@@ -228,11 +231,14 @@ proc deck_text {numerics values extra} {
 }
 
 proc settings_text {numerics} {
-    global numerics_sets
+    global numerics_sets mode
     set settings [dict get $numerics_sets $numerics]
-    format "%s, step limit %.3g ns, pacer %.4g MHz, pauses %.3g us" [join [dict get $settings options] { }] \
-        [expr {[dict get $settings tmax] * 1e9}] [expr {[dict get $settings pacer] * 1e-6}] \
-        [expr {[dict get $settings pause] * 1e6}]
+    set pauses "no pauses"
+    if {$mode in {power rin missed_trip}} {
+        set pauses [format "pauses %.3g us" [expr {[dict get $settings pause] * 1e6}]]
+    }
+    format "%s, step limit %.3g ns, pacer %.4g MHz, %s" [join [dict get $settings options] { }] \
+        [expr {[dict get $settings tmax] * 1e9}] [expr {[dict get $settings pacer] * 1e-6}] $pauses
 }
 
 # one ngspice process a run, so that the co-simulated sequencer starts at
