@@ -20,14 +20,15 @@ aadc [rst_b start_b pol_b zp_b zn_b done_b] [rst_d start_d pol_d zp_d zn_d done_
 
 * sequencer, with its 100 MHz clock inside the wrapper
 * The node lists map to the wrapper's vectors most significant bit first.
-* The 10 ns output delay stands for one clock of output registers and
-* buffering. It is at least the benches' 10 ns step limit: d_cosim then
-* delivers every output inside the step that ends after it, and never cuts
-* back a step that the analog solver has already taken. With 1 ns it cut
-* such steps, Icarus ran ahead of a retried step, and the transient stopped
-* at the late output (see the design notes).
+* The wrapper sends each output one clock ahead, so the 10.5 ns delay puts
+* every edge 0.5 ns after its clock edge, the output flops' clock-to-output
+* delay with a buffer. The delay must stay at least the benches' 10 ns step
+* limit: d_cosim then delivers every output inside the step that ends after
+* it and never cuts back a step that the analog solver has already taken.
+* With 1 ns it cut such steps, Icarus ran ahead of a retried step, and the
+* transient stopped at the late output (see the design notes).
 aseq [rst_d start_d pol_d zp_d zn_d done_d] [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d sense_p_d sense_n_d] lb_seq
-.model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=10n
+.model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=10.5n
 
 * logic to analog
 * 500 ps edges stand for the sequencer's outputs on their long wires to the

@@ -2,16 +2,42 @@
 
 module sequencer #(
   parameter int DEAD1 = 2,
-  parameter int DEAD2 = 4,
-  parameter int DEAD2_LIMIT = 100,
   parameter int BLANKING = 3,
   parameter int ON_TIMEOUT = 600,
+  // discharge time-out until a trip is counted: the first discharge from an
+  // open-circuit Cin lasts 4 to 5 us
   parameter int START_TIMEOUT = 600,
-  parameter int DISCHARGE_TIMEOUT = 300,
-  parameter int START_CYCLES = 4,
-  // clocks of detector window before the expected trip: about four times
-  // the count's cycle-to-cycle jitter in steady operation
-  parameter int WINDOW_MARGIN = 8
+  // later discharges end by twice the last counted one plus this margin,
+  // which covers the growth of a short discharge near a zero crossing of
+  // the EMF; a missed trip at 0.2 V EMF then overruns by about 0.5 us, not 3
+  parameter int TIMEOUT_MARGIN = 16,
+  // bound of dead2 while the switch node is outside the rails: 3 us, at
+  // least the 2.5 us that the current of an on-time time-out needs to return
+  parameter int HOLD_LIMIT = 300,
+  // clocks of continuous detector window before the expected trip: about
+  // four times the count's cycle-to-cycle jitter in steady operation
+  parameter int WINDOW_MARGIN = 8,
+  // ring clocks of a burst: two decisions at the slow corner (first edge
+  // within 20 ns of ro_en, then 30 MHz, so the second by 53 ns)
+  parameter int BURST = 6,
+  // burst period, 100 ns: a trip in a gap is acted on at most a period
+  // late, 45 mA at 1.0 V EMF (0.45 mA/ns) and 71 mA at 0.2 V, fast
+  // (0.71 mA/ns), against the +-150 mA turn-off limit
+  parameter int PERIOD = 10,
+  // arm follows the ring's start by the same two slow decisions, so the
+  // first decision after the clock starts is never acted on
+  parameter int ARM_DELAY = 6,
+  // arm outlasts a burst by two clocks, for a decision on the stopping ring
+  parameter int ARM_HOLD = 2,
+  // half clocks from the end of the half clock in which the turn-off was
+  // sampled to m1's turn-on, matched to the switch node's ring so that m1
+  // restarts at its valley; long discharges mean a high EMF
+  parameter int RESTART_HIGH = 9,
+  parameter int RESTART_LOW = 13,
+  parameter int EMF_COUNT = 60,
+  // dead2 runs the ring continuously for this long after a trip, the
+  // longest restart count plus a guard decision
+  parameter int DEAD2_CONTINUOUS = 8
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -40,22 +66,46 @@ module sequencer #(
   localparam logic [2:0] HOLD = 3'd6;
 
   localparam int LONGEST = ON_TIMEOUT > START_TIMEOUT ? ON_TIMEOUT : START_TIMEOUT;
-  localparam int COUNT_BITS = $clog2(LONGEST + 1);
-  localparam int CYCLE_BITS = $clog2(START_CYCLES + 2);
+  localparam int COUNT_BITS = $clog2((LONGEST > HOLD_LIMIT ? LONGEST : HOLD_LIMIT) + 1);
+  localparam int AGE_BITS = $clog2(ARM_DELAY + 1);
+  localparam int PHASE_BITS = $clog2(PERIOD);
 
   logic [1:0] start_sync, pol_sync, zp_sync, zn_sync, done_sync;
+  logic [1:0] zp_half, zn_half, zp_qualified, zn_qualified;
+  logic zp_fall, zn_fall;
   logic start_last;
+
   logic [2:0] state, state_next;
   logic [COUNT_BITS-1:0] count, count_next;
-  logic [CYCLE_BITS-1:0] cycles, cycles_next;
-  logic timed_out, timed_out_next;
-  logic stop, stop_next;
-  logic polq_next, start_edge, trip, between, done_seen, pol_seen, timeout;
-  logic [COUNT_BITS-1:0] discharge_limit;
   logic [COUNT_BITS-1:0] last_count, last_count_next, previous_count, previous_count_next;
-  logic [COUNT_BITS-1:0] change, guard, guard_first, window_open;
+  logic [COUNT_BITS-1:0] bound_count, bound_count_next;
+  logic [COUNT_BITS-1:0] restart_count, restart_count_next;
   logic [1:0] counted, counted_next;
+  logic bounded, bounded_next;
   logic fresh, fresh_next;
+  logic timed_out, timed_out_next;
+  logic holding, holding_next;
+  logic stop, stop_next;
+  logic restart_late, restart_late_next;
+  logic p_inside, p_inside_next, n_inside, n_inside_next;
+  logic [PHASE_BITS-1:0] phase, phase_next;
+  logic [AGE_BITS-1:0] age, age_next, pair_age, pair_age_next;
+  logic [1:0] tail, tail_next, pair_tail, pair_tail_next;
+  logic settled, settled_next, pair_settled, pair_settled_next;
+  logic late, late_next;
+  logic polq_next;
+
+  logic zp_seen, zn_seen, zp_valid, zn_valid, restart_odd;
+  logic start_edge, done_seen, pol_seen, timeout, trip, trip_early, ring_next, burst_next;
+  logic p_qualify, n_qualify;
+  logic [COUNT_BITS:0] discharge_limit, doubled;
+  logic [COUNT_BITS-1:0] change, guard, window_open, window_ring;
+  logic [COUNT_BITS+1:0] restart_halves;
+
+  // registered outputs: the switches, which a restart may launch half a
+  // clock late, and the controls
+  logic [3:0] switches, switches_next, switches_half;
+  logic [4:0] controls, controls_next;
 
   // input synchronisers
   // start resets high, so a start held high through reset does not count as an edge
@@ -67,6 +117,10 @@ module sequencer #(
       zp_sync <= 2'b00;
       zn_sync <= 2'b00;
       done_sync <= 2'b00;
+      zp_half <= 2'b00;
+      zn_half <= 2'b00;
+      zp_qualified <= 2'b00;
+      zn_qualified <= 2'b00;
     end else begin
       start_sync <= {start_sync[0], start};
       start_last <= start_sync[1];
@@ -74,45 +128,85 @@ module sequencer #(
       zp_sync <= {zp_sync[0], zp};
       zn_sync <= {zn_sync[0], zn};
       done_sync <= {done_sync[0], done};
+      zp_half <= {zp_half[0], zp_fall};
+      zn_half <= {zn_half[0], zn_fall};
+      zp_qualified <= {zp_qualified[0], p_qualify};
+      zn_qualified <= {zn_qualified[0], n_qualify};
     end
   end
 
+  // The falling-edge samples place a trip in the first or second half of
+  // its clock, so m1's turn-on can follow it in half clocks. They are
+  // retimed to the rising edge before any logic reads them.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      zp_fall <= 1'b0;
+      zn_fall <= 1'b0;
+    end else begin
+      zp_fall <= zp;
+      zn_fall <= zn;
+    end
+  end
+
+  // A detector sample counts only if a decision that follows another was
+  // held while it was taken: the falling-edge sample before a rising edge
+  // and the rising-edge sample share the qualifier of that clock.
+  assign p_qualify = sense_p && (state == DEAD_TWO && (holding || !polq) ? pair_settled : settled);
+  assign n_qualify = sense_n && (state == DEAD_TWO && (holding || polq) ? pair_settled : settled);
+
+  assign zp_seen = zp_sync[1];
+  assign zn_seen = zn_sync[1];
+  assign zp_valid = zp_qualified[1];
+  assign zn_valid = zn_qualified[1];
   assign start_edge = start_sync[1] & ~start_last;
-  assign trip = polq ? zp_sync[1] : zn_sync[1];
-  // both detectors read their trip side while the switch node lies between the rails
-  assign between = zp_sync[1] & zn_sync[1];
   assign done_seen = done_sync[1];
   assign pol_seen = pol_sync[1];
-  assign discharge_limit = (cycles <= CYCLE_BITS'(START_CYCLES)) ? COUNT_BITS'(START_TIMEOUT) : COUNT_BITS'(DISCHARGE_TIMEOUT);
+  assign trip = polq ? zp_seen && zp_valid : zn_seen && zn_valid;
+  assign trip_early = polq ? zp_half[1] : zn_half[1];
 
-  // detector clock window
-  // It opens before the last discharge's trip by the margin plus twice the
-  // change between the last two discharges, so a discharge that shortens
-  // from cycle to cycle (start-up, a slope of the EMF) still falls inside.
-  // With one trip counted there is no change yet: the window then opens at
-  // half the last discharge less the margin, so a discharge may shorten by
-  // half before its trip falls outside. Until the first trip is counted
-  // (at start, after a time-out or a polarity change) the ring runs
-  // throughout. The half window saves about half a clocked discharge in
-  // every run that starts at steady state, the costliest part of its
-  // simulation (records, "Cost with the step pacer").
+  // discharge time-out
+  assign doubled = {bound_count, 1'b0} + (COUNT_BITS+1)'(TIMEOUT_MARGIN);
+  assign discharge_limit = bounded && doubled < (COUNT_BITS+1)'(START_TIMEOUT) ? doubled : (COUNT_BITS+1)'(START_TIMEOUT);
+
+  // detector window
+  // Arm is to act from the last discharge's trip less the margin and twice
+  // the change between the last two discharges, so a discharge that
+  // shortens from cycle to cycle still trips inside it. With one trip
+  // counted there is no change yet, and an eighth of the count stands in.
+  // The ring starts ARM_DELAY clocks ahead. Until a trip is counted (at
+  // start, after a time-out or a polarity change) there is no window.
   assign change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
-  assign guard = (change << 1) + COUNT_BITS'(WINDOW_MARGIN);
-  assign guard_first = (last_count >> 1) + COUNT_BITS'(WINDOW_MARGIN);
-  assign window_open = (counted == 2'd2 && last_count > guard) ? last_count - guard :
-                       (counted == 2'd1 && last_count > guard_first) ? last_count - guard_first : '0;
+  assign guard = counted == 2'd2 ? (change << 1) + COUNT_BITS'(WINDOW_MARGIN) :
+                                   (last_count >> 3) + COUNT_BITS'(WINDOW_MARGIN);
+  assign window_open = last_count > guard ? last_count - guard : '0;
+  assign window_ring = window_open > COUNT_BITS'(ARM_DELAY) ? window_open - COUNT_BITS'(ARM_DELAY) : '0;
+
+  // restart after a trip
+  // m1 turns on restart_halves half clocks after the rising edge that
+  // first sampled the trip: the rising edge after dead2's count, half a
+  // clock later when the count is odd
+  assign restart_halves = (count >= COUNT_BITS'(EMF_COUNT) ? (COUNT_BITS+2)'(RESTART_HIGH) : (COUNT_BITS+2)'(RESTART_LOW))
+                          - (COUNT_BITS+2)'(trip_early);
+  assign restart_odd = restart_halves[0];
 
   // next state
   always_comb begin
     state_next = state;
     count_next = count + 1'b1;
-    cycles_next = cycles;
-    timed_out_next = timed_out;
-    stop_next = stop;
     last_count_next = last_count;
     previous_count_next = previous_count;
+    bound_count_next = bound_count;
+    restart_count_next = restart_count;
+    restart_late_next = restart_late;
     counted_next = counted;
+    bounded_next = bounded;
     fresh_next = fresh;
+    timed_out_next = timed_out;
+    holding_next = holding;
+    stop_next = stop;
+    late_next = late;
+    p_inside_next = p_inside;
+    n_inside_next = n_inside;
     timeout = 1'b0;
 
     case (state)
@@ -120,10 +214,11 @@ module sequencer #(
         count_next = '0;
         if (start_edge) begin
           state_next = SETUP;
-          cycles_next = CYCLE_BITS'(1);
           timed_out_next = 1'b0;
           stop_next = 1'b0;
           counted_next = '0;
+          bounded_next = 1'b0;
+          late_next = 1'b0;
         end
       end
 
@@ -153,34 +248,50 @@ module sequencer #(
       // a trip counts only once the synchroniser has shown no trip sampled
       // inside this discharge, so a stale latch from before cannot end it
       DISCHARGE: begin
-        if (!trip && count >= COUNT_BITS'(2))
+        if (!(polq ? zp_seen : zn_seen) && count >= COUNT_BITS'(2))
           fresh_next = 1'b1;
-        if (arm && fresh && trip) begin
+        if (fresh && trip) begin
           state_next = DEAD_TWO;
           count_next = '0;
           timed_out_next = 1'b0;
+          holding_next = 1'b0;
           previous_count_next = last_count;
           last_count_next = count;
+          bound_count_next = count;
+          bounded_next = 1'b1;
           if (counted != 2'd2)
             counted_next = counted + 1'b1;
-        end else if (count == discharge_limit - 1'b1) begin
+          restart_count_next = restart_halves < 9 ? '0 : COUNT_BITS'((restart_halves >> 1) - 4);
+          restart_late_next = restart_halves >= 9 && restart_odd;
+          // the own detector has just read the trip; the other one is
+          // trusted only once it has decided twice
+          p_inside_next = 1'b1;
+          n_inside_next = 1'b1;
+        end else if (count == COUNT_BITS'(discharge_limit - 1'b1)) begin
           timeout = 1'b1;
         end
       end
 
-      // The next charge waits until both detectors put the switch node
-      // between the rails, so no on-time is spent with m1 held off by its
-      // clamp after an early trip or a time-out. DEAD2 is long enough that
-      // the samples come from decisions after the rectifier opened.
+      // The restart count is the trigger and the detectors only a guard: the
+      // next charge waits while either one reads the switch node outside
+      // its rail, as after an early trip, and after a time-out it waits for
+      // both to read it between the rails. At 0.2 V EMF the valley lies
+      // just beyond the other rail, which is why that detector counts only
+      // after two decisions of its own.
       DEAD_TWO: begin
-        if ((count >= COUNT_BITS'(DEAD2 - 1) && between) || count == COUNT_BITS'(DEAD2_LIMIT - 1)) begin
+        if (zp_valid)
+          p_inside_next = zp_seen;
+        if (zn_valid)
+          n_inside_next = zn_seen;
+        if ((count >= restart_count || holding) && (zp_valid ? zp_seen : p_inside) &&
+            (zn_valid ? zn_seen : n_inside) ||
+            count == COUNT_BITS'(HOLD_LIMIT - 1)) begin
           count_next = '0;
           if (stop) begin
             state_next = HOLD;
           end else begin
             state_next = SETUP;
-            if (cycles <= CYCLE_BITS'(START_CYCLES))
-              cycles_next = cycles + 1'b1;
+            late_next = !holding && count == restart_count && restart_late;
           end
         end
       end
@@ -191,18 +302,25 @@ module sequencer #(
       end
     endcase
 
-    // a second time-out in a row stops the converter after dead2
+    // every switch off; a second time-out in a row stops the converter after dead2
     if (timeout) begin
       state_next = DEAD_TWO;
       count_next = '0;
       timed_out_next = 1'b1;
+      holding_next = 1'b1;
       stop_next = timed_out;
       counted_next = '0;
+      p_inside_next = 1'b0;
+      n_inside_next = 1'b0;
     end
 
     // a polarity change, latched on entering setup, voids the window
     if (state_next == SETUP && pol_seen != polq)
       counted_next = '0;
+
+    if (state_next != SETUP && state_next != CHARGE && state_next != DEAD_ONE &&
+        state_next != DISCHARGE && state_next != DEAD_TWO)
+      late_next = 1'b0;
   end
 
   // polq clears in hold only after dead2, so it never moves while a switch turns off
@@ -215,51 +333,136 @@ module sequencer #(
       polq_next = polq;
   end
 
+  // detector clock
+  // Bursts of BURST clocks every PERIOD clocks from the end of blanking, and
+  // in dead2 after a time-out or after its continuous part; the window, the
+  // start of dead2 after a trip and the bursts make ro_en.
+  always_comb begin
+    burst_next = 1'b0;
+    ring_next = 1'b0;
+    phase_next = phase == PHASE_BITS'(PERIOD - 1) ? '0 : phase + 1'b1;
+    if (state_next == DISCHARGE) begin
+      if (count_next == COUNT_BITS'(BLANKING))
+        phase_next = '0;
+      burst_next = count_next >= COUNT_BITS'(BLANKING) && phase_next < PHASE_BITS'(BURST);
+      ring_next = counted_next != 2'd0 && count_next >= window_ring && count_next >= COUNT_BITS'(BLANKING);
+    end else if (state_next == DEAD_TWO) begin
+      if (count_next == (holding_next ? COUNT_BITS'(1) : COUNT_BITS'(DEAD2_CONTINUOUS)))
+        phase_next = '0;
+      burst_next = phase_next < PHASE_BITS'(BURST) && !(holding_next && count_next == '0);
+      ring_next = !holding_next && count_next < COUNT_BITS'(DEAD2_CONTINUOUS);
+    end
+  end
+
+  // Age counts the clocks of ro_en since the ring started. A burst's
+  // decisions settle after ARM_DELAY clocks and stay settled ARM_HOLD clocks
+  // past its end, unless the ring starts again. The pair's age runs only
+  // while both detectors are sensed in dead2.
+  always_comb begin
+    age_next = !(ring_next || burst_next) ? '0 : age == AGE_BITS'(ARM_DELAY) ? age : age + 1'b1;
+    settled_next = age == AGE_BITS'(ARM_DELAY) || tail != 2'd0 && !(ring_next || burst_next);
+    tail_next = age == AGE_BITS'(ARM_DELAY) ? 2'(ARM_HOLD - 1) : tail != 2'd0 ? tail - 1'b1 : 2'd0;
+    if (ring_next || burst_next)
+      tail_next = '0;
+    if (state_next == DEAD_TWO && state == DEAD_TWO) begin
+      pair_age_next = !(ring_next || burst_next) ? '0 : pair_age == AGE_BITS'(ARM_DELAY) ? pair_age : pair_age + 1'b1;
+      pair_settled_next = pair_age == AGE_BITS'(ARM_DELAY) || pair_tail != 2'd0 && !(ring_next || burst_next);
+      pair_tail_next = pair_age == AGE_BITS'(ARM_DELAY) ? 2'(ARM_HOLD - 1) : pair_tail != 2'd0 ? pair_tail - 1'b1 : 2'd0;
+      if (ring_next || burst_next)
+        pair_tail_next = '0;
+    end else begin
+      pair_age_next = state_next == DEAD_TWO && (ring_next || burst_next) ? AGE_BITS'(1) : '0;
+      pair_settled_next = 1'b0;
+      pair_tail_next = '0;
+    end
+  end
+
+  // outputs after the next edge
+  // detectors decide after blanking, the rectifier's own one in
+  // discharge and both in dead2; otherwise they are held clear. After a
+  // time-out a switch launched half a clock late is still on at dead2's
+  // first edge, so sensing starts a clock later.
+  always_comb begin
+    switches_next[3] = state_next == CHARGE;
+    switches_next[2] = state_next == CHARGE;
+    switches_next[1] = state_next == DISCHARGE && polq_next;
+    switches_next[0] = state_next == DISCHARGE && !polq_next;
+    controls_next[4] = settled_next && state_next == DISCHARGE;
+    controls_next[3] = ring_next || burst_next;
+    controls_next[2] = polq_next;
+    controls_next[1] = state_next == DISCHARGE && polq_next && count_next >= COUNT_BITS'(BLANKING) ||
+                       state_next == DEAD_TWO && !(holding_next && count_next == '0);
+    controls_next[0] = state_next == DISCHARGE && !polq_next && count_next >= COUNT_BITS'(BLANKING) ||
+                       state_next == DEAD_TWO && !(holding_next && count_next == '0);
+  end
+
   // state and registered outputs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
       count <= '0;
-      cycles <= '0;
-      timed_out <= 1'b0;
-      stop <= 1'b0;
       last_count <= '0;
       previous_count <= '0;
+      bound_count <= '0;
+      restart_count <= '0;
+      restart_late <= 1'b0;
       counted <= '0;
+      bounded <= 1'b0;
       fresh <= 1'b0;
-      polq <= 1'b0;
-      phi1 <= 1'b0;
-      run <= 1'b0;
-      phi2p <= 1'b0;
-      phi2n <= 1'b0;
-      ro_en <= 1'b0;
-      arm <= 1'b0;
-      sense_p <= 1'b0;
-      sense_n <= 1'b0;
+      timed_out <= 1'b0;
+      holding <= 1'b0;
+      stop <= 1'b0;
+      late <= 1'b0;
+      p_inside <= 1'b0;
+      n_inside <= 1'b0;
+      phase <= '0;
+      age <= '0;
+      pair_age <= '0;
+      tail <= '0;
+      pair_tail <= '0;
+      settled <= 1'b0;
+      pair_settled <= 1'b0;
+      switches <= '0;
+      controls <= '0;
     end else begin
       state <= state_next;
       count <= count_next;
-      cycles <= cycles_next;
-      timed_out <= timed_out_next;
-      stop <= stop_next;
       last_count <= last_count_next;
       previous_count <= previous_count_next;
+      bound_count <= bound_count_next;
+      restart_count <= restart_count_next;
+      restart_late <= restart_late_next;
       counted <= counted_next;
+      bounded <= bounded_next;
       fresh <= fresh_next;
-      polq <= polq_next;
-      phi1 <= state_next == CHARGE;
-      run <= state_next == CHARGE;
-      phi2p <= state_next == DISCHARGE && polq_next;
-      phi2n <= state_next == DISCHARGE && !polq_next;
-      ro_en <= (state_next == DISCHARGE && count_next >= window_open) || state_next == DEAD_TWO;
-      arm <= state_next == DISCHARGE && count_next >= COUNT_BITS'(BLANKING);
-      // detectors decide after blanking, the rectifier's own one in
-      // discharge and both in dead2; otherwise they are held clear
-      sense_p <= (state_next == DISCHARGE && polq_next && count_next >= COUNT_BITS'(BLANKING)) ||
-                 state_next == DEAD_TWO;
-      sense_n <= (state_next == DISCHARGE && !polq_next && count_next >= COUNT_BITS'(BLANKING)) ||
-                 state_next == DEAD_TWO;
+      timed_out <= timed_out_next;
+      holding <= holding_next;
+      stop <= stop_next;
+      late <= late_next;
+      p_inside <= p_inside_next;
+      n_inside <= n_inside_next;
+      phase <= phase_next;
+      age <= age_next;
+      pair_age <= pair_age_next;
+      tail <= tail_next;
+      pair_tail <= pair_tail_next;
+      settled <= settled_next;
+      pair_settled <= pair_settled_next;
+      switches <= switches_next;
+      controls <= controls_next;
     end
   end
+
+  // The switches' falling-edge copies. late only changes on entering setup,
+  // when every switch is off in both copies, so the selection never glitches.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      switches_half <= '0;
+    else
+      switches_half <= switches;
+  end
+
+  assign {phi1, run, phi2p, phi2n} = late ? switches_half : switches;
+  assign {arm, ro_en, polq, sense_p, sense_n} = controls;
 
 endmodule

@@ -2,6 +2,14 @@
 
 // The bench clock runs here, on the digital side, because no analog block
 // sees it and its edges would otherwise force analog timepoints.
+//
+// The outputs are sent one clock ahead: dout carries the value that the
+// sequencer's outputs take one clock later, computed from its registers,
+// and d_cosim's delay is one clock plus the real clock-to-output delay. The
+// analog side then sees every edge at its real time, while d_cosim's delay
+// stays at least the benches' step limit and it never has to cut back a
+// step that the analog solver has already taken. This holds because every
+// output is registered and no input reaches the next state without a flop.
 module sequencer_cosim #(
   parameter real HALF_PERIOD = 5.0
 ) (
@@ -10,6 +18,7 @@ module sequencer_cosim #(
 );
 
   reg clk = 1'b0;
+  wire phi1, phi2p, phi2n, arm, run, ro_en, polq, sense_p, sense_n;
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -21,15 +30,26 @@ module sequencer_cosim #(
     .zp(din[2]),
     .zn(din[1]),
     .done(din[0]),
-    .phi1(dout[8]),
-    .phi2p(dout[7]),
-    .phi2n(dout[6]),
-    .arm(dout[5]),
-    .run(dout[4]),
-    .ro_en(dout[3]),
-    .polq(dout[2]),
-    .sense_p(dout[1]),
-    .sense_n(dout[0])
+    .phi1(phi1),
+    .phi2p(phi2p),
+    .phi2n(phi2n),
+    .arm(arm),
+    .run(run),
+    .ro_en(ro_en),
+    .polq(polq),
+    .sense_p(sense_p),
+    .sense_n(sense_n)
   );
+
+  // a switch launched half a clock late follows its rising-edge register
+  // by half a clock, so one clock ahead it is the register itself while
+  // the clock is high
+  wire [3:0] half_ahead = clk ? core.switches : core.switches_next;
+  wire [3:0] switches_ahead = core.late_next ? half_ahead : core.switches_next;
+  wire [4:0] controls_ahead = core.controls_next;
+  wire [8:0] ahead = {switches_ahead[3], switches_ahead[1], switches_ahead[0], controls_ahead[4],
+                      switches_ahead[2], controls_ahead[3:0]};
+
+  assign dout = din[5] ? ahead : 9'b0;
 
 endmodule

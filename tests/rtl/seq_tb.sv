@@ -2,111 +2,44 @@
 
 module seq_tb;
 
-  localparam int DEAD2 = 4;
-  localparam int DEAD2_LIMIT = 100;
-  localparam int START_CYCLES = 4;
+  localparam real PERIOD_NS = 10.0;
+  localparam int BLANKING = 3;
+  localparam int ON_TIMEOUT = 600;
+  localparam int START_TIMEOUT = 600;
+  localparam int TIMEOUT_MARGIN = 16;
+  localparam int HOLD_LIMIT = 300;
   localparam int WINDOW_MARGIN = 8;
-  localparam real PERIOD = 10.0;
+  localparam int BURST = 6;
+  localparam int PERIOD = 10;
+  localparam int ARM_DELAY = 6;
+  localparam int RESTART_HIGH = 9;
+  localparam int RESTART_LOW = 13;
+  localparam int EMF_COUNT = 60;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic start = 1'b0;
   logic pol = 1'b1;
-  logic zp = 1'b0;
-  logic zn = 1'b0;
   logic done = 1'b0;
+  logic latch_p = 1'b0;
+  logic latch_n = 1'b0;
+  wire zp = latch_p;
+  wire zn = latch_n;
   logic phi1, phi2p, phi2n, arm, run, ro_en, polq, sense_p, sense_n;
-  wire [8:0] outputs = {phi1, phi2p, phi2n, arm, run, ro_en, polq, sense_p, sense_n};
+  logic [8:0] outputs;
+  assign outputs = {phi1, phi2p, phi2n, arm, run, ro_en, polq, sense_p, sense_n};
+  wire phi2 = phi2p || phi2n;
 
   int passed = 0;
   int failed = 0;
   int invariant_errors = 0;
 
-  // plant: clocks from phi1 to done and from phi2 to the trip, negative means never
-  int on_clocks = 40;
-  int trip_clocks = 30;
-  // a latch set through dead1 and cleared this long after phi2 rises
-  realtime stale_ns = 0;
+  sequencer #(.BLANKING(BLANKING), .ON_TIMEOUT(ON_TIMEOUT), .START_TIMEOUT(START_TIMEOUT),
+              .TIMEOUT_MARGIN(TIMEOUT_MARGIN), .HOLD_LIMIT(HOLD_LIMIT), .WINDOW_MARGIN(WINDOW_MARGIN),
+              .BURST(BURST), .PERIOD(PERIOD), .ARM_DELAY(ARM_DELAY), .RESTART_HIGH(RESTART_HIGH),
+              .RESTART_LOW(RESTART_LOW), .EMF_COUNT(EMF_COUNT)) dut (.*);
 
-  realtime phi1_rise, phi1_fall, phi2_rise, phi2_fall, arm_rise, ro_en_rise;
-  realtime all_off = 0;
-  wire phi2 = phi2p || phi2n;
-
-  sequencer #(.DEAD2(DEAD2), .DEAD2_LIMIT(DEAD2_LIMIT), .START_CYCLES(START_CYCLES), .WINDOW_MARGIN(WINDOW_MARGIN)) dut (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
-
-  // on-time block
-  always begin
-    @(posedge run);
-    if (on_clocks >= 0) begin
-      repeat (on_clocks) @(posedge clk);
-      #3 if (run) done = 1'b1;
-    end
-  end
-
-  always @(negedge run) #5 done = 1'b0;
-
-  // zero-current detectors, each reading trip while the switch node sits
-  // on its trip side of the rail and deciding only on ring clocks while
-  // sensed; cleared while not sensed
-  // The trip comes trip_clocks after phi2 rises, but not before the ring
-  // runs. After the trip the switch node stays outside its rail for
-  // outside_clocks, as after an early trip through a body diode.
-  int outside_clocks = 0;
-  int dead2_clocks;
-  logic outside_p = 1'b0;
-  logic outside_n = 1'b0;
-  logic tripped = 1'b0;
-
-  always @(posedge clk) begin
-    #4;
-    if (!sense_p) zp = 1'b0;
-    else if (ro_en) zp = !outside_p && (phi2p ? tripped : 1'b1);
-    if (!sense_n) zn = 1'b0;
-    else if (ro_en) zn = !outside_n && (phi2n ? tripped : 1'b1);
-  end
-
-  always begin
-    @(posedge phi2);
-    tripped = 1'b0;
-    if (trip_clocks >= 0) begin
-      repeat (trip_clocks) @(posedge clk);
-      while (!ro_en && phi2) @(posedge clk);
-      #1 tripped = 1'b1;
-    end
-  end
-
-  always @(negedge phi2) begin
-    if (outside_clocks > 0) begin
-      if (polq) outside_p = 1'b1;
-      else outside_n = 1'b1;
-      repeat (outside_clocks) @(posedge clk);
-      #1 {outside_p, outside_n} = 2'b00;
-    end
-  end
-
-  // a latch held set through dead1 and released stale_ns into the discharge
-  always @(negedge phi1)
-    if (stale_ns > 0) begin
-      if (polq) force zp = 1'b1;
-      else force zn = 1'b1;
-      @(posedge phi2);
-      #(stale_ns) begin
-        release zp;
-        release zn;
-        zp = 1'b0;
-        zn = 1'b0;
-      end
-    end
-
-  // edge times
-  always @(posedge phi1) phi1_rise = $realtime;
-  always @(negedge phi1) phi1_fall = $realtime;
-  always @(posedge phi2) phi2_rise = $realtime;
-  always @(negedge phi2) phi2_fall = $realtime;
-  always @(posedge ro_en) ro_en_rise = $realtime;
-  always @(posedge arm) arm_rise = $realtime;
+  always #(PERIOD_NS / 2) clk = ~clk;
 
   task automatic check(input bit condition, input string name);
     if (condition) begin
@@ -117,30 +50,285 @@ module seq_tb;
     end
   endtask
 
+  // on-time block, done on_clocks after run rises unless stuck
+  localparam int on_clocks = 40;
+  bit stuck = 1'b0;
+  int run_id = 0;
+  always @(posedge run) begin
+    run_id++;
+    fork
+      on_time(run_id);
+    join_none
+  end
+
+  task automatic on_time(input int id);
+    #(on_clocks * PERIOD_NS + 3.0);
+    if (run && !stuck && id == run_id) done = 1'b1;
+  endtask
+  always @(negedge run) #5 done = 1'b0;
+
+  // ring oscillator
+  // It starts ring_first after ro_en and runs while ro_en stays high; a
+  // detector decides decide_ns after each ring edge while sensed. With
+  // first_false set, a detector's first decision after its clock starts
+  // reads a trip whatever its input.
+  realtime ring_first = 19.7;
+  realtime ring_period = 33.33;
+  realtime decide_ns = 3.1;
+  bit first_false = 1'b0;
+  int ring_id = 0;
+  bit p_clocked = 1'b0;
+  bit n_clocked = 1'b0;
+
+  always @(posedge ro_en) begin
+    ring_id++;
+    p_clocked = 1'b0;
+    n_clocked = 1'b0;
+    fork
+      ring(ring_id);
+    join_none
+  end
+
+  always @(posedge sense_p) p_clocked = 1'b0;
+  always @(posedge sense_n) n_clocked = 1'b0;
+  always @(negedge sense_p) latch_p = 1'b0;
+  always @(negedge sense_n) latch_n = 1'b0;
+
+  task automatic ring(input int id);
+    #(ring_first);
+    while (ro_en && id == ring_id) begin
+      decide();
+      #(ring_period - decide_ns);
+    end
+  endtask
+
+  task automatic decide;
+    bit do_p, do_n, p, n;
+    do_p = sense_p;
+    do_n = sense_n;
+    p = first_false && !p_clocked ? 1'b1 : inside_p();
+    n = first_false && !n_clocked ? 1'b1 : inside_n();
+    if (do_p) p_clocked = 1'b1;
+    if (do_n) n_clocked = 1'b1;
+    #(decide_ns);
+    if (do_p && sense_p) latch_p = p;
+    if (do_n && sense_n) latch_n = n;
+  endtask
+
+  // power stage
+  // The inductor current crosses zero zero_ns after the rectifier turns on
+  // (negative: never). Each detector reads its trip side while its
+  // rectifier conducts past that zero, and otherwise while the switch node
+  // lies between the rails. After a turn-off the node stays outside the
+  // own rail for outside_ns and outside the other rail for other_ns.
+  realtime zero_ns = 1000.0;
+  realtime outside_ns = 0.0;
+  realtime other_ns = 0.0;
+  realtime zero_time = 0.0;
+  realtime outside_p_until = 0.0;
+  realtime outside_n_until = 0.0;
+  realtime t_off = 0.0;
+  logic gate_p = 1'b0;
+  logic gate_n = 1'b0;
+  wire rectifier_p = phi2p && !gate_p;
+  wire rectifier_n = phi2n && !gate_n;
+  wire rectifier = rectifier_p || rectifier_n;
+
+  // kit gates: an armed trip turns the rectifier off until phi2 falls
+  always @(phi2p, zp, arm)
+    if (!phi2p) gate_p = 1'b0;
+    else if (zp && arm) gate_p = 1'b1;
+  always @(phi2n, zn, arm)
+    if (!phi2n) gate_n = 1'b0;
+    else if (zn && arm) gate_n = 1'b1;
+
+  function automatic bit inside_p();
+    if (rectifier_p) return $realtime >= zero_time;
+    return $realtime >= outside_p_until;
+  endfunction
+
+  function automatic bit inside_n();
+    if (rectifier_n) return $realtime >= zero_time;
+    return $realtime >= outside_n_until;
+  endfunction
+
+  always @(posedge rectifier)
+    zero_time = zero_ns >= 0 ? $realtime + zero_ns : 1.0e12;
+
+  always @(negedge rectifier) begin
+    t_off = $realtime;
+    if (polq) begin
+      outside_p_until = t_off + outside_ns;
+      outside_n_until = t_off + other_ns;
+    end else begin
+      outside_n_until = t_off + outside_ns;
+      outside_p_until = t_off + other_ns;
+    end
+  end
+
+  // a latch held set through dead1 and released stale_ns into the discharge
+  realtime stale_ns = 0.0;
+  always @(negedge phi1)
+    if (stale_ns > 0) begin
+      if (polq) force zp = 1'b1;
+      else force zn = 1'b1;
+      @(posedge phi2);
+      #(stale_ns);
+      release zp;
+      release zn;
+    end
+
+  // edge times
+  realtime phi1_rise = 0, phi1_fall = 0, phi2_rise = 0, phi2_fall = 0;
+  always @(posedge phi1) phi1_rise = $realtime;
+  always @(negedge phi1) phi1_fall = $realtime;
+  always @(posedge phi2) phi2_rise = $realtime;
+  always @(negedge phi2) phi2_fall = $realtime;
+
+  // ro_en and arm after each rising edge from the one that raises the own
+  // detector's sense in discharge, until neither detector is sensed
+  logic [1:0] trace [0:4095];
+  int trace_length = 0;
+  bit tracing = 1'b0;
+  realtime trace_start = 0;
+  always @(posedge clk) begin
+    #2;
+    if (!tracing && phi2 && (phi2p ? sense_p : sense_n)) begin
+      tracing = 1'b1;
+      trace_length = 0;
+      trace_start = $realtime - 2.0;
+    end
+    if (tracing && !sense_p && !sense_n)
+      tracing = 1'b0;
+    if (tracing && trace_length < 4096) begin
+      trace[trace_length] = {ro_en, arm};
+      trace_length++;
+    end
+  end
+
   function automatic int clocks(input realtime from, input realtime to);
-    return $rtoi((to - from) / PERIOD + 0.5);
+    return $rtoi((to - from) / PERIOD_NS + 0.5);
   endfunction
 
-  // a window count, or 0 (the whole discharge) where the rule gives none
-  function automatic int window_of(input int value);
-    return value > 0 ? value : 0;
+  function automatic int max_of(input int a, input int b);
+    return a > b ? a : b;
   endfunction
 
-  function automatic bit in_range(input int value, input int low, input int high);
-    return value >= low && value <= high;
+  // the window rule, kept here from the measured counts of past discharges
+  int counted = 0;
+  int last_count = 0;
+  int previous_count = 0;
+  int bound_count = -1;
+
+  function automatic int window_open_of();
+    int change, guard;
+    if (counted == 0) return -1;
+    change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
+    guard = counted == 2 ? 2 * change + WINDOW_MARGIN : last_count / 8 + WINDOW_MARGIN;
+    return last_count > guard ? last_count - guard : 0;
   endfunction
 
-  // invariants, sampled away from the clock edge
+  function automatic int limit_of();
+    if (bound_count < 0 || 2 * bound_count + TIMEOUT_MARGIN >= START_TIMEOUT) return START_TIMEOUT;
+    return 2 * bound_count + TIMEOUT_MARGIN;
+  endfunction
+
+  // ro_en in discharge: bursts from the end of blanking, continuous from
+  // the window; arm after ARM_DELAY clocks of ring, two clocks past a burst
+  function automatic bit ring_expected(input int k, input int window);
+    return k % PERIOD < BURST || window >= 0 && k + BLANKING >= max_of(window - ARM_DELAY, 0);
+  endfunction
+
+  function automatic bit arm_expected(input int k);
+    bit run_before, held;
+    run_before = k >= ARM_DELAY;
+    for (int j = k - ARM_DELAY; j < k; j++)
+      if (j < 0 || !trace[j][1]) run_before = 1'b0;
+    held = k >= ARM_DELAY + 1 && !trace[k - 1][1] && !trace[k][1];
+    for (int j = k - ARM_DELAY - 1; j < k - 1; j++)
+      if (j < 0 || !trace[j][1]) held = 1'b0;
+    return run_before || held;
+  endfunction
+
+  // restart launches: on a rising edge, half a clock later
+  int launches_whole = 0;
+  int launches_half = 0;
+
+  // One discharge, from the next rise of phi2 to the next rise of phi1.
+  // expect_trip: the discharge ends on the trip at zero_ns; otherwise it
+  // must time out at the bound. late_bound_ns: largest delay from the
+  // zero crossing to the turn-off. restart: 0 checks the valley count, 1
+  // checks the hold for the switch node (hold_ns after the turn-off), 2
+  // waits for phi1 without a check, 3 expects no restart (hold state).
+  realtime hold_ns = 0.0;
+  task automatic discharge(input string name, input realtime zero, input bit expect_trip,
+                           input realtime late_bound_ns, input int restart = 0);
+    int window, width, count, halves, mismatches, arm_mismatches, k_zero;
+    realtime lateness, restart_ns;
+    window = window_open_of();
+    zero_ns = expect_trip ? zero : -1.0;
+    @(posedge phi2);
+    #0.1;
+    check(clocks(phi1_fall, phi2_rise) == 2, $sformatf("%s: dead1 (%0.1f to %0.1f)", name, phi1_fall, phi2_rise));
+    check(phi2p == polq && phi2n == !polq, {name, ": rectifier side"});
+    @(negedge phi2);
+    #1;
+    width = clocks(phi2_rise, phi2_fall);
+    count = width - 1;
+    lateness = t_off - zero_time;
+
+    // detector clock and arm through the discharge
+    mismatches = 0;
+    arm_mismatches = 0;
+    for (int k = 0; k <= count - BLANKING && k < trace_length; k++) begin
+      if (trace[k][1] != ring_expected(k, window)) mismatches++;
+      if (trace[k][0] != arm_expected(k)) arm_mismatches++;
+    end
+    check(trace_length > 0, {name, ": own detector sensed"});
+    check(mismatches == 0, $sformatf("%s: ro_en bursts and window (%0d clocks off, window %0d)", name, mismatches, window));
+    check(arm_mismatches == 0, $sformatf("%s: arm after two decisions of each ring run (%0d clocks off)", name, arm_mismatches));
+
+    if (expect_trip) begin
+      check(lateness >= 0.0, $sformatf("%s: no turn-off before the zero crossing (%0.1f ns)", name, lateness));
+      check(lateness <= late_bound_ns, $sformatf("%s: turn-off %0.1f ns after the zero crossing, bound %0.1f", name, lateness, late_bound_ns));
+      previous_count = last_count;
+      last_count = count;
+      bound_count = count;
+      if (counted < 2) counted++;
+    end else begin
+      check(width == limit_of(), $sformatf("%s: discharge time-out after %0d clocks, bound %0d", name, width, limit_of()));
+      counted = 0;
+    end
+
+    if (restart == 3) return;
+    @(posedge phi1);
+    #0.1;
+    restart_ns = phi1_rise - t_off;
+    if (restart == 0) begin
+      halves = count >= EMF_COUNT ? RESTART_HIGH : RESTART_LOW;
+      check(restart_ns >= halves * PERIOD_NS / 2 - 0.01 && restart_ns <= (halves + 1) * PERIOD_NS / 2 + 0.01,
+            $sformatf("%s: m1 on %0.2f ns after the turn-off, valley count %0d half clocks", name, restart_ns, halves));
+      if (phi1_rise - 5.0 - clocks(0, phi1_rise - 5.0) * PERIOD_NS < 0.01 &&
+          phi1_rise - 5.0 - clocks(0, phi1_rise - 5.0) * PERIOD_NS > -0.01) launches_whole++;
+      else launches_half++;
+    end else if (restart == 1) begin
+      check(restart_ns >= hold_ns && restart_ns <= hold_ns + (PERIOD + ARM_DELAY + 6) * PERIOD_NS,
+            $sformatf("%s: m1 on %0.1f ns after the turn-off, switch node back between the rails at %0.1f", name, restart_ns, hold_ns));
+    end
+  endtask
+
+  // invariants, sampled between the edges of both halves of the clock
   logic polq_last = 1'b0;
-  logic expect_phi1 = 1'b0;
+  int other_overlap = 0;
   int phi1_width = 0;
   int phi2_width = 0;
 
-  always @(negedge clk) begin
+  always begin
+    #2;
     if (rst_n) begin
       if ($isunknown(outputs))
         invariant_error("output unknown");
-      if (phi1 && (phi2p || phi2n))
+      if (phi1 && phi2)
         invariant_error("phi1 overlaps phi2");
       if (phi2p && phi2n)
         invariant_error("phi2p overlaps phi2n");
@@ -150,26 +338,24 @@ module seq_tb;
         invariant_error("ring during charge");
       if ((sense_p || sense_n) && phi1)
         invariant_error("detector sensed during charge");
-      if ((sense_p && phi2n) || (sense_n && phi2p))
+      // a rectifier launched half a clock late still has its phi2 for
+      // half a clock after dead2 senses both detectors
+      other_overlap = (sense_p && phi2n) || (sense_n && phi2p) ? other_overlap + 1 : 0;
+      if (other_overlap > 1 || other_overlap == 1 && !dut.late)
         invariant_error("other rail's detector sensed in discharge");
       if (arm && !phi2)
         invariant_error("arm outside discharge");
-      if (expect_phi1 && !phi1 && !(polq == 1'b0 && outputs == 9'b0))
-        invariant_error("phi1 did not follow a polq change");
-      expect_phi1 = 1'b0;
-      if (polq != polq_last) begin
-        if (phi1 || phi2p || phi2n)
-          invariant_error("polq changed with a switch on");
-        expect_phi1 = 1'b1;
-      end
+      if (polq != polq_last && (phi1 || phi2))
+        invariant_error("polq changed with a switch on");
       phi1_width = phi1 ? phi1_width + 1 : 0;
       phi2_width = phi2 ? phi2_width + 1 : 0;
-      if (phi1_width > 600)
-        invariant_error("phi1 longer than 600 clocks");
-      if (phi2_width > 600)
-        invariant_error("phi2 longer than 600 clocks");
+      if (phi1_width > 2 * ON_TIMEOUT)
+        invariant_error("phi1 longer than the on-time time-out");
+      if (phi2_width > 2 * START_TIMEOUT)
+        invariant_error("phi2 longer than the start time-out");
     end
     polq_last = polq;
+    #3;
   end
 
   task automatic invariant_error(input string name);
@@ -179,10 +365,11 @@ module seq_tb;
   endtask
 
   task automatic pulse_start;
-    all_off = 0;
     @(negedge clk) start = 1'b0;
     repeat (4) @(negedge clk);
     start = 1'b1;
+    counted = 0;
+    bound_count = -1;
   endtask
 
   task automatic expect_quiet(input int count, input string name);
@@ -194,228 +381,259 @@ module seq_tb;
     check(quiet, name);
   endtask
 
-  // every switch off to phi1, skipped for the first cycle after start
-  int restart_clocks = DEAD2 + 1;
-  task automatic check_restart(input string name);
-    if (all_off != 0)
-      check(clocks(all_off, phi1_rise) == restart_clocks, {name, ": switches off to phi1"});
+  task automatic first_charge(input string name);
+    @(posedge phi1);
+    @(negedge phi1);
+    #1;
+    check(clocks(phi1_rise, phi1_fall) >= on_clocks + 1 && clocks(phi1_rise, phi1_fall) <= on_clocks + 4,
+          $sformatf("%s: on-time %0d clocks", name, clocks(phi1_rise, phi1_fall)));
   endtask
 
-  // one cycle from the next phi1 rise, checked against the plant's settings
-  // window: clocks from phi2 to the ring's start, 0 for the whole discharge
-  task automatic normal_cycle(input logic polarity, input string name, input int window = 0);
-    @(posedge phi1) #1;
-    check(polq == polarity, {name, ": polq at charge"});
-    check_restart(name);
-    @(negedge phi1) #1;
-    check(in_range(clocks(phi1_rise, phi1_fall), on_clocks + 1, on_clocks + 3), {name, ": on-time"});
-    @(posedge phi2) #1;
-    check(clocks(phi1_fall, phi2_rise) == 2, {name, ": dead1"});
-    check(phi2p == polarity && phi2n == !polarity, {name, ": rectifier side"});
-    @(posedge arm) #1;
-    check(clocks(phi2_rise, arm_rise) == 3, {name, ": blanking"});
-    check(sense_p == polarity && sense_n == !polarity, {name, ": own detector sensed"});
-    if (window == 0)
-      check(ro_en && ro_en_rise == phi2_rise, {name, ": ring for the whole discharge"});
-    @(negedge phi2) #1;
-    if (window > 0)
-      check(clocks(phi2_rise, ro_en_rise) == window, {name, ": ring window"});
-    check(in_range(clocks(phi2_rise, phi2_fall), trip_clocks + 1, trip_clocks + 4), {name, ": discharge"});
-    all_off = phi2_fall;
+  // stuck on-time: the current returns through the own body diode for outside_ns
+  task automatic stuck_charge(input string name);
+    stuck = 1'b1;
+    @(negedge phi1);
+    #0.1;
+    stuck = 1'b0;
+    check(clocks(phi1_rise, phi1_fall) == ON_TIMEOUT, {name, ": on-time time-out"});
+    if (polq) outside_p_until = $realtime + outside_ns;
+    else outside_n_until = $realtime + outside_ns;
+    counted = 0;
   endtask
 
-  task automatic missed_trip(input int limit, input string name);
-    int saved = trip_clocks;
-    trip_clocks = -1;
-    @(posedge phi2) #1;
-    @(negedge phi2) #1;
-    check(clocks(phi2_rise, phi2_fall) == limit, {name, ": discharge time-out"});
-    all_off = phi2_fall;
-    trip_clocks = saved;
-  endtask
-
-  task automatic stuck_done(input string name);
-    int saved = on_clocks;
-    on_clocks = -1;
-    @(posedge phi1) #1;
-    check_restart(name);
-    @(negedge phi1) #1;
-    check(clocks(phi1_rise, phi1_fall) == 600, {name, ": on-time time-out"});
-    all_off = phi1_fall;
-    on_clocks = saved;
-    @(posedge clk);
-    check(!phi2, {name, ": no discharge after on-time time-out"});
+  // reset while the sequencer is in a given state, then a clean start
+  task automatic reset_in(input logic [2:0] state, input bit holding, input string name);
+    int guard = 0;
+    while (!(dut.state == state && (state != 3'd5 || dut.holding == holding)) && guard < 100000) begin
+      @(posedge clk);
+      #3;
+      guard++;
+    end
+    check(guard < 100000, {name, ": state reached"});
+    #1 rst_n = 1'b0;
+    #0.1 check(outputs == 9'b0, {name, ": outputs low at once in reset"});
+    repeat (3) @(negedge clk);
+    check(outputs == 9'b0, {name, ": outputs low through reset"});
+    rst_n = 1'b1;
+    expect_quiet(20, {name, ": idle after reset with start held high"});
+    counted = 0;
+    bound_count = -1;
+    latch_p = 1'b0;
+    latch_n = 1'b0;
   endtask
 
   // a missing edge would otherwise hang the bench
   initial begin
-    #400us;
+    #3ms;
     failed++;
     $display("FAIL bench stalled at %0t", $time);
     $display("%0d passed, %0d failed", passed, failed);
     $fatal(1, "sequencer bench stalled");
   end
 
+  localparam realtime WINDOW_LATE = 40.0;
+
   initial begin
+    realtime burst_late;
+    burst_late = PERIOD * PERIOD_NS + 10.0;
+
     // reset and idle
     repeat (3) @(negedge clk);
     check(outputs == 9'b0, "outputs low in reset");
     rst_n = 1'b1;
     expect_quiet(50, "idle without start");
 
-    // start, positive cycles
+    // start at 1.0 V EMF, slow ring: bursts until two trips are counted,
+    // then the window
     start = 1'b1;
-    normal_cycle(1'b1, "cycle 1 positive");
+    first_charge("cycle 1");
+    discharge("cycle 1, bursts only", 2203.4, 1'b1, burst_late);
+    discharge("cycle 2, one trip counted", 2207.1, 1'b1, WINDOW_LATE);
+    discharge("cycle 3, two trips counted", 2195.2, 1'b1, WINDOW_LATE);
+    discharge("cycle 4, steady", 2201.3, 1'b1, WINDOW_LATE);
+    discharge("cycle 5, steady", 2196.8, 1'b1, WINDOW_LATE);
 
-    // polarity change during charge and discharge takes effect a cycle later
-    fork
-      normal_cycle(1'b1, "cycle 2 positive", window_of(32 - (16 + WINDOW_MARGIN)));
-      begin
-        @(posedge phi1);
-        repeat (5) @(posedge clk);
-        pol = 1'b0;
-        check(polq == 1'b1, "polq held during charge");
-      end
-    join
-    normal_cycle(1'b0, "cycle 3 negative");
+    // a discharge that shortens by half trips in a burst gap before the window
+    discharge("discharge halved", 1100.7, 1'b1, burst_late);
+    discharge("after the halved discharge", 1102.2, 1'b1, WINDOW_LATE);
+    discharge("settled at half", 1099.4, 1'b1, WINDOW_LATE);
 
-    // discharge time-outs, 600 clocks in the first 4 cycles and 300 later
-    missed_trip(600, "cycle 4");
-    normal_cycle(1'b0, "cycle 5 negative");
-    missed_trip(300, "cycle 6");
-    normal_cycle(1'b0, "cycle 7 negative");
+    // a trip placed in a burst gap is acted on at the next burst
+    discharge("trip in a gap", 401.2, 1'b1, burst_late);
+    discharge("after the gap", 402.6, 1'b1, WINDOW_LATE);
 
-    // the synchronised trip comes 32 clocks into a discharge; with one trip
-    // counted the ring starts at half of it less the margin, with two at
-    // the margin
-    normal_cycle(1'b0, "cycle 8 negative, second trip in a row", window_of(32 - (16 + WINDOW_MARGIN)));
-    normal_cycle(1'b0, "cycle 9 negative", 32 - WINDOW_MARGIN);
-    normal_cycle(1'b0, "cycle 10 negative", 32 - WINDOW_MARGIN);
+    // 0.2 V EMF: the low restart count, turn-offs in both halves of a clock
+    discharge("low EMF 1", 301.3, 1'b1, WINDOW_LATE);
+    discharge("low EMF 2", 298.6, 1'b1, WINDOW_LATE);
+    discharge("low EMF 3", 302.9, 1'b1, WINDOW_LATE);
+    discharge("low EMF 4", 299.45, 1'b1, WINDOW_LATE);
+    discharge("low EMF 5", 297.2, 1'b1, WINDOW_LATE);
+    discharge("low EMF 6", 303.75, 1'b1, WINDOW_LATE);
 
-    // a trip earlier than the window comes when the ring starts
-    trip_clocks = 10;
-    @(posedge phi2) #1;
-    @(negedge phi2) #1;
-    check(clocks(phi2_rise, ro_en_rise) == 32 - WINDOW_MARGIN, "early trip: window from the last cycle");
-    check(in_range(clocks(phi2_rise, phi2_fall), 32 - WINDOW_MARGIN + 3, 32 - WINDOW_MARGIN + 5), "early trip held to the window");
-    all_off = phi2_fall;
+    // a typical ring, first decisions that read trip
+    ring_first = 7.7;
+    ring_period = 16.9;
+    first_false = 1'b1;
+    discharge("fast ring, first decisions trip", 300.8, 1'b1, WINDOW_LATE);
+    discharge("fast ring 2", 296.35, 1'b1, WINDOW_LATE);
+    // the window's ring starts at every phase of the bursts, also just
+    // after a burst's arm, where a first decision must not be acted on
+    for (int i = 0; i < 24; i++)
+      discharge($sformatf("window sweep %0d", i), 290.0 + 9.7 * i, 1'b1, WINDOW_LATE);
+    ring_first = 19.7;
+    ring_period = 33.33;
+    discharge("slow ring, first decisions trip", 302.05, 1'b1, burst_late);
+    discharge("slow ring, trip in a gap", 180.5, 1'b1, burst_late);
 
-    // the window then widens by twice the change: the early trip counted
-    // 35 - WINDOW_MARGIN clocks against 32 before
-    normal_cycle(1'b0, "after an early trip",
-                 window_of((35 - WINDOW_MARGIN) - (2 * (WINDOW_MARGIN - 3) + WINDOW_MARGIN)));
-    normal_cycle(1'b0, "shorter discharge, still changing");
-    normal_cycle(1'b0, "shorter discharge, settled", window_of(12 - WINDOW_MARGIN));
-    trip_clocks = 30;
-    normal_cycle(1'b0, "longer discharge", window_of(12 - WINDOW_MARGIN));
+    // a missed trip after a counted discharge of about 30 clocks ends at
+    // twice its count plus the margin; dead2 then waits for both detectors
+    // to read the switch node between the rails
+    first_false = 1'b0;
+    discharge("about 30 clocks", 272.3, 1'b1, burst_late);
+    other_ns = 800.0;
+    hold_ns = 800.0;
+    discharge("missed trip after 30 clocks", 0, 1'b0, 0, 1);
+    other_ns = 0.0;
+    check(counted == 0, "window voided by the time-out");
+    discharge("after the time-out, bursts", 276.9, 1'b1, burst_late);
 
-    // a discharge that grows by 4 clocks a cycle keeps a window 8 clocks wider
-    trip_clocks = 34;
-    normal_cycle(1'b0, "growing discharge", 32 - 40 - WINDOW_MARGIN > 0 ? 1 : 0);
-    trip_clocks = 38;
-    normal_cycle(1'b0, "growing discharge windowed", 36 - 8 - WINDOW_MARGIN);
-    trip_clocks = 30;
-    normal_cycle(1'b0, "back to 30", 40 - 8 - WINDOW_MARGIN);
-    normal_cycle(1'b0, "settled at 30", window_of(32 - (2 * 8 + WINDOW_MARGIN)));
-    normal_cycle(1'b0, "cycle 13 negative", 32 - WINDOW_MARGIN);
+    // with first decisions that read trip, dead2's hold is not fooled
+    first_false = 1'b1;
+    other_ns = 1300.0;
+    hold_ns = 1300.0;
+    discharge("missed trip, first decisions trip", 0, 1'b0, 0, 1);
+    other_ns = 0.0;
+    first_false = 1'b0;
+    discharge("after the second hold", 281.4, 1'b1, burst_late);
 
-    // both detectors are sensed in dead2
-    fork
-      normal_cycle(1'b0, "dead2 senses both", 32 - WINDOW_MARGIN);
-      begin
-        @(negedge phi2) #12;
-        check(sense_p && sense_n && ro_en, "both detectors sensed in dead2");
-      end
-    join
-
-    // after an early trip the switch node stays outside its rail for 20
-    // clocks, and the next charge waits for it and the synchroniser
-    outside_clocks = 20;
-    normal_cycle(1'b0, "early trip, body diode", 32 - WINDOW_MARGIN);
-    outside_clocks = 0;
-    restart_clocks = 20 + 4;
-    normal_cycle(1'b0, "charge after the body diode", 32 - WINDOW_MARGIN);
-    restart_clocks = DEAD2 + 1;
-
-    // a switch node that never returns holds dead2 to its limit
-    outside_clocks = 120;
-    normal_cycle(1'b0, "switch node kept outside", 32 - WINDOW_MARGIN);
-    outside_clocks = 0;
-    restart_clocks = DEAD2_LIMIT + 1;
-    normal_cycle(1'b0, "charge after the dead2 limit", 32 - WINDOW_MARGIN);
-    restart_clocks = DEAD2 + 1;
+    // the hold's bound: a switch node that never returns
+    other_ns = 10000.0;
+    discharge("missed trip, node kept outside", 0, 1'b0, 0, 2);
+    check(clocks(phi2_fall, phi1_rise) >= HOLD_LIMIT && clocks(phi2_fall, phi1_rise) <= HOLD_LIMIT + 3,
+          $sformatf("dead2 bound: m1 on %0d clocks after the time-out", clocks(phi2_fall, phi1_rise)));
+    other_ns = 0.0;
+    discharge("after the dead2 bound", 279.0, 1'b1, burst_late);
+    discharge("windowed again", 281.6, 1'b1, WINDOW_LATE);
+    discharge("steady again", 280.1, 1'b1, WINDOW_LATE);
 
     // a latch set through dead1 and cleared 25 ns into the discharge does not end it
-    stale_ns = 25;
-    normal_cycle(1'b0, "stale trip at entry", 32 - WINDOW_MARGIN);
-    stale_ns = 0;
+    stale_ns = 25.0;
+    discharge("stale trip at entry", 279.3, 1'b1, WINDOW_LATE);
+    stale_ns = 0.0;
 
-    // a polarity change opens the ring for the whole discharge
+    // an early trip: the switch node stays above the rail through the
+    // body diode, and the next charge waits for it; a typical ring decides
+    // soon enough after the turn-off
+    ring_first = 7.7;
+    ring_period = 16.9;
+    outside_ns = 350.0;
+    hold_ns = 350.0;
+    discharge("early trip, body diode", 280.7, 1'b1, WINDOW_LATE, 1);
+    outside_ns = 0.0;
+    discharge("after the body diode", 281.2, 1'b1, WINDOW_LATE);
+    ring_first = 19.7;
+    ring_period = 33.33;
+
+    // a polarity change voids the window for the negative half
     fork
-      normal_cycle(1'b0, "cycle 15 negative", 32 - WINDOW_MARGIN);
+      discharge("last positive", 280.4, 1'b1, WINDOW_LATE);
       begin
-        @(posedge phi1);
-        repeat (5) @(posedge clk);
-        pol = 1'b1;
+        @(posedge phi2);
+        pol = 1'b0;
       end
     join
-    normal_cycle(1'b1, "cycle 16 positive after a change");
-    normal_cycle(1'b1, "cycle 17 positive, second trip in a row", window_of(32 - (16 + WINDOW_MARGIN)));
-    normal_cycle(1'b1, "cycle 17 positive windowed", 32 - WINDOW_MARGIN);
+    check(polq == 1'b0, "negative after the change");
+    counted = 0;
+    discharge("negative 1, bursts", 288.15, 1'b1, burst_late);
+    discharge("negative 2", 291.7, 1'b1, WINDOW_LATE);
+    discharge("negative 3", 289.9, 1'b1, WINDOW_LATE);
+    discharge("negative 4", 293.35, 1'b1, WINDOW_LATE);
 
-    // a time-out opens it too
-    missed_trip(300, "cycle 18");
-    normal_cycle(1'b1, "cycle 19 positive after a time-out");
-    normal_cycle(1'b1, "cycle 20 positive, second trip in a row", window_of(32 - (16 + WINDOW_MARGIN)));
-    normal_cycle(1'b1, "cycle 20 positive windowed", 32 - WINDOW_MARGIN);
+    // the EMF grows, at most doubling the discharge each cycle
+    discharge("negative, growing", 650.4, 1'b1, burst_late);
+    discharge("negative, growing 2", 1300.8, 1'b1, burst_late);
+    discharge("negative, growing 3", 2100.25, 1'b1, burst_late);
+    discharge("negative, high EMF", 2103.6, 1'b1, WINDOW_LATE);
+    discharge("negative, high EMF 2", 2098.9, 1'b1, WINDOW_LATE);
+    discharge("negative, high EMF 3", 2101.45, 1'b1, WINDOW_LATE);
 
-    // a long discharge, 102 clocks to the synchronised trip: with one trip
-    // counted the ring starts at half of it less the margin, with two at
-    // the margin
-    missed_trip(300, "cycle 20a");
-    trip_clocks = 100;
-    normal_cycle(1'b1, "long discharge after a time-out");
-    normal_cycle(1'b1, "long discharge, one trip counted", 102 - (51 + WINDOW_MARGIN));
-    normal_cycle(1'b1, "long discharge, two trips counted", 102 - WINDOW_MARGIN);
-    // a discharge that falls back to 32 clocks at once trips when the ring starts
-    trip_clocks = 30;
-    @(posedge phi2) #1;
-    @(negedge phi2) #1;
-    check(clocks(phi2_rise, ro_en_rise) == 102 - WINDOW_MARGIN, "long then short: window from the last cycle");
-    check(in_range(clocks(phi2_rise, phi2_fall), 102 - WINDOW_MARGIN + 3, 102 - WINDOW_MARGIN + 5),
-          "long then short: trip held to the window");
-    all_off = phi2_fall;
-
-    // on-time time-out
-    stuck_done("cycle 21");
-    normal_cycle(1'b1, "cycle 22 positive");
+    // on-time time-out: dead2 holds while the current returns through the
+    // own body diode, then a normal cycle
+    outside_ns = 1200.0;
+    stuck_charge("stuck on-time");
+    @(posedge phi1);
+    #0.1;
+    check(phi1_rise - phi1_fall >= 1200.0 && phi1_rise - phi1_fall <= 1200.0 + (PERIOD + ARM_DELAY + 6) * PERIOD_NS,
+          $sformatf("on-time time-out: m1 on %0.1f ns later, body diode for 1200", phi1_rise - phi1_fall));
+    outside_ns = 0.0;
+    discharge("after the on-time time-out", 290.3, 1'b1, burst_late);
 
     // two time-outs in a row stop the converter until start
-    stuck_done("cycle 23");
-    missed_trip(300, "cycle 24");
-    repeat (DEAD2 + 1) @(negedge clk);
+    outside_ns = 300.0;
+    stuck_charge("stuck on-time before a missed trip");
+    outside_ns = 0.0;
+    @(posedge phi1);
+    discharge("time-out after an on-time time-out", 0, 1'b0, 0, 3);
+    repeat (HOLD_LIMIT + 10) @(negedge clk);
     expect_quiet(2000, "hold after two time-outs");
+
+    // a new start: the bound is gone, so the first missed trip runs to the start time-out
+    pol = 1'b1;
     pulse_start;
-    normal_cycle(1'b1, "restart cycle 1");
-    missed_trip(600, "restart cycle 2");
-    normal_cycle(1'b1, "restart cycle 3");
-    stuck_done("restart cycle 4");
-    stuck_done("restart cycle 5");
-    repeat (DEAD2) @(negedge clk);
+    first_charge("restart");
+    discharge("restart, missed trip", 0, 1'b0, 0, 2);
+    discharge("restart, trip", 2205.55, 1'b1, burst_late);
+    stuck_charge("restart, stuck on-time");
+    @(posedge phi1);
+    stuck_charge("restart, stuck on-time again");
+    repeat (HOLD_LIMIT + 10) @(negedge clk);
     expect_quiet(2000, "hold after two on-time time-outs");
 
-    // reset between edges during discharge
+    // both launches of m1 were used
+    check(launches_whole > 0 && launches_half > 0,
+          $sformatf("restarts on both edges (%0d rising, %0d falling)", launches_whole, launches_half));
+
+    // reset in every state
+    zero_ns = 1100.0;
     pulse_start;
-    @(posedge phi2);
-    repeat (10) @(posedge clk);
-    #3 rst_n = 1'b0;
-    #1 check(outputs == 9'b0, "outputs low at once in reset");
-    all_off = 0;
-    repeat (5) @(negedge clk);
+    reset_in(3'd1, 1'b0, "reset in setup");
+    pulse_start;
+    reset_in(3'd2, 1'b0, "reset in charge");
+    pulse_start;
+    reset_in(3'd3, 1'b0, "reset in dead1");
+    pulse_start;
+    reset_in(3'd4, 1'b0, "reset in discharge");
+    pulse_start;
+    first_charge("reset in dead2, cycle 1");
+    reset_in(3'd5, 1'b0, "reset in dead2");
+    pulse_start;
+    zero_ns = -1.0;
+    other_ns = 10000.0;
+    reset_in(3'd5, 1'b1, "reset in dead2 after a time-out");
+    other_ns = 0.0;
+    stuck = 1'b1;
+    pulse_start;
+    reset_in(3'd6, 1'b0, "reset in hold");
+    stuck = 1'b0;
+    zero_ns = 300.0;
+    reset_in(3'd0, 1'b0, "reset in idle");
+
+    // a window, and a cycle launched half a clock late, then reset in charge
+    pulse_start;
+    first_charge("after the resets");
+    discharge("after the resets 1", 301.3, 1'b1, burst_late);
+    discharge("after the resets 2", 298.6, 1'b1, WINDOW_LATE);
+    for (int i = 0; i < 8 && !dut.late; i++)
+      discharge($sformatf("looking for a late launch %0d", i), 300.0 + 1.3 * i, 1'b1, WINDOW_LATE);
+    check(dut.late, "a cycle launched half a clock late");
+    #20 rst_n = 1'b0;
+    #0.1 check(outputs == 9'b0, "reset in a late charge: outputs low at once");
+    repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    expect_quiet(100, "idle after reset with start held high");
+    expect_quiet(20, "idle after reset in a late charge");
     pulse_start;
-    normal_cycle(1'b1, "after reset positive");
+    first_charge("after the last reset");
+    discharge("after the last reset", 300.5, 1'b1, burst_late);
 
     check(invariant_errors == 0, "invariants");
     $display("%0d passed, %0d failed", passed, failed);
