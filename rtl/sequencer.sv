@@ -30,14 +30,23 @@ module sequencer #(
   // arm outlasts a burst by two clocks, for a decision on the stopping ring
   parameter int ARM_HOLD = 2,
   // half clocks from the end of the half clock in which the turn-off was
-  // sampled to m1's turn-on, matched to the switch node's ring so that m1
-  // restarts at its valley; long discharges mean a high EMF
-  parameter int RESTART_HIGH = 9,
-  parameter int RESTART_LOW = 13,
-  parameter int EMF_COUNT = 60,
+  // sampled to m1's turn-on, so that m1 restarts at the switch node's
+  // valley: at tt the valley comes 65 ns after the rectifier opens at
+  // 0.2 V EMF (a 30-clock discharge) and 86 ns at 1.0 V (220 clocks), so
+  // the count adds a half clock for every 2^RESTART_SHIFT clocks of
+  // discharge, at most RESTART_SPAN
+  parameter int RESTART_BASE = 9,
+  parameter int RESTART_SHIFT = 5,
+  parameter int RESTART_SPAN = 8,
   // dead2 runs the ring continuously for this long after a trip, the
   // longest restart count plus a guard decision
-  parameter int DEAD2_CONTINUOUS = 8
+  parameter int DEAD2_CONTINUOUS = 8,
+  // With no count to predict the trip, the ring runs continuously through
+  // the first 40 clocks of a discharge, which hold the whole discharge at
+  // 0.2 V EMF (about 30 clocks). A trip caught late by a burst there turns
+  // off at up to +71 mA, and the node's ring after it puts the next
+  // restart off the valley (+27 mA at tt, -0.2 V EMF).
+  parameter int START_CONTINUOUS = 40
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -100,7 +109,7 @@ module sequencer #(
   logic p_qualify, n_qualify;
   logic [COUNT_BITS:0] discharge_limit, doubled;
   logic [COUNT_BITS-1:0] change, guard, window_open, window_ring;
-  logic [COUNT_BITS+1:0] restart_halves;
+  logic [COUNT_BITS+1:0] restart_halves, restart_extra;
 
   // registered outputs: the switches, which a restart may launch half a
   // clock late, and the controls
@@ -185,8 +194,9 @@ module sequencer #(
   // m1 turns on restart_halves half clocks after the rising edge that
   // first sampled the trip: the rising edge after dead2's count, half a
   // clock later when the count is odd
-  assign restart_halves = (count >= COUNT_BITS'(EMF_COUNT) ? (COUNT_BITS+2)'(RESTART_HIGH) : (COUNT_BITS+2)'(RESTART_LOW))
-                          - (COUNT_BITS+2)'(trip_early);
+  assign restart_extra = ((COUNT_BITS+2)'(count) + (COUNT_BITS+2)'(1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT;
+  assign restart_halves = (COUNT_BITS+2)'(RESTART_BASE) - (COUNT_BITS+2)'(trip_early) +
+                          (restart_extra > (COUNT_BITS+2)'(RESTART_SPAN) ? (COUNT_BITS+2)'(RESTART_SPAN) : restart_extra);
   assign restart_odd = restart_halves[0];
 
   // next state
@@ -345,7 +355,8 @@ module sequencer #(
       if (count_next == COUNT_BITS'(BLANKING))
         phase_next = '0;
       burst_next = count_next >= COUNT_BITS'(BLANKING) && phase_next < PHASE_BITS'(BURST);
-      ring_next = counted_next != 2'd0 && count_next >= window_ring && count_next >= COUNT_BITS'(BLANKING);
+      ring_next = count_next >= COUNT_BITS'(BLANKING) &&
+                  (counted_next != 2'd0 ? count_next >= window_ring : count_next < COUNT_BITS'(START_CONTINUOUS));
     end else if (state_next == DEAD_TWO) begin
       if (count_next == (holding_next ? COUNT_BITS'(1) : COUNT_BITS'(DEAD2_CONTINUOUS)))
         phase_next = '0;

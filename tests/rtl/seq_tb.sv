@@ -12,9 +12,10 @@ module seq_tb;
   localparam int BURST = 6;
   localparam int PERIOD = 10;
   localparam int ARM_DELAY = 6;
-  localparam int RESTART_HIGH = 9;
-  localparam int RESTART_LOW = 13;
-  localparam int EMF_COUNT = 60;
+  localparam int RESTART_BASE = 9;
+  localparam int RESTART_SHIFT = 5;
+  localparam int RESTART_SPAN = 8;
+  localparam int START_CONTINUOUS = 40;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -36,8 +37,9 @@ module seq_tb;
 
   sequencer #(.BLANKING(BLANKING), .ON_TIMEOUT(ON_TIMEOUT), .START_TIMEOUT(START_TIMEOUT),
               .TIMEOUT_MARGIN(TIMEOUT_MARGIN), .HOLD_LIMIT(HOLD_LIMIT), .WINDOW_MARGIN(WINDOW_MARGIN),
-              .BURST(BURST), .PERIOD(PERIOD), .ARM_DELAY(ARM_DELAY), .RESTART_HIGH(RESTART_HIGH),
-              .RESTART_LOW(RESTART_LOW), .EMF_COUNT(EMF_COUNT)) dut (.*);
+              .BURST(BURST), .PERIOD(PERIOD), .ARM_DELAY(ARM_DELAY), .RESTART_BASE(RESTART_BASE),
+              .RESTART_SHIFT(RESTART_SHIFT), .RESTART_SPAN(RESTART_SPAN),
+              .START_CONTINUOUS(START_CONTINUOUS)) dut (.*);
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -234,9 +236,11 @@ module seq_tb;
   endfunction
 
   // ro_en in discharge: bursts from the end of blanking, continuous from
-  // the window; arm after ARM_DELAY clocks of ring, two clocks past a burst
+  // the window, or through the first clocks while there is no window; arm
+  // after ARM_DELAY clocks of ring, two clocks past a burst
   function automatic bit ring_expected(input int k, input int window);
-    return k % PERIOD < BURST || window >= 0 && k + BLANKING >= max_of(window - ARM_DELAY, 0);
+    return k % PERIOD < BURST || window >= 0 && k + BLANKING >= max_of(window - ARM_DELAY, 0) ||
+           window < 0 && k + BLANKING < START_CONTINUOUS;
   endfunction
 
   function automatic bit arm_expected(input int k);
@@ -305,7 +309,8 @@ module seq_tb;
     #0.1;
     restart_ns = phi1_rise - t_off;
     if (restart == 0) begin
-      halves = count >= EMF_COUNT ? RESTART_HIGH : RESTART_LOW;
+      halves = RESTART_BASE + ((count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT < RESTART_SPAN ?
+                               (count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT : RESTART_SPAN);
       check(restart_ns >= halves * PERIOD_NS / 2 - 0.01 && restart_ns <= (halves + 1) * PERIOD_NS / 2 + 0.01,
             $sformatf("%s: m1 on %0.2f ns after the turn-off, valley count %0d half clocks", name, restart_ns, halves));
       if (phi1_rise - 5.0 - clocks(0, phi1_rise - 5.0) * PERIOD_NS < 0.01 &&
@@ -623,8 +628,8 @@ module seq_tb;
     first_charge("after the resets");
     discharge("after the resets 1", 301.3, 1'b1, burst_late);
     discharge("after the resets 2", 298.6, 1'b1, WINDOW_LATE);
-    for (int i = 0; i < 8 && !dut.late; i++)
-      discharge($sformatf("looking for a late launch %0d", i), 300.0 + 1.3 * i, 1'b1, WINDOW_LATE);
+    for (int i = 0; i < 12 && !dut.late; i++)
+      discharge($sformatf("looking for a late launch %0d", i), 300.0 + 11.7 * i, 1'b1, WINDOW_LATE);
     check(dut.late, "a cycle launched half a clock late");
     #20 rst_n = 1'b0;
     #0.1 check(outputs == 9'b0, "reset in a late charge: outputs low at once");
