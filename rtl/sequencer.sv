@@ -31,13 +31,16 @@ module sequencer #(
   parameter int ARM_HOLD = 2,
   // half clocks from the end of the half clock in which the turn-off was
   // sampled to m1's turn-on, so that m1 restarts at the switch node's
-  // valley: at tt the valley comes 65 ns after the rectifier opens at
-  // 0.2 V EMF (a 30-clock discharge) and 86 ns at 1.0 V (220 clocks), so
-  // the count adds a half clock for every 2^RESTART_SHIFT clocks of
-  // discharge, at most RESTART_SPAN
+  // valley. At tt the valley comes 65 ns after the rectifier's gate
+  // crossing at +0.2 V EMF (a 30-clock discharge) and 74 to 81 ns at
+  // +1.0 V (220 clocks), so the count adds a half clock for every
+  // 2^RESTART_SHIFT clocks of discharge, at most RESTART_SPAN. In negative
+  // half cycles the ring's peak comes at 56 ns at 0.2 V and 52 ns at
+  // 1.0 V, and the count adds at most RESTART_SPAN_NEGATIVE.
   parameter int RESTART_BASE = 9,
   parameter int RESTART_SHIFT = 5,
   parameter int RESTART_SPAN = 8,
+  parameter int RESTART_SPAN_NEGATIVE = 1,
   // dead2 runs the ring continuously for this long after a trip, the
   // longest restart count plus a guard decision
   parameter int DEAD2_CONTINUOUS = 8,
@@ -109,7 +112,7 @@ module sequencer #(
   logic p_qualify, n_qualify;
   logic [COUNT_BITS:0] discharge_limit, doubled;
   logic [COUNT_BITS-1:0] change, guard, window_open, window_ring;
-  logic [COUNT_BITS+1:0] restart_halves, restart_extra;
+  logic [COUNT_BITS+1:0] restart_halves, restart_extra, restart_span;
 
   // registered outputs: the switches, which a restart may launch half a
   // clock late, and the controls
@@ -195,8 +198,9 @@ module sequencer #(
   // first sampled the trip: the rising edge after dead2's count, half a
   // clock later when the count is odd
   assign restart_extra = ((COUNT_BITS+2)'(count) + (COUNT_BITS+2)'(1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT;
+  assign restart_span = polq ? (COUNT_BITS+2)'(RESTART_SPAN) : (COUNT_BITS+2)'(RESTART_SPAN_NEGATIVE);
   assign restart_halves = (COUNT_BITS+2)'(RESTART_BASE) - (COUNT_BITS+2)'(trip_early) +
-                          (restart_extra > (COUNT_BITS+2)'(RESTART_SPAN) ? (COUNT_BITS+2)'(RESTART_SPAN) : restart_extra);
+                          (restart_extra > restart_span ? restart_span : restart_extra);
   assign restart_odd = restart_halves[0];
 
   // next state

@@ -15,6 +15,7 @@ module seq_tb;
   localparam int RESTART_BASE = 9;
   localparam int RESTART_SHIFT = 5;
   localparam int RESTART_SPAN = 8;
+  localparam int RESTART_SPAN_NEGATIVE = 1;
   localparam int START_CONTINUOUS = 40;
 
   logic clk = 1'b0;
@@ -39,6 +40,7 @@ module seq_tb;
               .TIMEOUT_MARGIN(TIMEOUT_MARGIN), .HOLD_LIMIT(HOLD_LIMIT), .WINDOW_MARGIN(WINDOW_MARGIN),
               .BURST(BURST), .PERIOD(PERIOD), .ARM_DELAY(ARM_DELAY), .RESTART_BASE(RESTART_BASE),
               .RESTART_SHIFT(RESTART_SHIFT), .RESTART_SPAN(RESTART_SPAN),
+              .RESTART_SPAN_NEGATIVE(RESTART_SPAN_NEGATIVE),
               .START_CONTINUOUS(START_CONTINUOUS)) dut (.*);
 
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -267,7 +269,8 @@ module seq_tb;
   realtime hold_ns = 0.0;
   task automatic discharge(input string name, input realtime zero, input bit expect_trip,
                            input realtime late_bound_ns, input int restart = 0);
-    int window, width, count, halves, mismatches, arm_mismatches, k_zero;
+    int window, width, count, halves, span, mismatches, arm_mismatches;
+    bit positive;
     realtime lateness, restart_ns;
     window = window_open_of();
     zero_ns = expect_trip ? zero : -1.0;
@@ -275,6 +278,7 @@ module seq_tb;
     #0.1;
     check(clocks(phi1_fall, phi2_rise) == 2, $sformatf("%s: dead1 (%0.1f to %0.1f)", name, phi1_fall, phi2_rise));
     check(phi2p == polq && phi2n == !polq, {name, ": rectifier side"});
+    positive = phi2p;
     @(negedge phi2);
     #1;
     width = clocks(phi2_rise, phi2_fall);
@@ -309,8 +313,9 @@ module seq_tb;
     #0.1;
     restart_ns = phi1_rise - t_off;
     if (restart == 0) begin
-      halves = RESTART_BASE + ((count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT < RESTART_SPAN ?
-                               (count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT : RESTART_SPAN);
+      span = positive ? RESTART_SPAN : RESTART_SPAN_NEGATIVE;
+      halves = RESTART_BASE + ((count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT < span ?
+                               (count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT : span);
       check(restart_ns >= halves * PERIOD_NS / 2 - 0.01 && restart_ns <= (halves + 1) * PERIOD_NS / 2 + 0.01,
             $sformatf("%s: m1 on %0.2f ns after the turn-off, valley count %0d half clocks", name, restart_ns, halves));
       if (phi1_rise - 5.0 - clocks(0, phi1_rise - 5.0) * PERIOD_NS < 0.01 &&
