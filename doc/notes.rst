@@ -411,16 +411,159 @@ Whole clocked discharges set the cost of a run
     discharge, so every run paid for two clocked discharges before its
     window opened, and a microsecond with the ring running costs about ten
     times a microsecond without it (records, "Cost with the step pacer").
-    With one trip counted the window now opens at half the last discharge
-    less the margin; the sequencer testbench checks it on a 102-clock
-    discharge (window at 43 clocks with one trip counted, at 94 with two)
-    and a discharge that then falls back to 32 clocks, whose trip waits
-    for the window. A discharge that shortens by more than half from the
-    first counted cycle to the next trips late by the difference.
+    A half window after one counted trip took 10% off a run. With one trip
+    counted the window now opens an eighth of the last count plus the
+    margin before it, and while no trip is counted the detectors are
+    clocked in bursts (below). A discharge that shortens by more than the
+    window's guard from one cycle to the next trips when the window opens,
+    late by the difference (sequencer testbench, a 220-clock discharge
+    followed by a 110-clock one). A start from an open-circuit Cin, whose
+    first discharge is about twice the later ones, would meet this in its
+    second cycle; no bench runs that start yet.
 
-    The margin is now 8 clocks (80 ns) instead of 16. In steady operation
-    the count moves by a clock or two from cycle to cycle and a slope of
-    the EMF is covered by twice the change, so 8 clocks still hold four
-    times the count's own jitter; each steady cycle runs the ring about
-    80 ns less (records, "Cost of each cycle"). The testbench's expected
-    windows follow the margin, and it passes at 8 and at 16.
+    The margin is 8 clocks (80 ns). In steady operation the count moves by
+    a clock or two from cycle to cycle and a slope of the EMF is covered by
+    twice the change, so 8 clocks hold four times the count's own jitter.
+
+Detector bursts
+    While no trip is counted (the first discharge, and the first after a
+    time-out or a polarity change) the ring runs through the first 40
+    clocks of the discharge and then in bursts of 6 clocks every 10. A
+    burst holds two decisions at the slow corner (first edge within 20 ns
+    of ro_en, then at least 30 MHz). arm rises with the sixth clock of each
+    ring run and stays two clocks past the end of a burst, so the first
+    decision after the ring starts is never acted on, and a trip between
+    bursts is acted on at most a period late (45 mA at 1.0 V EMF, 71 mA at
+    0.2 V, fast). A trip in the window waits at most a ring period. The
+    synchronised trip counts only samples taken while arm was high, and
+    the restart count and the dead2 guard use the same rule.
+
+    The plan also clocked the bursts before the window of every counted
+    discharge. Built that way (commit 62b40ff), a steady 1.0 V discharge
+    of about 220 clocks ran 21 bursts before its window, 1.26 us of ring,
+    and power at typical, +1.0 V took 173 to 195 CPU-s a cycle against 42
+    to 73 with the window alone (records, "Sequencer attempts",
+    schematic). Every run at +-1.0 V with those bursts stopped with too
+    small a step, each at the start of a burst ("Stops at the start of a
+    burst" below). Once a trip is counted the ring now runs only in the
+    window, as before; the late-trip bound of the bursts then holds only
+    while no trip is counted.
+
+    The 40 continuous clocks hold a whole 0.2 V discharge (about 30
+    clocks). A trip caught late by a burst misplaces the next restart: in
+    rin at typical, -0.2 V EMF, the first discharge (all bursts) turned off
+    at +71 mA, the switch node went to VP + 0.45 V through M5's body diode,
+    and M1 restarted at +27 mA, which gave that cycle 1.416 ohm and the run
+    1.134 ohm. With the continuous start the same run restarted within
+    3.1 mA (1.090 ohm). At 1.0 V EMF the first trip is still caught by a
+    burst: power at typical, +1.0 V, turned off at -32.5 mA in its first
+    cycle and restarted at +27.4 mA.
+
+    Bursts do not make the first cycle cheap. Six clocks of every ten are
+    clocked, and the first power cycle at typical, +1.0 V still took 258
+    CPU-s against 42 to 73 for the later ones (285 and 47 to 70 in the CI
+    run of 6979f10). A first cycle no dearer than two steady ones would
+    need about one clocked clock in six, a period of 40 clocks, and a
+    late trip of up to 180 mA at 1.0 V EMF.
+
+Restart at the valley
+    M1 restarted after the valley of the switch node's ring: the restart
+    waited for both detectors to read the node between the rails, then for
+    the synchroniser and a clock of co-simulator delay. rin at typical,
+    +0.2 V EMF restarted at +8.8 to +18.4 mA (1.0 V EMF: see below). The
+    restart is now counted: M1 turns on a number of half clocks after the
+    end of the half clock in which the trip was sampled. The sequencer
+    samples its detector on both clock edges, and a restart whose count is
+    odd launches phi1, run and the rectifier enables on the falling edge
+    for that cycle. The detectors only guard the count: the next charge
+    waits while the own detector reads the node outside its rail, or the
+    other one does after two decisions of its own. At 0.2 V EMF the valley
+    lies just beyond the other rail, so that detector, sensed only from
+    dead2, must not hold a restart that is due.
+
+    The plan put the valley 45 to 55 ns after the rectifier opens at 1.0 V
+    EMF and about 73 ns at 0.2 V. From the rectifier's gate crossing, the
+    runs put it at 65 ns at +0.2 V and 74 to 81 ns at +1.0 V, and the peak
+    of the negative half's ring at 56 ns at -0.2 V and 52 ns at -1.0 V
+    (rin and power at typical, waveforms read cycle by cycle, records,
+    "Sequencer attempts", schematic). A count of 9 half clocks restarted M1
+    at -16 mA at +1.0 V, and one sized for +1.0 V restarted it at -16 to
+    -18 mA at -1.0 V. The count is now 9 half clocks plus one for every 32
+    clocks of the discharge just ended, at most 8 more in positive half
+    cycles and at most one more in negative ones.
+
+    An early turn-off leaves the current in the rectifier's body diode for
+    about a nanosecond a milliampere and moves the valley later, so the
+    restart current follows the turn-off current with the opposite sign:
+    at typical, +1.0 V EMF, turn-offs at +0.3 to +7.2 mA restarted at +0.5
+    to -6.4 mA. The turn-off current scatters by about a ring period times
+    the slope, which the sequencer cannot see. At the fast corner the
+    restart comes early, at slow slightly late, because M1's turn-on path
+    and the node's capacitance follow the corner while the count does not
+    (records, "Sequencer attempts").
+
+    The guard acts only if the own detector reads the node outside its
+    rail before the restart's count ends. An early trip moves the node
+    above VP within a few nanoseconds, but the next decision can come a
+    ring period later, and the synchroniser adds one or two clocks; at
+    1.0 V EMF the count ends 4 clocks after the trip is sampled. The
+    testbench checks the guard with a typical ring at 0.2 V EMF.
+
+Co-simulator delay of a whole clock
+    d_cosim's 10 ns output delay stood for the sequencer's output
+    registers, which the RTL already has, so every output reached the
+    analog side a clock late. It could not simply be cut: below the
+    benches' 10 ns step limit d_cosim cuts back steps that the solver has
+    taken (above, "A stalled transient near a switching edge"). The wrapper
+    now sends each output one clock ahead, the value that its register
+    takes at the next edge, and d_cosim's delay is 10.5 ns, so every edge
+    reaches the analog side 0.5 ns after its clock edge. This needs every
+    output registered and every input through a flop before the next-state
+    logic, which the sequencer keeps: its falling-edge samples are retimed
+    to the rising edge before any logic reads them. A check by hand with
+    random inputs (200,000 samples over 100 us, 21 cycles launched on the
+    falling edge) found the wrapper's output 10 ns ahead of the core's
+    at every sample. Reset reaches the analog side 10.5 ns after rst_n
+    falls, not at once. No run since has printed a co-simulator time
+    reversal.
+
+Sensing overlapped a switch launched half a clock late
+    On a time-out in a cycle launched on the falling edge, dead2 raised
+    both detectors' sense on the rising edge while phi1 or the rectifier
+    enable still stood high for half a clock (sequencer testbench). After a
+    time-out, sensing and the ring now start a clock into dead2.
+
+Discharge and dead2 time-outs
+    A missed trip at 0.2 V EMF ran to the fixed 300-clock time-out, and
+    from the start to 600 clocks. Until a trip is counted the limit stays
+    600 clocks (the first discharge from an open-circuit Cin lasts 4 to
+    5 us); after that it is twice the last counted discharge plus 16
+    clocks, kept through time-outs and polarity changes and cleared only by
+    a start edge. Near a zero crossing of a 700 Hz EMF the discharge grows
+    by about 3 clocks a cycle, well inside the margin. After any time-out
+    dead2 holds until both detectors, each after two decisions, read the
+    switch node between the rails, bounded at 300 clocks (3 us). A missed
+    trip after a 30-clock discharge now ends at 76 clocks (testbench).
+
+Stops at the start of a burst
+    Nine converter runs of this work stopped with "Timestep too small",
+    two of them on the same deck, and every one stopped within a
+    nanosecond after a clock edge at which the sequencer started the ring,
+    at a burst's start or at the end of blanking (records, "Sequencer
+    attempts"). The stop of the earlier
+    sequencer at 12.185 us also came where ro_en rose, at the window's
+    opening. So these stops come with the ring's start rather than with
+    clocked time, and their number follows the number of starts, about 22
+    a 1.0 V discharge clocked in bursts against one for a window.
+
+    A stop repeats exactly when its deck is run again. The stop of power
+    at typical, +1.0 V at 4.9955 us went away when the deck saved 8
+    vectors instead of the bench's list, so it depends on more than the
+    circuit's equations. Memcheck over the same deck to 4.5 us, past the
+    first start of the ring at 4.40 us, reported two uses of uninitialised
+    values in XSPICE's digital code models at the start of the run and
+    none later. Three stopped decks ran past their stop with the bridges'
+    edges at 1 ns and also without the step pacers, but a whole power run
+    at +1.0 V with 1 ns edges and bursts before the window stopped at the
+    start of another burst (11.7459 us). What in the start makes the
+    solver fail is not found.

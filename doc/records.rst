@@ -439,3 +439,181 @@ CPU-seconds a switching cycle on average over a run (``cpu_s_per_cycle``,
 eight runs at a time), and every cycle's own figure: power at typical
 +1.0 V took 285, 180, 56, 63, 58, 55, 50 and 47 s, at -1.0 V 416, 251,
 63, 70, 52, 53, 56 and 64 s.
+
+Sequencer attempts
+~~~~~~~~~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/lubeboost.toml BENCH --corner C
+--at emf=E --samples 0`` on a copy of the working tree at the commit named,
+schematic, with one other converter run of this work and one to three runs
+of other work on the machine. Restart currents are the bench's
+``restart_ma``; for a run that stopped they were read from its waveforms at
+the same point (M1's gate through half the rail). "After cycle 1" is the
+restart that follows the first discharge, which no count predicts.
+"Bursts everywhere" is the plan's sparse sampling, bursts outside the
+window in every discharge; "first bursts" is the committed rule, bursts
+only while no trip is counted.
+
+.. list-table:: Restart current
+   :header-rows: 1
+
+   * - Sequencer
+     - Run
+     - After cycle 1 (mA)
+     - Later restarts (mA)
+     - rin_ohm
+   * - commit a8980db: dead2 until both detectors read the switch node
+       between the rails, 10 ns co-simulator delay
+     - rin, tt, +0.2 V
+     - +17.5
+     - +8.8 to +18.4
+     - 0.950
+   * - commit 24a381f: counted restart, 9 half clocks after a long
+       discharge and 13 after a short one, outputs a clock ahead, bursts
+       everywhere
+     - rin, tt, +0.2 V (stopped at 27.1355 us)
+     - +12.1
+     - -0.6 to +6.6
+     - none
+   * -
+     - power, tt, +1.0 V (stopped at 41.5255 us)
+     - +8.3
+     - -16.4 to +3.9
+     - none
+   * - 24a381f with 10 half clocks after a short discharge
+     - rin, tt, +0.2 V
+     - +0.7
+     - -2.5 to +3.4
+     - 1.079
+   * -
+     - rin, tt, -0.2 V
+     - +27.2
+     - +0.1 to +2.6
+     - 1.134
+   * - 9 half clocks plus one for every 32 clocks of discharge, at most 8
+     - power, tt, +1.0 V (stopped at 49.2955 us)
+     - +27.4
+     - -6.4 to +3.9
+     - none
+   * - commit 62a7476: the same, and the ring continuous through the first
+       40 clocks of a discharge that no count predicts
+     - rin, tt, -0.2 V
+     - +3.1
+     - +0.6 to +2.3
+     - 1.090
+   * -
+     - rin, slow, +0.2 V
+     - +1.1
+     - +0.2 to +5.2
+     - 1.044
+   * -
+     - rin, slow, -0.2 V
+     - -1.8
+     - -4.8 to -1.0
+     - 1.011
+   * -
+     - rin, fast, +0.2 V
+     - -8.1
+     - -10.0 to -0.5
+     - 1.141
+   * -
+     - rin, fast, -0.2 V
+     - +3.5
+     - +4.8 to +8.2
+     - 1.137
+   * -
+     - power, tt, -1.0 V (stopped at 35.6655 us)
+     - -25.6
+     - -17.8 to -16.2
+     - none
+   * - commit 62b40ff: at most one more half clock in negative half cycles
+     - rin, tt, -1.0 V (stopped at 11.7155 us)
+     - -8.0
+     - none
+     - none
+   * -
+     - rin, slow, +1.0 V (stopped at 37.6055 us)
+     - +13.7
+     - +0.2 to +6.1
+     - none
+   * - 62b40ff with first bursts (the committed rule)
+     - power, tt, -1.0 V
+     - -8.0
+     - -5.2 to -1.0
+     - 1.067
+   * -
+     - power, tt, +1.0 V (stopped at 4.9955 us)
+     - none
+     - none
+     - none
+   * - 62b40ff with first bursts and the bridges' edges at 1 ns
+     - power, tt, +1.0 V
+     - +27.4
+     - -2.7 to +5.2
+     - 1.068
+
+Power at typical, -1.0 V with first bursts harvested 86.50% at 87.00%
+efficiency, and at +1.0 V with 1 ns bridge edges 85.71% at 86.24%, both
+with every later turn-off within -1.2 to +11.9 mA and no time-out.
+
+The restart limit of 5 mA is met at typical at +-0.2 V, missed by a
+fraction of a milliampere in one later cycle each at typical, +-1.0 V
+(+5.2 and -5.2 mA) and at slow, +0.2 V (+5.2 mA), by one cycle at slow,
++1.0 V (+6.1 mA), and at the fast corner at +-0.2 V, where M1 restarts
+before the current has returned (down to -10.0 mA at +0.2 V, up to +8.2 mA
+at -0.2 V). The restart follows the turn-off current with the opposite
+sign (design notes, "Restart at the valley"), and the fast corner's M1
+turn-on path is quicker than the count, which is the same at every
+corner. Moving the count by a half clock moves every corner by about
+3.5 mA, so it cannot bring fast and slow within 5 mA together. The fast
+corner at +-1.0 V and the slow corner at -1.0 V were not run. The restart
+after the first cycle misses at +-1.0 V (+27.4, +13.7 and -8.0 mA)
+because the first trip there is caught late by a burst.
+
+.. list-table:: CPU seconds of each cycle, power at typical
+   :header-rows: 1
+
+   * - Sequencer and run
+     - Cycles 1 to 8
+   * - a8980db, +1.0 V, CI run of 6979f10 (eight runs at a time)
+     - 285, 180, 56, 63, 58, 55, 50, 47
+   * - a8980db, +1.0 V, alone (review of the corners landing)
+     - 131, 85, then 27 to 33
+   * - bursts everywhere (62a7476 without the continuous start), +1.0 V,
+       stopped in cycle 8
+     - 177, 191, 178, 181, 173, 190, 195
+   * - bursts everywhere (62a7476), -1.0 V, stopped in cycle 6
+     - 294, 299, 283, 275, 297
+   * - first bursts, 1 ns bridge edges, +1.0 V
+     - 258, 73, 55, 70, 49, 42, 47, 51
+   * - first bursts, -1.0 V
+     - 260, 75, 66, 57, 71, 65, 58, 67
+   * - a8980db, -1.0 V, CI run of 6979f10
+     - 416, 251, 63, 70, 52, 53, 56, 64
+
+With bursts everywhere the first cycle was no dearer than the later ones,
+but only because every cycle cost what the first did. A steady 1.0 V
+discharge lasts about 220 clocks; its window runs the ring from about 16
+clocks before the trip, and before that 21 bursts of 6 clocks run it for
+1.26 us, about 116 CPU-s at 92 CPU-s a clocked microsecond, against about
+0.2 us for the window and dead2. With first bursts the later cycles cost
+what they did before, the second cycle about 70 CPU-s against 180 to 251
+in the CI run (the window after one counted trip opens an eighth of the
+count early instead of half), and the first cycle 258 to 260 CPU-s, more
+than three steady cycles: the aim of a first cycle no dearer than two
+steady ones is missed. rin at typical, +-0.2 V, where the discharge is
+about 30 clocks, went from 34.5 CPU-s a cycle (a8980db) to 42 to 63.
+
+Stops. Of the eighteen converter runs of this work, nine stopped with
+"Timestep too small", two of them on the same deck: every run at +-1.0 V
+with bursts everywhere (six, one of them with 1 ns bridge edges), power
+at +1.0 V with first bursts and a trial on a modified copy with bursts only over the
+last quarter of the count before the window (the same deck through its
+first cycle, both at 4.9955 us), and one of eight rin runs at +-0.2 V.
+Each stopped within a nanosecond after a clock edge at which the
+sequencer started the ring: at a burst's start (counts 13, 13, 63, 113,
+113 and 153 of the discharge) or at the end of blanking (count 3, twice;
+design notes, "Stops at the start of a burst"). The power run at +1.0 V
+with first bursts stops at 4.9955 us, in the first cycle, on every repeat
+of its deck, so the committed sequencer gives no power figure at typical,
++1.0 V until the bench retries on other settings.

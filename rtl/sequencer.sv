@@ -348,9 +348,13 @@ module sequencer #(
   end
 
   // detector clock
-  // Bursts of BURST clocks every PERIOD clocks from the end of blanking, and
-  // in dead2 after a time-out or after its continuous part; the window, the
-  // start of dead2 after a trip and the bursts make ro_en.
+  // Bursts of BURST clocks every PERIOD clocks from the end of blanking
+  // while no trip is counted, and in dead2 after a time-out or after its
+  // continuous part; the window, the start of dead2 after a trip and the
+  // bursts make ro_en. Once a trip is counted the ring runs only in the
+  // window: every start of the ring is a risk of a stopped transient, and
+  // bursts before the window of a steady 1.0 V discharge took 21 starts
+  // and about 1.3 us of ring a cycle (design notes, "Detector bursts").
   always_comb begin
     burst_next = 1'b0;
     ring_next = 1'b0;
@@ -358,7 +362,7 @@ module sequencer #(
     if (state_next == DISCHARGE) begin
       if (count_next == COUNT_BITS'(BLANKING))
         phase_next = '0;
-      burst_next = count_next >= COUNT_BITS'(BLANKING) && phase_next < PHASE_BITS'(BURST);
+      burst_next = count_next >= COUNT_BITS'(BLANKING) && phase_next < PHASE_BITS'(BURST) && counted_next == 2'd0;
       ring_next = count_next >= COUNT_BITS'(BLANKING) &&
                   (counted_next != 2'd0 ? count_next >= window_ring : count_next < COUNT_BITS'(START_CONTINUOUS));
     end else if (state_next == DEAD_TWO) begin

@@ -3,6 +3,8 @@
 module seq_tb;
 
   localparam real PERIOD_NS = 10.0;
+  // a trip in the window waits at most a slow ring period and a decision
+  localparam realtime WINDOW_LATE = 40.0;
   localparam int BLANKING = 3;
   localparam int ON_TIMEOUT = 600;
   localparam int START_TIMEOUT = 600;
@@ -237,12 +239,13 @@ module seq_tb;
     return 2 * bound_count + TIMEOUT_MARGIN;
   endfunction
 
-  // ro_en in discharge: bursts from the end of blanking, continuous from
-  // the window, or through the first clocks while there is no window; arm
-  // after ARM_DELAY clocks of ring, two clocks past a burst
+  // ro_en in discharge: with no trip counted, bursts from the end of
+  // blanking and the ring through the first clocks; otherwise the window
+  // only. arm after ARM_DELAY clocks of ring, two clocks past a burst.
   function automatic bit ring_expected(input int k, input int window);
-    return k % PERIOD < BURST || window >= 0 && k + BLANKING >= max_of(window - ARM_DELAY, 0) ||
-           window < 0 && k + BLANKING < START_CONTINUOUS;
+    if (window < 0)
+      return k % PERIOD < BURST || k + BLANKING < START_CONTINUOUS;
+    return k + BLANKING >= max_of(window - ARM_DELAY, 0);
   endfunction
 
   function automatic bit arm_expected(input int k);
@@ -263,7 +266,9 @@ module seq_tb;
   // One discharge, from the next rise of phi2 to the next rise of phi1.
   // expect_trip: the discharge ends on the trip at zero_ns; otherwise it
   // must time out at the bound. late_bound_ns: largest delay from the
-  // zero crossing to the turn-off. restart: 0 checks the valley count, 1
+  // zero crossing to the turn-off with no trip counted; with a window, a
+  // ring period, or the time to the window's arm for a trip before it.
+  // restart: 0 checks the valley count, 1
   // checks the hold for the switch node (hold_ns after the turn-off), 2
   // waits for phi1 without a check, 3 expects no restart (hold state).
   realtime hold_ns = 0.0;
@@ -271,7 +276,7 @@ module seq_tb;
                            input realtime late_bound_ns, input int restart = 0);
     int window, width, count, halves, span, mismatches, arm_mismatches;
     bit positive;
-    realtime lateness, restart_ns;
+    realtime lateness, restart_ns, window_arm, allowed;
     window = window_open_of();
     zero_ns = expect_trip ? zero : -1.0;
     @(posedge phi2);
@@ -296,9 +301,14 @@ module seq_tb;
     check(mismatches == 0, $sformatf("%s: ro_en bursts and window (%0d clocks off, window %0d)", name, mismatches, window));
     check(arm_mismatches == 0, $sformatf("%s: arm after two decisions of each ring run (%0d clocks off)", name, arm_mismatches));
 
+    allowed = late_bound_ns;
+    if (window >= 0) begin
+      window_arm = trace_start - BLANKING * PERIOD_NS + max_of(window, BLANKING + ARM_DELAY) * PERIOD_NS;
+      allowed = zero_time < window_arm ? window_arm - zero_time + WINDOW_LATE : WINDOW_LATE;
+    end
     if (expect_trip) begin
       check(lateness >= 0.0, $sformatf("%s: no turn-off before the zero crossing (%0.1f ns)", name, lateness));
-      check(lateness <= late_bound_ns, $sformatf("%s: turn-off %0.1f ns after the zero crossing, bound %0.1f", name, lateness, late_bound_ns));
+      check(lateness <= allowed, $sformatf("%s: turn-off %0.1f ns after the zero crossing, bound %0.1f", name, lateness, allowed));
       previous_count = last_count;
       last_count = count;
       bound_count = count;
@@ -441,8 +451,6 @@ module seq_tb;
     $fatal(1, "sequencer bench stalled");
   end
 
-  localparam realtime WINDOW_LATE = 40.0;
-
   initial begin
     realtime burst_late;
     burst_late = PERIOD * PERIOD_NS + 10.0;
@@ -463,13 +471,13 @@ module seq_tb;
     discharge("cycle 4, steady", 2201.3, 1'b1, WINDOW_LATE);
     discharge("cycle 5, steady", 2196.8, 1'b1, WINDOW_LATE);
 
-    // a discharge that shortens by half trips in a burst gap before the window
+    // a discharge that shortens by half trips when the window opens
     discharge("discharge halved", 1100.7, 1'b1, burst_late);
     discharge("after the halved discharge", 1102.2, 1'b1, WINDOW_LATE);
     discharge("settled at half", 1099.4, 1'b1, WINDOW_LATE);
 
-    // a trip placed in a burst gap is acted on at the next burst
-    discharge("trip in a gap", 401.2, 1'b1, burst_late);
+    // a shorter one again, also held to the window
+    discharge("shortened again", 401.2, 1'b1, burst_late);
     discharge("after the gap", 402.6, 1'b1, WINDOW_LATE);
 
     // 0.2 V EMF: the low restart count, turn-offs in both halves of a clock
@@ -505,7 +513,8 @@ module seq_tb;
     discharge("missed trip after 30 clocks", 0, 1'b0, 0, 1);
     other_ns = 0.0;
     check(counted == 0, "window voided by the time-out");
-    discharge("after the time-out, bursts", 276.9, 1'b1, burst_late);
+    // with no trip counted a trip in a burst gap is acted on at the next burst
+    discharge("after the time-out, trip in a gap", 652.3, 1'b1, burst_late);
 
     // with first decisions that read trip, dead2's hold is not fooled
     first_false = 1'b1;
@@ -633,8 +642,8 @@ module seq_tb;
     first_charge("after the resets");
     discharge("after the resets 1", 301.3, 1'b1, burst_late);
     discharge("after the resets 2", 298.6, 1'b1, WINDOW_LATE);
-    for (int i = 0; i < 12 && !dut.late; i++)
-      discharge($sformatf("looking for a late launch %0d", i), 300.0 + 11.7 * i, 1'b1, WINDOW_LATE);
+    for (int i = 0; i < 30 && !dut.late; i++)
+      discharge($sformatf("looking for a late launch %0d", i), 300.0 + 7.3 * i, 1'b1, WINDOW_LATE);
     check(dut.late, "a cycle launched half a clock late");
     #20 rst_n = 1'b0;
     #0.1 check(outputs == 9'b0, "reset in a late charge: outputs low at once");
