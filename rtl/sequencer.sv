@@ -184,12 +184,15 @@ module sequencer #(
   // Arm is to act from the last discharge's trip less the margin and twice
   // the change between the last two discharges, so a discharge that
   // shortens from cycle to cycle still trips inside it. With one trip
-  // counted there is no change yet, and an eighth of the count stands in.
+  // counted there is no change yet, and half the count stands in: from an
+  // open-circuit Cin the second discharge is a third shorter than the first
+  // (430 against 290 clocks at tt, 1.0 V EMF), and an eighth let it trip
+  // 67 clocks late at -301 mA.
   // The ring starts ARM_DELAY clocks ahead. Until a trip is counted (at
   // start, after a time-out or a polarity change) there is no window.
   assign change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
   assign guard = counted == 2'd2 ? (change << 1) + COUNT_BITS'(WINDOW_MARGIN) :
-                                   (last_count >> 3) + COUNT_BITS'(WINDOW_MARGIN);
+                                   (last_count >> 1) + COUNT_BITS'(WINDOW_MARGIN);
   assign window_open = last_count > guard ? last_count - guard : '0;
   assign window_ring = window_open > COUNT_BITS'(ARM_DELAY) ? window_open - COUNT_BITS'(ARM_DELAY) : '0;
 

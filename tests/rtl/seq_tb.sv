@@ -230,7 +230,7 @@ module seq_tb;
     int change, guard;
     if (counted == 0) return -1;
     change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
-    guard = counted == 2 ? 2 * change + WINDOW_MARGIN : last_count / 8 + WINDOW_MARGIN;
+    guard = counted == 2 ? 2 * change + WINDOW_MARGIN : last_count / 2 + WINDOW_MARGIN;
     return last_count > guard ? last_count - guard : 0;
   endfunction
 
@@ -611,6 +611,19 @@ module seq_tb;
     // both launches of m1 were used
     check(launches_whole > 0 && launches_half > 0,
           $sformatf("restarts on both edges (%0d rising, %0d falling)", launches_whole, launches_half));
+
+    // from an open-circuit Cin the second discharge is a third shorter
+    // than the first and must still trip inside the one-count window
+    pulse_start;
+    first_charge("open-circuit start");
+    discharge("open-circuit start, first", 4301.3, 1'b1, burst_late);
+    check(window_open_of() * PERIOD_NS < 2903.6, $sformatf("open-circuit start: window opens at %0d clocks, before the zero crossing", window_open_of()));
+    discharge("open-circuit start, a third shorter", 2903.6, 1'b1, WINDOW_LATE);
+    discharge("open-circuit start, third", 2598.2, 1'b1, WINDOW_LATE);
+    stuck_charge("open-circuit start, stuck on-time");
+    @(posedge phi1);
+    stuck_charge("open-circuit start, stuck on-time again");
+    repeat (HOLD_LIMIT + 10) @(negedge clk);
 
     // reset in every state
     zero_ns = 1100.0;
