@@ -55,9 +55,9 @@ xpn lifted M1's bulk above the switch node
     which leaves 0.13 V and 0.18 V.
 
 Rectifier drivers saw 3.4 V when M1 turned off
-    When M1 turns off in a positive half cycle, x4 jumps past VP + |Vtp|,
-    M4a's channel forms under a gate held at VP and pulls the gate 0.2 V above
-    VP. The final inverter of the M4a driver then had its gate at VN and its
+    When M1 turns off in a positive half cycle, x4 jumps past VP plus a pmos
+    threshold, M4a's channel forms under a gate held at VP and pulls the gate
+    0.2 V above VP. The final inverter of the M4a driver then had its gate at VN and its
     drain at VP + 0.2 V (3.44 V at fast). Three times the holding pmos only
     brought it to 3.33 V, because the kick is set by the capacitive share of
     the gate. M4a's holding pmos is now driven down only to VN + Vth (the
