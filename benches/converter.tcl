@@ -5,7 +5,35 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 source [file join $root benches netlist.tcl]
 
+# CPU seconds of this bench and of every ngspice process it has waited
+# for, from the kernel's counts (utime, stime, cutime and cstime)
+proc command_cpu {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4} {
+        error "unreadable /proc/self/stat"
+    }
+    foreach count $ticks {
+        if {![string is entier -strict $count]} {
+            error "unreadable /proc/self/stat"
+        }
+    }
+    return [expr {([tcl::mathop::+ {*}$ticks]) / double([exec getconf CLK_TCK])}]
+}
+
+proc print_cpu {} {
+    if {[catch {command_cpu} seconds]} {
+        puts "command cpu unknown: $seconds"
+    } else {
+        puts [format "command_cpu_s = %.2f" $seconds]
+    }
+}
+
 proc fail {message} {
+    print_cpu
     puts stderr "converter bench: $message"
     exit 1
 }
@@ -99,7 +127,7 @@ switch $mode {
         }
     }
     rin {
-        set switching_cycles 6
+        set switching_cycles 5
     }
     missed_trip {
         set switching_cycles 2
@@ -124,8 +152,9 @@ set period_tolerance 0.05
 
 # missed trip
 # zcd_p's clock is held low from the middle of the third on-time, so the
-# third discharge can only end on its time-out. The run covers the longest
-# start time-out (6 us), a dead2 held for up to 3 us and the next turn-on.
+# third discharge can only end on its time-out. The transient's stop time
+# covers the longest start time-out (6 us), a dead2 held for up to 3 us and
+# the next turn-on, but the run ends at the first pause after that turn-on.
 if {$mode eq "missed_trip"} {
     if {$emf <= 0} {
         fail "missed_trip holds zcd_p's clock, so it needs a positive EMF, not $emf"
@@ -138,12 +167,21 @@ if {$mode eq "missed_trip"} {
 set parameters [dict create emf_start $emf emf_end $emf vi_start $vi_start]
 switch $mode {
     crossing {
-        # The emf ramps through zero at about the slope of a 700 Hz, 1.5 V
-        # sine and then holds, so that vi, which lags by about 11 us through
-        # Cin, passes the comparator's band and a cycle latches the change.
-        set crossing_time 30e-6
-        set parameters [dict create emf_start [expr {-$emf}] emf_end $emf ramp_end $crossing_time \
-            vi_start [expr {-$emf / 2.0}]]
+        # The emf ramps from -emf to +emf at about the slope of a 700 Hz,
+        # 1.5 V sine and then holds, so that vi, which lags by about 11 us
+        # through Cin, passes the comparator's band and a cycle latches the
+        # change. The run starts 16 us into that ramp, about two cycles
+        # before vi's zero crossing, with vi where it tracks the ramp: half
+        # the emf less the lag of the ramp over Cin with Rs and Rin in
+        # parallel. A start at -emf spent those 16 us settling the lag.
+        set ramp_time 30e-6
+        set skipped 16e-6
+        set lag 11e-6
+        set slope [expr {2.0 * $emf / $ramp_time}]
+        set emf_start [expr {-$emf + $slope * $skipped}]
+        set crossing_time [expr {$ramp_time - $skipped}]
+        set parameters [dict create emf_start $emf_start emf_end $emf ramp_end $crossing_time \
+            vi_start [expr {($emf_start - $slope * $lag) / 2.0}]]
         set stop_time [expr {$crossing_time + 10e-6}]
     }
     vddramp {
@@ -283,12 +321,17 @@ proc simulate {name values extra control} {
     global attempt_sets
     set result [measure::attempts $attempt_sets [list run_process $name $values $extra $control]]
     set number 0
+    set stops {}
     foreach attempt [dict get $result attempts] {
         lassign $attempt numerics stop
         incr number
         set outcome [expr {$stop eq "" ? "ran through" : [format "stopped at %.6g us" [expr {$stop * 1e6}]]}]
         puts "attempt $number of $name on $numerics ([settings_text $numerics]): $outcome"
+        if {$stop ne ""} {
+            lappend stops [format "%.6g us on %s" [expr {$stop * 1e6}] $numerics]
+        }
     }
+    puts "attempts of $name: $number, [expr {[llength $stops] ? "stopped at [join $stops {, }]" : "no stop"}]"
     if {[dict get $result set] eq ""} {
         error "every attempt of $name stopped, so the run gives no figure"
     }
@@ -349,7 +392,7 @@ if {$mode eq "missed_trip"} {
         ".model lb_hold sw vt=0.5 vh=0.1 ron=10 roff=1e12"
 }
 proc corner_control {settings} {
-    global mode saved stop_time oxide_devices m1g
+    global mode saved stop_time oxide_devices m1g hold_time half_vp
     set tmax [dict get $settings tmax]
     set interval [dict get $settings pause]
     set control "
@@ -357,13 +400,7 @@ save [join [lmap node [dict keys $saved] {string cat v( $node )}] { }] i(vsense)
 rusage cputime
 "
     if {$mode in {power rin missed_trip}} {
-        append control "
-let cpu_t = $interval
-let paused = 1
-stop when time > $interval
-tran 1n [format %.4g $stop_time] 0 $tmax
-while paused
-  echo \"cpu mark \$&cpu_t\"
+        set pause "  echo \"cpu mark \$&cpu_t\"
   rusage cputime
   let cpu_t = cpu_t + $interval
   delete all
@@ -372,7 +409,28 @@ while paused
   else
     let paused = 0
   end
-  resume
+  resume"
+
+        # missed_trip ends at the first mark after m1's gate rises again
+        # after the held on-time, as its rows need nothing later
+        if {$mode eq "missed_trip"} {
+            set pause "  let m1_low = (time gt [format %.6g $hold_time]) * ($m1g lt $half_vp)
+  let m1_off = vecmin(time + (1 - m1_low))
+  let m1_again = vecmax((time gt m1_off) * ($m1g gt $half_vp))
+  if m1_again > 0
+    echo \"run end \$&cpu_t\"
+    let paused = 0
+  else
+$pause
+  end"
+        }
+        append control "
+let cpu_t = $interval
+let paused = 1
+stop when time > $interval
+tran 1n [format %.4g $stop_time] 0 $tmax
+while paused
+$pause
 end
 "
     } else {
@@ -465,15 +523,20 @@ if {![regexp -line {^rails peak (\S+) (\S+)$} $log_text -> vp_peak vn_peak]} {
 }
 # ngspice's rusage cputime reports the time since its previous call; the
 # first call, before the transient, prints nothing
-if {[catch {measure::cpu_marks $log_text $stop_time} cpu_marks]} {
+if {[catch {measure::end_time $log_text $stop_time} end_time]} {
+    fail "$log: $end_time"
+}
+if {[catch {measure::cpu_marks $log_text $end_time} cpu_marks]} {
     fail "cpu time of the corner run in $log: $cpu_marks"
 }
-set cpu_seconds [measure::cpu_between $cpu_marks 0.0 $stop_time]
+set cpu_seconds [measure::cpu_between $cpu_marks 0.0 $end_time]
 set timepoints {}
 regexp -line {^Transient timepoints\s*=\s*(\d+)} $log_text -> timepoints
 regexp -line {^Accepted timepoints\s*=\s*(\d+)} $log_text -> timepoints
 
-set table [measure::read_table [file join $run_dir waves.txt]]
+if {[catch {measure::table_until [measure::read_table [file join $run_dir waves.txt]] $end_time} table]} {
+    fail $table
+}
 set times [measure::column $table time]
 set il [measure::column $table il]
 
@@ -492,6 +555,7 @@ proc finish {} {
     }
     puts [format "wall_s = %.1f" $wall_seconds]
     puts "cosim_time_reversals $reversals"
+    print_cpu
     exit 0
 }
 

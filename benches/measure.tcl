@@ -453,6 +453,44 @@ proc measure::cpu_marks {text stop_time} {
     return $marks
 }
 
+# simulated time at which a run that ends early stopped ("run end T"), or
+# the stop time of its transient
+proc measure::end_time {text stop_time} {
+    set ends [regexp -all -line -inline {^run end (.*)$} $text]
+    if {[llength $ends] == 0} {
+        return $stop_time
+    }
+    if {[llength $ends] > 2} {
+        error "end_time: more than one run end"
+    }
+    set time [string trim [lindex $ends 1]]
+    if {![measure::is_number $time] || $time <= 0 || $time > $stop_time} {
+        error "end_time: garbled run end '$time'"
+    }
+    return $time
+}
+
+# rows of a table up to a time; linearize fills a run that ended early up
+# to its transient's stop time, and those rows hold no solution
+proc measure::table_until {table end} {
+    set times [measure::column $table time]
+    set count 0
+    foreach time $times {
+        if {$time > $end * (1.0 + 1e-9)} {
+            break
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "table_until: no rows before $end"
+    }
+    set cut [dict create]
+    dict for {name values} $table {
+        dict set cut $name [lrange $values 0 [expr {$count - 1}]]
+    }
+    return $cut
+}
+
 # CPU seconds spent from simulated time t0 to t1, shared linearly within a
 # mark's interval
 proc measure::cpu_between {marks t0 t1} {
@@ -481,7 +519,8 @@ proc measure::cpu_between {marks t0 t1} {
 # two lines: "doAnalyses: Too many iterations without convergence" or
 # "doAnalyses: pause requested", then "tran simulation interrupted" or
 # "simulation interrupted". They pass only as often as stop conditions
-# were met, and in a run with cpu marks only if every mark met its stop.
+# were met, and in a run with cpu marks only if every mark met its stop. A
+# run that ends early prints "run end T" in place of its last mark.
 proc measure::log_reversals {text} {
     set lines [split $text \n]
     set first {^(doAnalyses: Too many iterations without convergence|doAnalyses: pause requested)$}
@@ -489,7 +528,8 @@ proc measure::log_reversals {text} {
     set stops [regexp -all {condition met: stop} $text]
     set marks 0
     foreach line $lines {
-        if {[regexp {^cpu mark \S+\s*$} [string trim $line]] && [string trim $line] ne "cpu mark end"} {
+        set trimmed [string trim $line]
+        if {([regexp {^cpu mark \S+$} $trimmed] && $trimmed ne "cpu mark end") || [regexp {^run end \S+$} $trimmed]} {
             incr marks
         }
     }

@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 source [file join $root benches netlist.tcl]
 source [file join $root benches reference.tcl]
+source [file join $root benches cost.tcl]
 
 set passed 0
 set failed 0
@@ -290,6 +291,19 @@ check "a third pause line for two stops fails" {[fails {measure::log_reversals "
 check "a mark without its stop fails" {[fails {measure::log_reversals "$paused\ncpu mark 7.5E-07"} "3 cpu marks against 2 stop*"]}
 check "timestep too small fails after marks" {[fails {measure::log_reversals "$paused\ndoAnalyses: TRAN:  Timestep too small; time = 1e-6"} "*Timestep too small*"]}
 check "error line fails" {[fails {measure::log_reversals "Error: no such vector"} "Error: no such vector"]}
+check "a run end stands for the last mark" {[measure::log_reversals "$paused\n 272: condition met: stop  when time > 7.5e-07\nrun end 7.5E-07"] == 0}
+check "a run end without its stop fails" {[fails {measure::log_reversals "$paused\nrun end 7.5E-07"} "3 cpu marks against 2 stop*"]}
+
+# a run that ends early
+check "run end read" {[near [measure::end_time "cpu mark 1E-06\nrun end 1.25E-06\ncpu mark end" 3e-6] 1.25e-6 1e-15]}
+check "no run end gives the stop time" {[measure::end_time "cpu mark end" 3e-6] == 3e-6}
+check "garbled run end fails" {[fails {measure::end_time "run end 1.2us" 3e-6} "*garbled*"]}
+check "run end after the stop time fails" {[fails {measure::end_time "run end 4e-6" 3e-6} "*garbled*"]}
+check "two run ends fail" {[fails {measure::end_time "run end 1e-6\nrun end 2e-6" 3e-6} "*more than one*"]}
+set table [dict create time {0 1 2 3 4} il {5 6 7 8 9}]
+set cut [measure::table_until $table 2.0]
+check "rows up to the end kept" {[measure::column $cut time] eq {0 1 2} && [measure::column $cut il] eq {5 6 7}}
+check "end before the second row fails" {[fails {measure::table_until $table 0.5} "*no rows*"]}
 
 # stops with too small a step, from an excerpt of a real ngspice log (rin,
 # slow, -0.5 V EMF), where ngspice's message landed inside a warning line
@@ -401,6 +415,40 @@ lassign [reference::report $reference_output [list bench [file join $directory n
 check "missing output misses" {!$reproduced && [string match "bench: not reproduced: *missing" [lindex $lines 0]]}
 check "missing reference fails" {[fails {reference::report [file join $directory none.log] [list bench $good]} "*missing*"]}
 check "reference on other settings fails" {[fails {reference::report $good [list bench $good]} "*not run on the reference*"]}
+
+# cost of a sign-off run: power 300 s over two runs, zcdp 60 s in one
+# deck run with a total and a later rusage line, a fault's zcdp copy 30 s
+proc run_log {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+set signoff_run [file join $directory signoff_run]
+file delete -force $signoff_run
+run_log [file join $signoff_run spec power tt_emf_1.0 command.log] "harvest_pct = 86.0\ncommand_cpu_s = 100.00"
+run_log [file join $signoff_run spec power tt_emf_-1.0 command.log] "command_cpu_s = 200.00"
+run_log [file join $signoff_run spec zcdp tt run.log] "Total elapsed time (seconds) = 45.000 \nelapsed time since last call (seconds) = 15.000 "
+run_log [file join $signoff_run faults zcd_p_narrow_pair spec zcdp tt run.log] "Total elapsed time (seconds) = 30.0"
+set benches [cost::benches $signoff_run]
+check "power summed over its runs" {[dict get $benches power] eq {2 300.0 cpu}}
+check "deck time is ngspice's wall time" {[lindex [dict get $benches zcdp] 2] eq "wall"}
+check "deck total and later call added" {[near [lindex [dict get $benches zcdp] 1] 60.0 1e-9]}
+check "fault run named by its path" {[near [lindex [dict get $benches faults/zcd_p_narrow_pair/zcdp] 1] 30.0 1e-9]}
+set lines [cost::report $benches]
+check "dearest bench first" {[string match "power *2 *300.0 *76.9%  kernel cpu" [lindex $lines 1]]}
+check "cheapest bench last" {[string match "faults/zcd_p_narrow_pair/zcdp *1 *30.0 *7.7%  ngspice wall" [lindex $lines 3]]}
+check "sum of every run" {[string match "sum *390.0 *100.0%" [lindex $lines 4]] && [lindex $lines 5] eq "sum 6.5 CPU-minutes"}
+run_log [file join $signoff_run spec crossing tt_emf_0.1 command.log] "overlap_ns = 0.000"
+check "command log without its cpu line fails" {[fails {cost::benches $signoff_run} "*0 command_cpu_s lines*"]}
+run_log [file join $signoff_run spec crossing tt_emf_0.1 command.log] "command_cpu_s = 1.2x"
+check "garbled cpu line fails" {[fails {cost::benches $signoff_run} "*garbled*"]}
+file delete -force [file join $signoff_run spec crossing]
+run_log [file join $signoff_run spec zcdn tt run.log] "offset_mv = 1.0"
+check "deck log without cpu time fails" {[fails {cost::benches $signoff_run} "*prints no cpu time*"]}
+file delete -force [file join $signoff_run spec zcdn tt run.log]
+check "bench folder without a run fails" {[fails {cost::benches $signoff_run} "*holds no run*"]}
+check "folder without spec fails" {[fails {cost::benches [file join $directory none]} "*no spec folder*"]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
