@@ -356,6 +356,25 @@ M1's gate rose only after the diode current ended
     decides to restart, and the bench prints the current at the gate too
     (missed_trip, typical, +0.2 V, schematic).
 
+ngspice's cputime is wall time
+    ``rusage cputime`` prints "elapsed time since last call", and on this
+    machine's ngspice that is wall time: two copies of one small deck pinned
+    to a single core printed 24.4 and 24.7 s each, while GNU time counted
+    10.6 and 10.7 s of user time. The converter benches' ``cpu_s`` and the
+    cost of each cycle are therefore the wall time of the corner transient,
+    which matches its CPU time only while the process has a core to itself
+    (rin at typical +0.2 V, alone beside one other run: 392.6 s against 419
+    s of user time for the whole command). Every converter run now also
+    prints ``command_cpu_s``, its own and its ngspice processes' CPU time
+    from the kernel's counts, and the cost records take that figure.
+
+The command's CPU line was unreadable
+    The first ``command_cpu_s`` joined the four tick counts of
+    /proc/self/stat into one string to test them as an integer, and a
+    missed_trip run with about 73,000 ticks of its children (730 s)
+    overflowed the test and printed no figure. Each count is now tested on
+    its own.
+
 On-time generator
 -----------------
 

@@ -484,14 +484,21 @@ each attempt with its settings and the time at which it stopped.
 
 ``make reference`` runs power at typical +1.0 V and slow -1.0 V on the
 reference set and on each set of the attempts, and compares each with the
-reference (harvest within 0.5 points, every turn-off within 10 mA). It has
-not been run: a reference run costs 40 to 50 CPU-minutes at eight cycles and
-more at the twelve of the open-circuit start. Its wiring was checked by hand
-with a stand-in for signoff outside the project that wrote fixed outputs:
-every set ran in turn at both points, a set 0.7 points off was reported as
-not reproduced, a set with no output too, and the target failed. So no
-figure of any set, the bench's own included, is yet shown to reproduce the
-reference.
+reference (harvest within 0.5 points, every turn-off within 10 mA). Each
+point and set is a make target of its own with its own run folder
+(build/reference/POINT.SET), so ``make -j8 reference`` runs all eight at
+once, one single-threaded ngspice each, and the comparison follows when
+all have ended. A run that fails leaves an empty output, which the
+comparison reports as not reproduced. It has not been run: a reference run
+costs 40 to 50 CPU-minutes at eight cycles and more at the twelve of the
+open-circuit start. The wiring of the parallel targets was checked with
+``make -n -j8 reference`` and with ``make -j8 reference`` on a stand-in for
+signoff outside the project that wrote fixed outputs after two seconds: the
+eight runs started within 13 ms of each other and ended after 2.0 s, a set
+0.7 points off and a set whose run failed with no output were reported as
+not reproduced, and the target failed; with no set listed it failed before
+any run. So no figure of any set, the bench's own included, is yet shown
+to reproduce the reference.
 
 Runs made with the bench of this section, each ``signoff sim
 signoff/lubeboost.toml BENCH`` alone or beside one other run, schematic. CPU
@@ -665,6 +672,108 @@ The aim is 200 CPU-minutes. What stands between:
 A CI run of this bench on a clean clone has not been made, so the total is
 an estimate from the runs above and no summed figure by GNU time exists for
 it yet.
+
+Cost of the benches besides power's cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs on the working tree of branch bench2 (sequencer of commit 920dba3),
+each ``signoff sim signoff/lubeboost.toml BENCH --corner tt --at emf=E
+--samples 0`` unless named otherwise, schematic, with one other run of this
+work and up to two of other work on the machine. CPU is GNU time's user and
+system time around the whole command, or the bench's ``command_cpu_s``
+where named, which agree within 3 s (rin at +0.2 V, five cycles: 322.1
+against 319.8). The per-cycle figures are ngspice's, which are wall time
+(design notes, "ngspice's cputime is wall time").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and change
+     - Before
+     - After
+     - Figures of the run after
+   * - crossing, +0.1 V: starts 16 us into the ramp, with vi at its tracking
+       value (-33.3 mV), stops at the same point of the ramp
+     - 367 CPU-s (40 us, records above)
+     - 224.8 s of ngspice time on its second attempt, 24 us; 375 CPU-s in
+       all, because the first attempt stopped at 13.1376 us
+     - overlap_ns 0.000, polarity_changes 1 (polarity latched at 17.46 us,
+       vi 14.8 mV), six M1 turn-ons, four before the change and two after;
+       vi crossed zero at about 10.4 us, 16 us earlier than in the full
+       ramp, as the lag of 11 us predicts
+   * - missed_trip, +0.2 V: the run ends at the first pause after M1's
+       turn-on that follows the held on-time
+     - 656 CPU-s (commit 877d61a, fixed time-outs)
+     - 734 CPU-s; the run ended at 17.25 us of a 23.66 us transient, about
+       80 CPU-s of steady cycles left out
+     - timeout_ma -295.94, timeout_restart_ma 2.06, M1's gate at -0.45 mA;
+       cycle 3 (the held one) lasted 7.92 us against 4.52 us and took
+       599 s of ngspice time, while for some minutes up to eleven ngspice
+       processes shared the machine
+   * - rin, +0.2 V: five cycles instead of six
+     - 421.8 CPU-s, Rin 1.0793 ohm
+     - 322.1 CPU-s, Rin 1.0777 ohm
+     - turn-offs -3.17 to -5.65 mA as before, no stop
+   * - rin, +1.0 V: five cycles instead of six (seven fit the old stop time)
+     - 1,029 CPU-s, Rin 1.0710 ohm, first attempt stopped at 4.9955 us
+     - Rin 1.0657 ohm from the same waveform over cycles 2 to 5
+     - see below
+
+The held cycle of missed_trip is now what the run pays for: the sequencer's
+bounded time-out and the dead2 held until the switch node is between the
+rails keep the ring running for about 3.4 us. Its cost is the sequencer's
+and the detectors', not the bench's. vddramp (54 CPU-s, three runs) holds
+nothing to cut: its 9 us are the 5 us ramp of the row with 1 us before it
+and 3 us after, with reset held and nothing switching. The trim search
+(about 17 CPU-s a process) was left as it is: its on-time runs at the
+10 ns step limit that the co-simulator's delay sets, and its start-up and
+operating point were measured before ("Cost of the bench's own
+processes").
+
+rin's figure over fewer cycles. rin averages the converter's own ratio
+of mean vi to mean inductor current over the settled cycles (from the
+second). From the waveforms of the six-cycle runs of rin at typical, the
+figure over cycles 2 to N:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Last cycle
+     - +0.2 V (ohm)
+     - +1.0 V (ohm)
+   * - 3
+     - 1.0760
+     - 1.0546
+   * - 4
+     - 1.0797
+     - 1.0592
+   * - 5
+     - 1.0777
+     - 1.0657
+   * - 6
+     - 1.0793
+     - 1.0689
+   * - 7
+     -
+     - 1.0710
+
+The stop time of the bench's cycle model gives six cycles at +0.2 V and
+seven at +1.0 V for six switching cycles, five and six for five, and four
+and five for four. With four the +1.0 V figure would be 1.0657 against
+1.0710 and the +0.2 V one 1.0797 against 1.0793; with three, 1.0592 at
++1.0 V, 0.012 ohm off. rin now holds five switching cycles, which keeps
+both within 0.002 ohm (1.0777 and 1.0689). The five-cycle run at +0.2 V,
+made after the change, printed 1.0777 ohm, the figure read from the
+six-cycle waveform. At +1.0 V the second cycle restarts at +27 mA and
+reads 1.030 ohm, so its figure drifts by about 0.002 ohm a cycle.
+
+Mismatch seeds. A seed runs four cycles from EMF/2, and its turn-offs are
+those of cycles 2 to 4. Seed 10002 at typical +1.0 V (the bench run by hand
+on the header that ``signoff sim ... --seed 1`` wrote for its second
+sample, 588 CPU-s, no stop) turned off at +14.68, +14.15 and +20.28 mA. The
+largest came in the fourth cycle, 5.6 mA beyond the other two, so the
+seeds keep their four cycles. Its first two cycles took 232 and 164 s of
+its 567 s of ngspice time.
 
 Sequencer attempts
 ~~~~~~~~~~~~~~~~~~
