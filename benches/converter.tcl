@@ -170,7 +170,7 @@ switch $mode {
         # The emf ramps from -emf to +emf at about the slope of a 700 Hz,
         # 1.5 V sine and then holds, so that vi, which lags by about 11 us
         # through Cin, passes the comparator's band and a cycle latches the
-        # change. The run starts 16 us into that ramp, about two cycles
+        # change. The run starts 16 us into that ramp, two or three cycles
         # before vi's zero crossing, with vi where it tracks the ramp: half
         # the emf less the lag of the ramp over Cin with Rs and Rin in
         # parallel. A start at -emf spent those 16 us settling the lag.
@@ -575,12 +575,20 @@ if {$mode eq "vddramp"} {
 if {$mode eq "crossing"} {
     set overlap [measure::overlap $times [measure::column $table drive1] \
         [measure::column $table drive4] [measure::column $table drive5] 0.5]
+    # The polarity latch settles from its reset state before the first
+    # turn-on (at 0.18 us when vi starts positive), which is no crossing.
     set polh [measure::column $table polh]
-    set changes [expr {[llength [measure::crossings $times $polh 0.0 rise]] + [llength [measure::crossings $times $polh 0.0 fall]]}]
+    set turn_ons [measure::crossings $times [measure::column $table m1g] [expr {$vrail / 2.0}] rise]
+    if {[llength $turn_ons] == 0} {
+        fail "m1 never turned on"
+    }
+    set edges [concat [measure::crossings $times $polh 0.0 rise] [measure::crossings $times $polh 0.0 fall]]
+    set changes [measure::count_after $edges [lindex $turn_ons 0]]
     puts [format "overlap_ns = %.3f" [expr {1e9 * $overlap}]]
     puts "polarity_changes = $changes"
+    puts "polarity_settled [expr {[llength $edges] - $changes}]"
     puts [format "inductor_peak_ma = %.3f" [expr {1e3 * abs([measure::worst $il])}]]
-    puts "m1_turn_ons = [llength [measure::crossings $times [measure::column $table m1g] [expr {$vrail / 2.0}] rise]]"
+    puts "m1_turn_ons = [llength $turn_ons]"
     finish
 }
 

@@ -453,6 +453,17 @@ proc measure::cpu_marks {text stop_time} {
     return $marks
 }
 
+# events later than t0
+proc measure::count_after {times t0} {
+    set count 0
+    foreach time $times {
+        if {$time > $t0} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # simulated time at which a run that ends early stopped ("run end T"), or
 # the stop time of its transient
 proc measure::end_time {text stop_time} {

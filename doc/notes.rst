@@ -356,6 +356,15 @@ M1's gate rose only after the diode current ended
     decides to restart, and the bench prints the current at the gate too
     (missed_trip, typical, +0.2 V, schematic).
 
+The polarity row counted the latch settling
+    In crossing at -0.1 V the run starts with vi positive, and the
+    polarity latch left its reset state for positive at 0.18 us, before
+    M1's first turn-on at 0.196 us. The bench counted that edge, so
+    polarity_changes read 2 and the row would have passed with no crossing
+    at all. Only changes after the first turn-on count now, and the bench
+    prints the others as ``polarity_settled`` (crossing, typical, -0.1 V,
+    schematic, waveform of the run read again: 1 change and 1 settled).
+
 ngspice's cputime is wall time
     ``rusage cputime`` prints "elapsed time since last call", and on this
     machine's ngspice that is wall time: two copies of one small deck pinned

@@ -701,6 +701,16 @@ against 319.8). The per-cycle figures are ngspice's, which are wall time
        vi 14.8 mV), six M1 turn-ons, four before the change and two after;
        vi crossed zero at about 10.4 us, 16 us earlier than in the full
        ramp, as the lag of 11 us predicts
+   * - crossing, -0.1 V: the same change
+     - 320.7 CPU-s (40 us, bench of commit 920dba3 in a worktree of that
+       commit, run beside the one after)
+     - 207.3 CPU-s (``command_cpu_s``), 24 us, no stop
+     - overlap_ns 1.000 in both, each 0.13 us before the polarity fell and
+       0.19 us before the turn-on that follows (13.013 us, 30.403 us in the
+       full ramp), with M1's drive at 0.56 and 0.61 V against M4's 0.70 V;
+       polarity_changes 2 in both, one of them the latch settling from
+       reset at 0.18 us (design notes, "The polarity row counted the
+       latch settling")
    * - missed_trip, +0.2 V: the run ends at the first pause after M1's
        turn-on that follows the held on-time
      - 656 CPU-s (commit 877d61a, fixed time-outs)
@@ -714,10 +724,13 @@ against 319.8). The per-cycle figures are ngspice's, which are wall time
      - 421.8 CPU-s, Rin 1.0793 ohm
      - 322.1 CPU-s, Rin 1.0777 ohm
      - turn-offs -3.17 to -5.65 mA as before, no stop
-   * - rin, +1.0 V: five cycles instead of six (seven fit the old stop time)
+   * - rin, +1.0 V: five cycles instead of seven (the old stop time held
+       seven)
      - 1,029 CPU-s, Rin 1.0710 ohm, first attempt stopped at 4.9955 us
-     - Rin 1.0657 ohm from the same waveform over cycles 2 to 5
-     - see below
+     - 757.3 CPU-s (``command_cpu_s``), Rin 1.0657 ohm, first attempt
+       stopped at 4.9955 us again
+     - turn-offs +2.2, -0.9, +4.0 and +5.6 mA, as in the same cycles
+       before
 
 The held cycle of missed_trip is now what the run pays for: the sequencer's
 bounded time-out and the dead2 held until the switch node is between the
@@ -758,14 +771,25 @@ figure over cycles 2 to N:
      - 1.0710
 
 The stop time of the bench's cycle model gives six cycles at +0.2 V and
-seven at +1.0 V for six switching cycles, five and six for five, and four
-and five for four. With four the +1.0 V figure would be 1.0657 against
-1.0710 and the +0.2 V one 1.0797 against 1.0793; with three, 1.0592 at
-+1.0 V, 0.012 ohm off. rin now holds five switching cycles, which keeps
-both within 0.002 ohm (1.0777 and 1.0689). The five-cycle run at +0.2 V,
-made after the change, printed 1.0777 ohm, the figure read from the
-six-cycle waveform. At +1.0 V the second cycle restarts at +27 mA and
-reads 1.030 ohm, so its figure drifts by about 0.002 ohm a cycle.
+seven at +1.0 V for six switching cycles, five at both for five, and four
+at both for four. With four the +1.0 V figure would be 1.0592 against
+1.0710, 0.012 ohm off. rin now holds five switching cycles, which keeps
+both within 0.01 ohm: 1.0777 against 1.0793 and 1.0657 against 1.0710. The
+five-cycle runs made after the change printed exactly these figures, 1.0777
+and 1.0657 ohm, with the same turn-offs in the cycles they share. At +1.0 V
+the second cycle restarts at +27 mA and reads 1.030 ohm, so the figure still
+drifts upward by about 0.002 ohm a cycle.
+
+Cost of a sign-off run. ``tclsh benches/cost.tcl [DIR]`` reads the run
+folders of a finished ``signoff run`` (build/signoff/lubeboost by default)
+and prints each bench's runs, seconds and share, dearest first, and the
+sum. A converter run counts its ``command_cpu_s``; a deck bench counts the
+lines of ngspice's ``rusage cputime``, which are wall time and are marked
+so. It fails on a run folder with no log, a converter log without its CPU
+line and a deck log that prints no time. The deck benches (zcdp, zcdn,
+ontime_loop, ontime_startup, ontime_trim, power_stage_oxide) print none
+yet, so each needs ``rusage cputime`` as the last line of its control
+section before the script can cost a whole run.
 
 Mismatch seeds. A seed runs four cycles from EMF/2, and its turn-offs are
 those of cycles 2 to 4. Seed 10002 at typical +1.0 V (the bench run by hand

@@ -294,6 +294,11 @@ check "error line fails" {[fails {measure::log_reversals "Error: no such vector"
 check "a run end stands for the last mark" {[measure::log_reversals "$paused\n 272: condition met: stop  when time > 7.5e-07\nrun end 7.5E-07"] == 0}
 check "a run end without its stop fails" {[fails {measure::log_reversals "$paused\nrun end 7.5E-07"} "3 cpu marks against 2 stop*"]}
 
+# polarity changes after the first turn-on, in either order
+check "changes after the first turn-on" {[measure::count_after {0.18e-6 13.1e-6} 0.19e-6] == 1}
+check "changes in the other order" {[measure::count_after {13.1e-6 0.18e-6} 0.19e-6] == 1}
+check "no change after" {[measure::count_after {0.18e-6} 0.19e-6] == 0}
+
 # a run that ends early
 check "run end read" {[near [measure::end_time "cpu mark 1E-06\nrun end 1.25E-06\ncpu mark end" 3e-6] 1.25e-6 1e-15]}
 check "no run end gives the stop time" {[measure::end_time "cpu mark end" 3e-6] == 3e-6}
