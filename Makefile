@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl test unit rtl-test signoff reference reference-sets $(REFERENCE_RUNS) clean
+.PHONY: all rtl test unit rtl-test signoff reference reference-sets clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/lubeboost.toml power --corner tt --at emf=1.0 --samples 0 | tee build/power_tt.log
@@ -47,6 +47,7 @@ REFERENCE_POINTS := tt:1.0 slow:-1.0
 REFERENCE_SETS := $(shell $(TCLSH) benches/converter.tcl numerics 2>/dev/null)
 REFERENCE_RUNS := $(foreach point,$(REFERENCE_POINTS),$(foreach numerics,reference $(REFERENCE_SETS),\
 	reference-run/$(subst :,_,$(point))/$(numerics)))
+.PHONY: $(REFERENCE_RUNS)
 
 reference-sets:
 	@[ -n "$(strip $(REFERENCE_SETS))" ] || { echo "no settings to compare" >&2; exit 1; }

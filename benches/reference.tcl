@@ -93,7 +93,7 @@ proc reference::report {tight_path outputs} {
             }
             set line [format "%s: harvest %.3f against %.3f %%, worst turn-off difference %.2f mA, cpu %s against %s s" \
                 $name [lindex [reference::values $loose harvest_pct] 0] [lindex [reference::values $tight harvest_pct] 0] \
-                $worst [lindex [reference::values $loose cpu_s] 0] [lindex [reference::values $tight cpu_s] 0]]
+                $worst [lindex [reference::values $loose command_cpu_s] 0] [lindex [reference::values $tight command_cpu_s] 0]]
         } message]} {
             lappend lines "$name: not reproduced: $message"
             set reproduced 0

@@ -405,12 +405,13 @@ check "garbled figure fails" {[fails {reference::figures [output loose.log "harv
 check "missing output fails" {[fails {reference::figures [file join $directory none.log]} "*missing*"]}
 
 # every set against the reference
-set reference_output [output reference.log "harvest_pct = 83.0\nturnoff_ma = -5\nturnoff_ma = -6\ncpu_s = 2400\nintegration reference"]
-set good [output good.log "harvest_pct = 83.2\nturnoff_ma = -4\nturnoff_ma = -7\ncpu_s = 500\nintegration bench"]
-set bad [output bad.log "harvest_pct = 82.0\nturnoff_ma = -4\nturnoff_ma = -7\ncpu_s = 500\nintegration pacer_190"]
+set reference_output [output reference.log "harvest_pct = 83.0\nturnoff_ma = -5\nturnoff_ma = -6\ncommand_cpu_s = 2400\nintegration reference"]
+set good [output good.log "harvest_pct = 83.2\nturnoff_ma = -4\nturnoff_ma = -7\ncommand_cpu_s = 500\nintegration bench"]
+set bad [output bad.log "harvest_pct = 82.0\nturnoff_ma = -4\nturnoff_ma = -7\ncommand_cpu_s = 500\nintegration pacer_190"]
 lassign [reference::report $reference_output [list bench $good pacer_190 $bad]] lines reproduced
 check "a set that misses fails the report" {!$reproduced}
 check "reproduced set" {[string match "bench: harvest 83.200 against 83.000 %*reproduced" [lindex $lines 0]]}
+check "command cpu of the set against the reference" {[string match "*cpu 500 against 2400 s*" [lindex $lines 0]]}
 check "missed set" {[string match "pacer_190: *not reproduced: harvest differs by -1.000 points" [lindex $lines 1]]}
 lassign [reference::report $reference_output [list bench $good]] lines reproduced
 check "every set reproduced" {$reproduced}
