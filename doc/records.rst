@@ -696,7 +696,9 @@ against 319.8). The per-cycle figures are ngspice's, which are wall time
        value (-33.3 mV), stops at the same point of the ramp
      - 367 CPU-s (40 us, records above)
      - 224.8 s of ngspice time on its second attempt, 24 us; 375 CPU-s in
-       all, because the first attempt stopped at 13.1376 us
+       all, because the first attempt stopped at 13.1376 us. Run again
+       with the polarity count of commit db397d9: the same stop, the same
+       figures, 349.6 CPU-s (``command_cpu_s``)
      - overlap_ns 0.000, polarity_changes 1 (polarity latched at 17.46 us,
        vi 14.8 mV), six M1 turn-ons, four before the change and two after;
        vi crossed zero at about 10.4 us, 16 us earlier than in the full
@@ -732,7 +734,10 @@ against 319.8). The per-cycle figures are ngspice's, which are wall time
      - turn-offs +2.2, -0.9, +4.0 and +5.6 mA, as in the same cycles
        before
 
-The held cycle of missed_trip is now what the run pays for: the sequencer's
+So the shorter start takes about 35% off a crossing run that goes
+through on its first attempt, and little off the +0.1 V deck while that
+deck stops on the bench's settings. The held cycle of missed_trip is now
+what the run pays for: the sequencer's
 bounded time-out and the dead2 held until the switch node is between the
 rails keep the ring running for about 3.4 us. Its cost is the sequencer's
 and the detectors', not the bench's. vddramp (54 CPU-s, three runs) holds
