@@ -38,8 +38,8 @@ xe4l mb gnd vnc vnc sg13_hv_nmos w=0.5u l=1u
 * enn = not en and clr = en, between gnd and vnc
 xe5p enn ea gnd gnd sg13_hv_pmos w=1u l=0.5u
 xe5n enn ea vnc vnc sg13_hv_nmos w=0.3u l=0.6u
-xe6p clr enn gnd gnd sg13_lv_pmos w=0.75u l=0.13u
-xe6n clr enn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
+xe6p clr enn gnd gnd sg13_hv_pmos w=1u l=0.5u
+xe6n clr enn vnc vnc sg13_hv_nmos w=0.5u l=0.6u
 
 * tail clock, delayed so the precharge devices are off before the tail conducts
 xd1n cknn ckn vnc vnc sg13_lv_nmos w=0.3u l=0.5u
@@ -49,6 +49,9 @@ xd2p cknt cknn gnd gnd sg13_lv_pmos w=1u l=0.13u
 
 * strongarm, evaluates while ckn is low
 xmt tail cknt gnd gnd sg13_lv_pmos w=2u l=0.5u
+* tail held at vnc while precharging, against the excursion below vn, so
+* every decision starts from the same state
+xmth tail cknt vnc vnc sg13_lv_nmos w=1u l=0.13u
 * 80 um2: 0.7 mV sigma for the pair
 xm1 dp sp tail gnd sg13_hv_pmos w=40u l=2u ng=4
 xm2 dn sn tail gnd sg13_hv_pmos w=40u l=2u ng=4
@@ -99,12 +102,29 @@ xch h vnc cap_cmim w=3.6u l=3.6u
 xchb hb vnc cap_cmim w=3.6u l=3.6u
 
 * output shifter, gnd and vnc to vdd and gnd
-* hv latch from vnc to vdd, then an hv inverter to vdd and gnd, so no static current
-xs1n ya h vnc vnc sg13_hv_nmos w=1u l=0.6u
-xs2n yb hb vnc vnc sg13_hv_nmos w=1u l=0.6u
-* 0.3u/2u: weak, so the pull-downs win at 1.3 V gate drive
-xs1p ya yb vdd vdd sg13_hv_pmos w=0.3u l=2u
-xs2p yb ya vdd vdd sg13_hv_pmos w=0.3u l=2u
-xs3p out ya vdd vdd sg13_hv_pmos w=2u l=0.5u
-xs3n out ya gnd gnd sg13_hv_nmos w=1u l=0.6u
+* A cmos latch between vdd and gnd is flipped through an nmos cascode with
+* its gate at gnd and a pmos cascode with its gate at vc, about halfway
+* down to vnc, so no device spans vnc to vdd. A pmos cascode gated at gnd
+* could pull its source no lower than its threshold, short of the latch's
+* trip point at the slow corner.
+xs1n ya3 h vnc vnc sg13_hv_nmos w=2u l=0.6u
+xs2n yb3 hb vnc vnc sg13_hv_nmos w=2u l=0.6u
+xs1c ya2 gnd ya3 vnc sg13_hv_nmos w=2u l=0.6u
+xs2c yb2 gnd yb3 vnc sg13_hv_nmos w=2u l=0.6u
+xs1d ya2 vc ya ya sg13_hv_pmos w=4u l=0.5u
+xs2d yb2 vc yb yb sg13_hv_pmos w=4u l=0.5u
+* weak latch, so the cascoded pull-downs win at the slow corner
+xs1p ya yb vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xs2p yb ya vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xs1q ya yb gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xs2q yb ya gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xs3p out ya vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs3n out ya gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+
+* cascode gate: two equal pmos diodes from gnd to vnc, each in its own well,
+* well under 1 uA; the cap holds vc against the cascodes' gate charge
+* An nmos pair here left the operating point unsolved.
+xv1 vc vc gnd gnd sg13_hv_pmos w=0.3u l=10u
+xv2 vnc vnc vc vc sg13_hv_pmos w=0.3u l=10u
+xcv vc gnd cap_cmim w=8u l=8u
 .ends

@@ -20,8 +20,12 @@ xd2p clkt clkn vdd vdd sg13_lv_pmos w=1u l=0.13u
 * strongarm
 * weak tail keeps the pair near moderate inversion
 xmt tail clkt gnd gnd sg13_lv_nmos w=0.5u l=0.5u
-* 13% wider than xm2: trip at +1 mV (tt)
-xm1 dp sp tail gnd sg13_hv_nmos w=45.2u l=2u ng=4
+* tail held at vdd while precharging: the dead-time excursion on inp would
+* otherwise pump the floating common source past the tail's rating, and
+* every decision, the first after a stop too, starts from the same state
+xmtp tail clkt vdd vdd sg13_lv_pmos w=1u l=0.13u
+* 6% wider than xm2: trip at +1 mV (tt)
+xm1 dp sp tail gnd sg13_hv_nmos w=42.5u l=2u ng=4
 * 80 um2: 1.1 mV sigma for the pair
 xm2 dn sn tail gnd sg13_hv_nmos w=40u l=2u ng=4
 * 3 um2 against latch offset
