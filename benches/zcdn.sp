@@ -1,6 +1,8 @@
 * zcd_n trip point, decision time, false trips and shifter voltage
 
-.option method=gear
+* a 1e12 ohm shunt on every node lets the operating point of every mismatch
+* sample solve; without it 6 of 30 stalled in the clock buffer
+.option method=gear rshunt=1e12
 
 vdd vdd 0 {vdd}
 * own supply for the detector, so its power is read alone

@@ -49,16 +49,18 @@ xd2p cknt cknn gnd gnd sg13_lv_pmos w=1u l=0.13u
 
 * strongarm, evaluates while ckn is low
 xmt tail cknt gnd gnd sg13_lv_pmos w=2u l=0.5u
-* tail held at vnc while precharging, against the excursion below vn, so
-* every decision starts from the same state
+* tail held at vnc while precharging, so the excursion below vn leaves no
+* charge on it and every decision starts from the same state; without it the
+* first decisions after the excursion tripped 3 mV on the no-trip side
 xmth tail cknt vnc vnc sg13_lv_nmos w=1u l=0.13u
 * 80 um2: 0.7 mV sigma for the pair
 xm1 dp sp tail gnd sg13_hv_pmos w=40u l=2u ng=4
 xm2 dn sn tail gnd sg13_hv_pmos w=40u l=2u ng=4
-xm3 op on dp gnd sg13_lv_pmos w=3u l=1u
-xm4 on op dn gnd sg13_lv_pmos w=3u l=1u
-xm5 op on vnc vnc sg13_lv_nmos w=3u l=1u
-xm6 on op vnc vnc sg13_lv_nmos w=3u l=1u
+* 6 um2 each: the latch pairs set most of the offset
+xm3 op on dp gnd sg13_lv_pmos w=6u l=1u
+xm4 on op dn gnd sg13_lv_pmos w=6u l=1u
+xm5 op on vnc vnc sg13_lv_nmos w=6u l=1u
+xm6 on op vnc vnc sg13_lv_nmos w=6u l=1u
 xmr1 op ckn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
 xmr2 on ckn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
 xmr3 dp ckn vnc vnc sg13_lv_nmos w=0.5u l=0.13u
@@ -122,9 +124,10 @@ xs3p out ya vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs3n out ya gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * cascode gate: two equal pmos diodes from gnd to vnc, each in its own well,
-* well under 1 uA; the cap holds vc against the cascodes' gate charge
-* An nmos pair here left the operating point unsolved.
-xv1 vc vc gnd gnd sg13_hv_pmos w=0.3u l=10u
-xv2 vnc vnc vc vc sg13_hv_pmos w=0.3u l=10u
+* 2.4 uA at tt; the cap holds vc against the cascodes' gate charge
+* Longer diodes or an nmos pair left the operating point unsolved on some
+* mismatch samples.
+xv1 vc vc gnd gnd sg13_hv_pmos w=0.3u l=2u
+xv2 vnc vnc vc vc sg13_hv_pmos w=0.3u l=2u
 xcv vc gnd cap_cmim w=8u l=8u
 .ends

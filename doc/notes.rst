@@ -420,6 +420,35 @@ Decision time read -13 ns
     now steps 3 ns after a known edge and the time runs from the last clock
     rise before the output moves.
 
+zcd_p's tail device saw 1.68 V through the dead-time excursion
+    With the clock stopped the common source of the input pair floated, and
+    the 0.8 V step of the switch node above VP kicked it up through the
+    pair's gate capacitance. The same charge made the first decision after
+    a stop differ from the later ones. A pmos (``xmtp``) now holds the tail
+    at VDD while precharging: 1.22 V at typical, 1.10 V at slow and 1.34 V
+    at fast (zcdp, schematic). zcd_n's tail is held at vnc the same way.
+
+zcd_n's output shifter spanned VN to VDD with one device
+    Its pmos latch ran from vnc to VDD, 2.92 V static and 3.52 V at fast.
+    A cmos latch between VDD and GND is now flipped through an hv nmos
+    cascode gated at GND and an hv pmos cascode gated at vc, about half way
+    to vnc. A pmos cascode gated at GND stopped its source at its own
+    threshold above GND, above the latch's trip point, and the shifter never
+    flipped.
+
+zcd_n's operating point failed on some mismatch samples
+    The cascode gate vc was biased by two diodes 10 um long, and 7 of 30
+    samples had trials whose operating point no stepping method solved.
+    Diodes 2 um long (2.4 uA from vnc at typical) solved every sample tried.
+
+zcd_n on hv devices could not decide
+    With the StrongARM and its logic on hv devices between GND and vnc, the
+    tail, the pair and the latch's hv thresholds left too little of 1.45 V:
+    dp reached only -0.44 V by the end of the evaluation phase and the latch
+    never regenerated. The core stays on lv devices, and row M3 of the
+    review stays open for zcd_n (a local supply is the other way the plan
+    allows).
+
 Level shifter and sequencer
 ---------------------------
 

@@ -843,3 +843,102 @@ design notes, "Stops at the start of a burst"). The power run at +1.0 V
 with first bursts stops at 4.9955 us, in the first cycle, on every repeat
 of its deck, so the committed sequencer gives no power figure at typical,
 +1.0 V until the bench retries on other settings.
+
+Detector benches and attempts
+-----------------------------
+
+zcdp and zcdn find the trip point by bisection inside one ngspice process.
+Each trial holds the switch node at a fixed difference from the rail,
+solves the operating point with the clock low (the StrongARM precharged
+and the latch cleared) and reads the first decision at 100 MHz. Ten
+trials over +-16 mV resolve the trip point to 0.031 mV, and a trip point
+outside that span voids the run. A run then reads the decision time 5 mV
+past the trip point and counts false trips (table below). The previous
+benches ramped the input by 40 mV (zcdp) and 16 mV (zcdn) over 1 us under
+the ring oscillator's clock, which quantised the trip point to about
+0.6 mV and 0.26 mV.
+
+With the zcd_p sizing of that time, the trip point from the first
+decision was 3.23 mV and from the fourth decision 3.17 mV (tt,
+schematic, working tree of branch det), two resolution steps apart.
+
+Every figure below comes from ``signoff sim signoff/lubeboost.toml BENCH
+--corner C --samples N`` on the working tree of branch det, schematic.
+
+.. list-table:: Detector figures
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - zcd_p trip point (mV)
+     - +1.05
+     - -4.36
+     - +1.14
+   * - zcd_p decision at 5 mV (ns)
+     - 4.33
+     - 4.80
+     - 4.24
+   * - zcd_p tail peak through the excursion (V)
+     - 1.22
+     - 1.10
+     - 1.34
+   * - zcd_p false trips
+     - 0
+     - 0
+     - 0
+   * - zcd_n trip point (mV)
+     - +0.02
+     - +0.14
+     - +0.02
+   * - zcd_n decision at 5 mV (ns)
+     - 5.85
+     - 6.95
+     - 5.53
+   * - zcd_n false trips
+     - 0
+     - 0
+     - 0
+
+The decision times miss the plan's 3 ns at 5 mV at every corner, with the
+bench's 100 MHz clock; they were 4.0 ns for zcd_p before this work (tt,
+fourth decision). zcd_p's trip point at slow is 4.4 mV late.
+
+The false-trip count was also taken on zcd_p as it stood before the tail
+was held (tt): no false trip, with the tail at 1.29 V through the
+excursion, against 1.68 V seen in the converter. The bench's excursion
+(0.8 V, 1 ns and 5 ns edges tried) does not reproduce that kick, so this
+row is not shown to catch the early first decision of review row N2.
+
+.. list-table:: Cost of a detector sample
+   :header-rows: 1
+
+   * - Bench
+     - Ramp bench (CPU-s)
+     - Bisection bench (CPU-s)
+     - Run
+   * - zcdp
+     - 28 to 40
+     - 8.1
+     - 30 samples, 243 CPU-s
+   * - zcdn
+     - 96
+     - 20 to 34
+     - 30 samples, 711 to 1,010 CPU-s
+
+A trial costs about 0.5 CPU-s (210 timepoints at 0.67 ms of model
+evaluation each for zcd_p), so the aim of 5 CPU-s a sample is missed by
+the false-trip runs, which take about half of each sample.
+
+.. list-table:: Attempts at offset_n
+   :header-rows: 1
+
+   * - Attempt
+     - Figure and run
+   * - 1: zcd_n's tail held at vnc while precharging, cascoded output
+       shifter, latch pairs 3u/1u
+     - 4.54 mV sigma over the 26 of 30 samples whose operating point solved
+       (zcdn, tt, 30 samples)
+   * - 2: as 1, latch pairs 6u/1u
+     - 4.02 mV sigma over 27 of 30 (zcdn, tt, 30 samples)
