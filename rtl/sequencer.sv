@@ -17,13 +17,22 @@ module sequencer #(
   // clocks of continuous detector window before the expected trip: about
   // four times the count's cycle-to-cycle jitter in steady operation
   parameter int WINDOW_MARGIN = 8,
+  // counts that differ by more than last_count >> SETTLE_SHIFT, or a single
+  // count, are not yet trusted: the window then opens a quarter of the
+  // count early and bursts run from half the count up to it
+  parameter int SETTLE_SHIFT = 3,
   // ring clocks of a burst: two decisions at the slow corner (first edge
   // within 20 ns of ro_en, then 30 MHz, so the second by 53 ns)
   parameter int BURST = 6,
-  // burst period, 100 ns: a trip in a gap is acted on at most a period
-  // late, 45 mA at 1.0 V EMF (0.45 mA/ns) and 71 mA at 0.2 V, fast
-  // (0.71 mA/ns), against the +-150 mA turn-off limit
-  parameter int PERIOD = 10,
+  // burst period, 200 ns: a trip in a gap is acted on at most a period
+  // late, 90 mA at 1.0 V EMF (0.45 mA/ns) and 142 mA at 0.2 V, fast
+  // (0.71 mA/ns), inside the +-150 mA turn-off limit
+  parameter int PERIOD = 20,
+  // burst period of the first discharge after a start edge, 400 ns: up to
+  // 180 mA late at 1.0 V EMF. No turn-off limit applies to that discharge,
+  // and it lasts 4 to 5 us from an open-circuit Cin, which a 200 ns period
+  // would clock for twice as long.
+  parameter int START_PERIOD = 40,
   // arm follows the ring's start by the same two slow decisions, so the
   // first decision after the clock starts is never acted on
   parameter int ARM_DELAY = 6,
@@ -80,7 +89,7 @@ module sequencer #(
   localparam int LONGEST = ON_TIMEOUT > START_TIMEOUT ? ON_TIMEOUT : START_TIMEOUT;
   localparam int COUNT_BITS = $clog2((LONGEST > HOLD_LIMIT ? LONGEST : HOLD_LIMIT) + 1);
   localparam int AGE_BITS = $clog2(ARM_DELAY + 1);
-  localparam int PHASE_BITS = $clog2(PERIOD);
+  localparam int PHASE_BITS = $clog2((PERIOD > START_PERIOD ? PERIOD : START_PERIOD) + 1);
 
   logic [1:0] start_sync, pol_sync, zp_sync, zn_sync, done_sync;
   logic [1:0] zp_half, zn_half, zp_qualified, zn_qualified;
@@ -111,7 +120,9 @@ module sequencer #(
   logic start_edge, done_seen, pol_seen, timeout, trip, trip_early, ring_next, burst_next;
   logic p_qualify, n_qualify;
   logic [COUNT_BITS:0] discharge_limit, doubled;
-  logic [COUNT_BITS-1:0] change, guard, window_open, window_ring;
+  logic [COUNT_BITS-1:0] change, guard, window_open, window_ring, burst_open, burst_ring;
+  logic unsettled;
+  logic [PHASE_BITS-1:0] period_end;
   logic [COUNT_BITS+1:0] restart_halves, restart_extra, restart_span;
 
   // registered outputs: the switches, which a restart may launch half a
@@ -181,20 +192,25 @@ module sequencer #(
   assign discharge_limit = bounded && doubled < (COUNT_BITS+1)'(START_TIMEOUT) ? doubled : (COUNT_BITS+1)'(START_TIMEOUT);
 
   // detector window
-  // Arm is to act from the last discharge's trip less the margin and twice
-  // the change between the last two discharges, so a discharge that
-  // shortens from cycle to cycle still trips inside it. With one trip
-  // counted there is no change yet, and half the count stands in: from an
-  // open-circuit Cin the second discharge is a third shorter than the first
-  // (430 against 290 clocks at tt, 1.0 V EMF), and an eighth let it trip
-  // 67 clocks late at -301 mA.
-  // The ring starts ARM_DELAY clocks ahead. Until a trip is counted (at
-  // start, after a time-out or a polarity change) there is no window.
+  // Once two counts agree within an eighth, arm is to act from the last
+  // discharge's trip less the margin and twice the change between the last
+  // two discharges. Until then the window opens a quarter of the count
+  // early, and bursts from half the count catch a discharge that shortens
+  // by more: from an open-circuit Cin the second discharge is a third
+  // shorter than the first (430 against 290 clocks at tt, 1.0 V EMF), and
+  // a window kept open from half the count clocked about 80 clocks of it.
+  // The ring starts ARM_DELAY clocks ahead of either. Until a trip is
+  // counted (at start, after a time-out or a polarity change) there is no
+  // window.
   assign change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
-  assign guard = counted == 2'd2 ? (change << 1) + COUNT_BITS'(WINDOW_MARGIN) :
-                                   (last_count >> 1) + COUNT_BITS'(WINDOW_MARGIN);
+  assign unsettled = counted == 2'd1 || change > (last_count >> SETTLE_SHIFT);
+  assign guard = unsettled ? (last_count >> 2) + COUNT_BITS'(WINDOW_MARGIN) :
+                             (change << 1) + COUNT_BITS'(WINDOW_MARGIN);
   assign window_open = last_count > guard ? last_count - guard : '0;
   assign window_ring = window_open > COUNT_BITS'(ARM_DELAY) ? window_open - COUNT_BITS'(ARM_DELAY) : '0;
+  assign burst_open = (last_count >> 1) > COUNT_BITS'(WINDOW_MARGIN) ? (last_count >> 1) - COUNT_BITS'(WINDOW_MARGIN) : '0;
+  assign burst_ring = burst_open > COUNT_BITS'(ARM_DELAY + BLANKING) ? burst_open - COUNT_BITS'(ARM_DELAY) : COUNT_BITS'(BLANKING);
+  assign period_end = bounded ? PHASE_BITS'(PERIOD - 1) : PHASE_BITS'(START_PERIOD - 1);
 
   // restart after a trip
   // m1 turns on restart_halves half clocks after the rising edge that
@@ -351,21 +367,24 @@ module sequencer #(
   end
 
   // detector clock
-  // Bursts of BURST clocks every PERIOD clocks from the end of blanking
-  // while no trip is counted, and in dead2 after a time-out or after its
-  // continuous part; the window, the start of dead2 after a trip and the
-  // bursts make ro_en. Once a trip is counted the ring runs only in the
-  // window: every start of the ring is a risk of a stopped transient, and
-  // bursts before the window of a steady 1.0 V discharge took 21 starts
-  // and about 1.3 us of ring a cycle (design notes, "Detector bursts").
+  // Bursts of BURST clocks every PERIOD clocks (START_PERIOD before the
+  // first counted trip after a start edge) from the end of blanking while
+  // no trip is counted, from half the count while the counts are unsettled,
+  // and in dead2 after a time-out or after its continuous part; the window,
+  // the start of dead2 after a trip and the bursts make ro_en. Once the
+  // counts agree the ring runs only in the window: every start of the ring
+  // is a risk of a stopped transient, and bursts before the window of a
+  // steady 1.0 V discharge took 21 starts and about 1.3 us of ring a cycle
+  // (design notes, "Detector bursts").
   always_comb begin
     burst_next = 1'b0;
     ring_next = 1'b0;
-    phase_next = phase == PHASE_BITS'(PERIOD - 1) ? '0 : phase + 1'b1;
+    phase_next = phase >= period_end ? '0 : phase + 1'b1;
     if (state_next == DISCHARGE) begin
-      if (count_next == COUNT_BITS'(BLANKING))
+      if (counted_next == 2'd0 ? count_next == COUNT_BITS'(BLANKING) : count_next == burst_ring)
         phase_next = '0;
-      burst_next = count_next >= COUNT_BITS'(BLANKING) && phase_next < PHASE_BITS'(BURST) && counted_next == 2'd0;
+      burst_next = phase_next < PHASE_BITS'(BURST) &&
+                   (counted_next == 2'd0 ? count_next >= COUNT_BITS'(BLANKING) : unsettled && count_next >= burst_ring);
       ring_next = count_next >= COUNT_BITS'(BLANKING) &&
                   (counted_next != 2'd0 ? count_next >= window_ring : count_next < COUNT_BITS'(START_CONTINUOUS));
     end else if (state_next == DEAD_TWO) begin

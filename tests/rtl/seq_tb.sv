@@ -12,7 +12,9 @@ module seq_tb;
   localparam int HOLD_LIMIT = 300;
   localparam int WINDOW_MARGIN = 8;
   localparam int BURST = 6;
-  localparam int PERIOD = 10;
+  localparam int PERIOD = 20;
+  localparam int START_PERIOD = 40;
+  localparam int SETTLE_SHIFT = 3;
   localparam int ARM_DELAY = 6;
   localparam int RESTART_BASE = 9;
   localparam int RESTART_SHIFT = 5;
@@ -40,7 +42,8 @@ module seq_tb;
 
   sequencer #(.BLANKING(BLANKING), .ON_TIMEOUT(ON_TIMEOUT), .START_TIMEOUT(START_TIMEOUT),
               .TIMEOUT_MARGIN(TIMEOUT_MARGIN), .HOLD_LIMIT(HOLD_LIMIT), .WINDOW_MARGIN(WINDOW_MARGIN),
-              .BURST(BURST), .PERIOD(PERIOD), .ARM_DELAY(ARM_DELAY), .RESTART_BASE(RESTART_BASE),
+              .BURST(BURST), .PERIOD(PERIOD), .START_PERIOD(START_PERIOD),
+              .SETTLE_SHIFT(SETTLE_SHIFT), .ARM_DELAY(ARM_DELAY), .RESTART_BASE(RESTART_BASE),
               .RESTART_SHIFT(RESTART_SHIFT), .RESTART_SPAN(RESTART_SPAN),
               .RESTART_SPAN_NEGATIVE(RESTART_SPAN_NEGATIVE),
               .START_CONTINUOUS(START_CONTINUOUS)) dut (.*);
@@ -226,12 +229,35 @@ module seq_tb;
   int previous_count = 0;
   int bound_count = -1;
 
+  function automatic bit unsettled_of();
+    int change;
+    change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
+    return counted == 1 || change > last_count / (1 << SETTLE_SHIFT);
+  endfunction
+
   function automatic int window_open_of();
     int change, guard;
     if (counted == 0) return -1;
     change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
-    guard = counted == 2 ? 2 * change + WINDOW_MARGIN : last_count / 2 + WINDOW_MARGIN;
+    guard = unsettled_of() ? last_count / 4 + WINDOW_MARGIN : 2 * change + WINDOW_MARGIN;
     return last_count > guard ? last_count - guard : 0;
+  endfunction
+
+  // count at which bursts start before an unsettled window, -1 for none
+  function automatic int burst_ring_of();
+    int open;
+    if (counted == 0 || !unsettled_of()) return -1;
+    open = last_count / 2 > WINDOW_MARGIN ? last_count / 2 - WINDOW_MARGIN : 0;
+    return open > ARM_DELAY + BLANKING ? open - ARM_DELAY : BLANKING;
+  endfunction
+
+  function automatic int period_of();
+    return bound_count < 0 ? START_PERIOD : PERIOD;
+  endfunction
+
+  // a trip between bursts waits at most a period and a decision
+  function automatic realtime burst_late();
+    return period_of() * PERIOD_NS + 10.0;
   endfunction
 
   function automatic int limit_of();
@@ -240,11 +266,14 @@ module seq_tb;
   endfunction
 
   // ro_en in discharge: with no trip counted, bursts from the end of
-  // blanking and the ring through the first clocks; otherwise the window
-  // only. arm after ARM_DELAY clocks of ring, two clocks past a burst.
-  function automatic bit ring_expected(input int k, input int window);
+  // blanking and the ring through the first clocks; otherwise the window,
+  // and bursts before it while the counts are unsettled. arm after
+  // ARM_DELAY clocks of ring, two clocks past a burst.
+  function automatic bit ring_expected(input int k, input int window, input int bursts, input int period);
     if (window < 0)
-      return k % PERIOD < BURST || k + BLANKING < START_CONTINUOUS;
+      return k % period < BURST || k + BLANKING < START_CONTINUOUS;
+    if (bursts >= 0 && k + BLANKING >= bursts && (k + BLANKING - bursts) % period < BURST)
+      return 1'b1;
     return k + BLANKING >= max_of(window - ARM_DELAY, 0);
   endfunction
 
@@ -272,12 +301,16 @@ module seq_tb;
   // checks the hold for the switch node (hold_ns after the turn-off), 2
   // waits for phi1 without a check, 3 expects no restart (hold state).
   realtime hold_ns = 0.0;
+  realtime lateness_last = 0.0;
   task automatic discharge(input string name, input realtime zero, input bit expect_trip,
                            input realtime late_bound_ns, input int restart = 0);
-    int window, width, count, halves, span, mismatches, arm_mismatches;
+    int window, bursts, period, width, count, halves, span, mismatches, arm_mismatches;
     bit positive;
-    realtime lateness, restart_ns, window_arm, allowed;
+    realtime lateness, restart_ns, window_arm, burst_arm, allowed, gap_late;
     window = window_open_of();
+    bursts = burst_ring_of();
+    period = period_of();
+    gap_late = burst_late();
     zero_ns = expect_trip ? zero : -1.0;
     @(posedge phi2);
     #0.1;
@@ -289,12 +322,13 @@ module seq_tb;
     width = clocks(phi2_rise, phi2_fall);
     count = width - 1;
     lateness = t_off - zero_time;
+    lateness_last = lateness;
 
     // detector clock and arm through the discharge
     mismatches = 0;
     arm_mismatches = 0;
     for (int k = 0; k <= count - BLANKING && k < trace_length; k++) begin
-      if (trace[k][1] != ring_expected(k, window)) mismatches++;
+      if (trace[k][1] != ring_expected(k, window, bursts, period)) mismatches++;
       if (trace[k][0] != arm_expected(k)) arm_mismatches++;
     end
     check(trace_length > 0, {name, ": own detector sensed"});
@@ -305,6 +339,9 @@ module seq_tb;
     if (window >= 0) begin
       window_arm = trace_start - BLANKING * PERIOD_NS + max_of(window, BLANKING + ARM_DELAY) * PERIOD_NS;
       allowed = zero_time < window_arm ? window_arm - zero_time + WINDOW_LATE : WINDOW_LATE;
+      burst_arm = trace_start + (bursts - BLANKING + ARM_DELAY) * PERIOD_NS;
+      if (bursts >= 0 && zero_time >= burst_arm && allowed > gap_late)
+        allowed = gap_late;
     end
     if (expect_trip) begin
       check(lateness >= 0.0, $sformatf("%s: no turn-off before the zero crossing (%0.1f ns)", name, lateness));
@@ -452,8 +489,6 @@ module seq_tb;
   end
 
   initial begin
-    realtime burst_late;
-    burst_late = PERIOD * PERIOD_NS + 10.0;
 
     // reset and idle
     repeat (3) @(negedge clk);
@@ -465,19 +500,19 @@ module seq_tb;
     // then the window
     start = 1'b1;
     first_charge("cycle 1");
-    discharge("cycle 1, bursts only", 2203.4, 1'b1, burst_late);
+    discharge("cycle 1, bursts only", 2203.4, 1'b1, burst_late());
     discharge("cycle 2, one trip counted", 2207.1, 1'b1, WINDOW_LATE);
     discharge("cycle 3, two trips counted", 2195.2, 1'b1, WINDOW_LATE);
     discharge("cycle 4, steady", 2201.3, 1'b1, WINDOW_LATE);
     discharge("cycle 5, steady", 2196.8, 1'b1, WINDOW_LATE);
 
     // a discharge that shortens by half trips when the window opens
-    discharge("discharge halved", 1100.7, 1'b1, burst_late);
+    discharge("discharge halved", 1100.7, 1'b1, burst_late());
     discharge("after the halved discharge", 1102.2, 1'b1, WINDOW_LATE);
     discharge("settled at half", 1099.4, 1'b1, WINDOW_LATE);
 
     // a shorter one again, also held to the window
-    discharge("shortened again", 401.2, 1'b1, burst_late);
+    discharge("shortened again", 401.2, 1'b1, burst_late());
     discharge("after the gap", 402.6, 1'b1, WINDOW_LATE);
 
     // 0.2 V EMF: the low restart count, turn-offs in both halves of a clock
@@ -500,21 +535,21 @@ module seq_tb;
       discharge($sformatf("window sweep %0d", i), 290.0 + 9.7 * i, 1'b1, WINDOW_LATE);
     ring_first = 19.7;
     ring_period = 33.33;
-    discharge("slow ring, first decisions trip", 302.05, 1'b1, burst_late);
-    discharge("slow ring, trip in a gap", 180.5, 1'b1, burst_late);
+    discharge("slow ring, first decisions trip", 302.05, 1'b1, burst_late());
+    discharge("slow ring, trip in a gap", 180.5, 1'b1, burst_late());
 
     // a missed trip after a counted discharge of about 30 clocks ends at
     // twice its count plus the margin; dead2 then waits for both detectors
     // to read the switch node between the rails
     first_false = 1'b0;
-    discharge("about 30 clocks", 272.3, 1'b1, burst_late);
+    discharge("about 30 clocks", 272.3, 1'b1, burst_late());
     other_ns = 800.0;
     hold_ns = 800.0;
     discharge("missed trip after 30 clocks", 0, 1'b0, 0, 1);
     other_ns = 0.0;
     check(counted == 0, "window voided by the time-out");
     // with no trip counted a trip in a burst gap is acted on at the next burst
-    discharge("after the time-out, trip in a gap", 652.3, 1'b1, burst_late);
+    discharge("after the time-out, trip in a gap", 652.3, 1'b1, burst_late());
 
     // with first decisions that read trip, dead2's hold is not fooled
     first_false = 1'b1;
@@ -523,7 +558,7 @@ module seq_tb;
     discharge("missed trip, first decisions trip", 0, 1'b0, 0, 1);
     other_ns = 0.0;
     first_false = 1'b0;
-    discharge("after the second hold", 281.4, 1'b1, burst_late);
+    discharge("after the second hold", 281.4, 1'b1, burst_late());
 
     // the hold's bound: a switch node that never returns
     other_ns = 10000.0;
@@ -531,7 +566,7 @@ module seq_tb;
     check(clocks(phi2_fall, phi1_rise) >= HOLD_LIMIT && clocks(phi2_fall, phi1_rise) <= HOLD_LIMIT + 3,
           $sformatf("dead2 bound: m1 on %0d clocks after the time-out", clocks(phi2_fall, phi1_rise)));
     other_ns = 0.0;
-    discharge("after the dead2 bound", 279.0, 1'b1, burst_late);
+    discharge("after the dead2 bound", 279.0, 1'b1, burst_late());
     discharge("windowed again", 281.6, 1'b1, WINDOW_LATE);
     discharge("steady again", 280.1, 1'b1, WINDOW_LATE);
 
@@ -563,15 +598,15 @@ module seq_tb;
     join
     check(polq == 1'b0, "negative after the change");
     counted = 0;
-    discharge("negative 1, bursts", 288.15, 1'b1, burst_late);
+    discharge("negative 1, bursts", 288.15, 1'b1, burst_late());
     discharge("negative 2", 291.7, 1'b1, WINDOW_LATE);
     discharge("negative 3", 289.9, 1'b1, WINDOW_LATE);
     discharge("negative 4", 293.35, 1'b1, WINDOW_LATE);
 
     // the EMF grows, at most doubling the discharge each cycle
-    discharge("negative, growing", 650.4, 1'b1, burst_late);
-    discharge("negative, growing 2", 1300.8, 1'b1, burst_late);
-    discharge("negative, growing 3", 2100.25, 1'b1, burst_late);
+    discharge("negative, growing", 650.4, 1'b1, burst_late());
+    discharge("negative, growing 2", 1300.8, 1'b1, burst_late());
+    discharge("negative, growing 3", 2100.25, 1'b1, burst_late());
     discharge("negative, high EMF", 2103.6, 1'b1, WINDOW_LATE);
     discharge("negative, high EMF 2", 2098.9, 1'b1, WINDOW_LATE);
     discharge("negative, high EMF 3", 2101.45, 1'b1, WINDOW_LATE);
@@ -585,7 +620,7 @@ module seq_tb;
     check(phi1_rise - phi1_fall >= 1200.0 && phi1_rise - phi1_fall <= 1200.0 + (PERIOD + ARM_DELAY + 6) * PERIOD_NS,
           $sformatf("on-time time-out: m1 on %0.1f ns later, body diode for 1200", phi1_rise - phi1_fall));
     outside_ns = 0.0;
-    discharge("after the on-time time-out", 290.3, 1'b1, burst_late);
+    discharge("after the on-time time-out", 290.3, 1'b1, burst_late());
 
     // two time-outs in a row stop the converter until start
     outside_ns = 300.0;
@@ -601,7 +636,7 @@ module seq_tb;
     pulse_start;
     first_charge("restart");
     discharge("restart, missed trip", 0, 1'b0, 0, 2);
-    discharge("restart, trip", 2205.55, 1'b1, burst_late);
+    discharge("restart, trip", 2205.55, 1'b1, burst_late());
     stuck_charge("restart, stuck on-time");
     @(posedge phi1);
     stuck_charge("restart, stuck on-time again");
@@ -613,16 +648,39 @@ module seq_tb;
           $sformatf("restarts on both edges (%0d rising, %0d falling)", launches_whole, launches_half));
 
     // from an open-circuit Cin the second discharge is a third shorter
-    // than the first and must still trip inside the one-count window
+    // than the first; it trips in a burst before the one-count window,
+    // at most a burst period late
     pulse_start;
     first_charge("open-circuit start");
-    discharge("open-circuit start, first", 4301.3, 1'b1, burst_late);
-    check(window_open_of() * PERIOD_NS < 2903.6, $sformatf("open-circuit start: window opens at %0d clocks, before the zero crossing", window_open_of()));
+    discharge("open-circuit start, first", 4301.3, 1'b1, burst_late());
+    check(burst_ring_of() >= 0 && (burst_ring_of() + ARM_DELAY) * PERIOD_NS < 2903.6,
+          $sformatf("open-circuit start: bursts from %0d clocks, before the zero crossing", burst_ring_of()));
+    check(window_open_of() * PERIOD_NS > 2903.6, "open-circuit start: the window opens after the zero crossing");
     discharge("open-circuit start, a third shorter", 2903.6, 1'b1, WINDOW_LATE);
+    check(unsettled_of(), "open-circuit start: counts a third apart are unsettled");
     discharge("open-circuit start, third", 2598.2, 1'b1, WINDOW_LATE);
+    discharge("open-circuit start, fourth", 2512.9, 1'b1, WINDOW_LATE);
+    check(!unsettled_of(), "open-circuit start: counts a thirtieth apart are settled");
+
     stuck_charge("open-circuit start, stuck on-time");
     @(posedge phi1);
     stuck_charge("open-circuit start, stuck on-time again");
+    repeat (HOLD_LIMIT + 10) @(negedge clk);
+
+    // unsettled counts: a discharge that halves trips in a burst gap
+    pulse_start;
+    first_charge("halving start");
+    discharge("halving start, first", 4298.7, 1'b1, burst_late());
+    discharge("halving start, second", 2897.3, 1'b1, WINDOW_LATE);
+    check(unsettled_of(), "halving start: unsettled before the halved discharge");
+    discharge("halving start, halved in a gap", 1452.1, 1'b1, WINDOW_LATE);
+    check(lateness_last > WINDOW_LATE, $sformatf("halving start: the halved discharge tripped in a gap (%0.1f ns late)", lateness_last));
+    discharge("halving start, after the halving", 1449.7, 1'b1, WINDOW_LATE);
+    discharge("halving start, settled", 1446.2, 1'b1, WINDOW_LATE);
+    check(!unsettled_of(), "halving start: settled after two equal counts");
+    stuck_charge("halving start, stuck on-time");
+    @(posedge phi1);
+    stuck_charge("halving start, stuck on-time again");
     repeat (HOLD_LIMIT + 10) @(negedge clk);
 
     // reset in every state
@@ -653,7 +711,7 @@ module seq_tb;
     // a window, and a cycle launched half a clock late, then reset in charge
     pulse_start;
     first_charge("after the resets");
-    discharge("after the resets 1", 301.3, 1'b1, burst_late);
+    discharge("after the resets 1", 301.3, 1'b1, burst_late());
     discharge("after the resets 2", 298.6, 1'b1, WINDOW_LATE);
     for (int i = 0; i < 30 && !dut.late; i++)
       discharge($sformatf("looking for a late launch %0d", i), 300.0 + 7.3 * i, 1'b1, WINDOW_LATE);
@@ -665,7 +723,7 @@ module seq_tb;
     expect_quiet(20, "idle after reset in a late charge");
     pulse_start;
     first_charge("after the last reset");
-    discharge("after the last reset", 300.5, 1'b1, burst_late);
+    discharge("after the last reset", 300.5, 1'b1, burst_late());
 
     check(invariant_errors == 0, "invariants");
     $display("%0d passed, %0d failed", passed, failed);
