@@ -193,19 +193,22 @@ module sequencer #(
 
   // detector window
   // Once two counts agree within an eighth, arm is to act from the last
-  // discharge's trip less the margin and twice the change between the last
-  // two discharges. Until then the window opens a quarter of the count
-  // early, and bursts from half the count catch a discharge that shortens
-  // by more: from an open-circuit Cin the second discharge is a third
-  // shorter than the first (430 against 290 clocks at tt, 1.0 V EMF), and
-  // a window kept open from half the count clocked about 80 clocks of it.
+  // discharge's trip less the change between the last two discharges and
+  // the margin. Under a 700 Hz EMF the change itself moves by well under a
+  // clock a cycle, so the margin covers it; twice the change kept the ring
+  // on for about 60 clocks of the fourth cycle from an open-circuit Cin.
+  // Until the counts agree the window opens a quarter of the count early,
+  // and bursts from half the count catch a discharge that shortens by
+  // more: from an open-circuit Cin the second discharge is a third shorter
+  // than the first (430 against 290 clocks at tt, 1.0 V EMF), and a window
+  // kept open from half the count clocked about 80 clocks of it.
   // The ring starts ARM_DELAY clocks ahead of either. Until a trip is
   // counted (at start, after a time-out or a polarity change) there is no
   // window.
   assign change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
   assign unsettled = counted == 2'd1 || change > (last_count >> SETTLE_SHIFT);
   assign guard = unsettled ? (last_count >> 2) + COUNT_BITS'(WINDOW_MARGIN) :
-                             (change << 1) + COUNT_BITS'(WINDOW_MARGIN);
+                             change + COUNT_BITS'(WINDOW_MARGIN);
   assign window_open = last_count > guard ? last_count - guard : '0;
   assign window_ring = window_open > COUNT_BITS'(ARM_DELAY) ? window_open - COUNT_BITS'(ARM_DELAY) : '0;
   assign burst_open = (last_count >> 1) > COUNT_BITS'(WINDOW_MARGIN) ? (last_count >> 1) - COUNT_BITS'(WINDOW_MARGIN) : '0;

@@ -239,7 +239,7 @@ module seq_tb;
     int change, guard;
     if (counted == 0) return -1;
     change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
-    guard = unsettled_of() ? last_count / 4 + WINDOW_MARGIN : 2 * change + WINDOW_MARGIN;
+    guard = unsettled_of() ? last_count / 4 + WINDOW_MARGIN : change + WINDOW_MARGIN;
     return last_count > guard ? last_count - guard : 0;
   endfunction
 
@@ -505,6 +505,14 @@ module seq_tb;
     discharge("cycle 3, two trips counted", 2195.2, 1'b1, WINDOW_LATE);
     discharge("cycle 4, steady", 2201.3, 1'b1, WINDOW_LATE);
     discharge("cycle 5, steady", 2196.8, 1'b1, WINDOW_LATE);
+
+    // a falling EMF shortens the discharge by a steady 6 clocks a cycle,
+    // which the window follows once the change is counted
+    for (int i = 1; i <= 4; i++) begin
+      if (i > 1) check(!unsettled_of() && (window_open_of() + 1) * PERIOD_NS < 2196.8 - 60.3 * i,
+            $sformatf("falling EMF %0d: window opens at %0d clocks, before the zero crossing", i, window_open_of()));
+      discharge($sformatf("falling EMF %0d", i), 2196.8 - 60.3 * i, 1'b1, WINDOW_LATE);
+    end
 
     // a discharge that shortens by half trips when the window opens
     discharge("discharge halved", 1100.7, 1'b1, burst_late());
