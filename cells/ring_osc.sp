@@ -1,9 +1,9 @@
 .subckt ring_osc en clk vdd gnd ibias
 
 * bias
-* 2u/2u diode takes the 5 uA, each starve device mirrors about 1.2 ua of it
+* 2u/2u diode takes the 5 uA, each starve nmos mirrors half of it
 xmb0 ibias ibias gnd gnd sg13_lv_nmos w=2u l=2u
-xmb1 pbias ibias gnd gnd sg13_lv_nmos w=0.47u l=2u
+xmb1 pbias ibias gnd gnd sg13_lv_nmos w=1u l=2u
 xmb2 pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u
 
 * enable latch, open while n0 is high
@@ -26,26 +26,34 @@ xml8 enq n0b fb gnd sg13_lv_nmos w=0.15u l=0.13u
 xml9 enq n0 fb vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * stage 0, starved nand
-* three stages at about 1.2 ua into 0.5u/0.5u switches: 52 mhz at tt, 36 mhz
-* at fast (85 c) with an ideal 5 ua bias. Fewer and slower edges a period
-* than five stages at 2.5 ua, which is what the converter transient pays for
+* 0.5u/0.5u switches set the stage load, about 60 mhz at tt with 2.5 uA a stage
 xs0p0 p0 pbias vdd vdd sg13_lv_pmos w=2u l=2u
 xs0p1 n0 enq p0 vdd sg13_lv_pmos w=0.5u l=0.5u
-xs0p2 n0 n2 p0 vdd sg13_lv_pmos w=0.5u l=0.5u
-xs0n1 n0 n2 s0 gnd sg13_lv_nmos w=0.5u l=0.5u
+xs0p2 n0 n4 p0 vdd sg13_lv_pmos w=0.5u l=0.5u
+xs0n1 n0 n4 s0 gnd sg13_lv_nmos w=0.5u l=0.5u
 xs0n2 s0 enq t0 gnd sg13_lv_nmos w=0.5u l=0.5u
-xs0n0 t0 ibias gnd gnd sg13_lv_nmos w=0.47u l=2u
+xs0n0 t0 ibias gnd gnd sg13_lv_nmos w=1u l=2u
 
-* stages 1 and 2, starved inverters
+* stages 1 to 4, starved inverters
 xs1p0 p1 pbias vdd vdd sg13_lv_pmos w=2u l=2u
 xs1p1 n1 n0 p1 vdd sg13_lv_pmos w=0.5u l=0.5u
 xs1n1 n1 n0 t1 gnd sg13_lv_nmos w=0.5u l=0.5u
-xs1n0 t1 ibias gnd gnd sg13_lv_nmos w=0.47u l=2u
+xs1n0 t1 ibias gnd gnd sg13_lv_nmos w=1u l=2u
 
 xs2p0 p2 pbias vdd vdd sg13_lv_pmos w=2u l=2u
 xs2p1 n2 n1 p2 vdd sg13_lv_pmos w=0.5u l=0.5u
 xs2n1 n2 n1 t2 gnd sg13_lv_nmos w=0.5u l=0.5u
-xs2n0 t2 ibias gnd gnd sg13_lv_nmos w=0.47u l=2u
+xs2n0 t2 ibias gnd gnd sg13_lv_nmos w=1u l=2u
+
+xs3p0 p3 pbias vdd vdd sg13_lv_pmos w=2u l=2u
+xs3p1 n3 n2 p3 vdd sg13_lv_pmos w=0.5u l=0.5u
+xs3n1 n3 n2 t3 gnd sg13_lv_nmos w=0.5u l=0.5u
+xs3n0 t3 ibias gnd gnd sg13_lv_nmos w=1u l=2u
+
+xs4p0 p4 pbias vdd vdd sg13_lv_pmos w=2u l=2u
+xs4p1 n4 n3 p4 vdd sg13_lv_pmos w=0.5u l=0.5u
+xs4n1 n4 n3 t4 gnd sg13_lv_nmos w=0.5u l=0.5u
+xs4n0 t4 ibias gnd gnd sg13_lv_nmos w=1u l=2u
 
 * output buffer
 * 1u/1.5u drives both detector clocks, about 40 ff
