@@ -420,6 +420,26 @@ Decision time read -13 ns
     now steps 3 ns after a known edge and the time runs from the last clock
     rise before the output moves.
 
+A three-stage ring moved M1's restart off the valley
+    To cut the solver's work in clocked time, the ring was built with
+    three stages at about 1.2 uA (52 MHz at typical, 116 MHz at slow and
+    36 MHz at fast with an ideal 5 uA bias, first edge 11 ns after en, no
+    runt at a stop or on a 3 ns enable pulse). In a bench of the ring and
+    zcd_p deciding every clock, by hand at typical with a 0.5 ns step
+    limit, 1 us of clock took 21,356 Newton iterations at 57 MHz and
+    20,856 at 49 MHz against 22,932 with five stages. rin at typical,
+    +0.2 V EMF cost 41 CPU-s a cycle against 52, but M1 restarted at -8.0
+    to -20.1 mA and Rin rose to 1.199 ohm, against -0.2 to +1.6 mA and
+    1.079 ohm with five stages and the same sequencer (records, "Detector
+    clocking"). In the failing cycles phi1 rose 43 to 47 ns after the
+    rectifier's gate crossing, against 56 to 60 ns with five stages, and
+    64 ns in the one cycle with three stages that restarted at +1.7 mA,
+    where the dead2 guard held the restart until both detectors read the
+    switch node between the rails. Which of the ring's first edge, period
+    or guard decisions moved the restart is not found, so the ring is back
+    at five stages. A slower ring needs the restart timing checked at
+    +-0.2 V at every corner first.
+
 Level shifter and sequencer
 ---------------------------
 
@@ -467,32 +487,37 @@ Whole clocked discharges set the cost of a run
     discharge, so every run paid for two clocked discharges before its
     window opened, and a microsecond with the ring running costs about ten
     times a microsecond without it (records, "Cost with the step pacer").
-    A half window after one counted trip took 10% off a run. With one trip
-    counted the window now opens an eighth of the last count plus the
-    margin before it, and while no trip is counted the detectors are
-    clocked in bursts (below). A discharge that shortens by more than the
-    window's guard from one cycle to the next trips when the window opens,
-    late by the difference (sequencer testbench, a 220-clock discharge
-    followed by a 110-clock one). A start from an open-circuit Cin, whose
-    first discharge is about twice the later ones, would meet this in its
-    second cycle; no bench runs that start yet.
+    A half window after one counted trip took 10% off a run. While no trip
+    is counted the detectors are now clocked in bursts, and until two
+    counts agree within an eighth bursts also run before the window
+    (below).
 
     The margin is 8 clocks (80 ns). In steady operation the count moves by
-    a clock or two from cycle to cycle and a slope of the EMF is covered by
-    twice the change, so 8 clocks hold four times the count's own jitter.
+    a clock or two from cycle to cycle, so 8 clocks hold four times the
+    count's own jitter.
 
 Detector bursts
     While no trip is counted (the first discharge, and the first after a
     time-out or a polarity change) the ring runs through the first 40
-    clocks of the discharge and then in bursts of 6 clocks every 10. A
-    burst holds two decisions at the slow corner (first edge within 20 ns
-    of ro_en, then at least 30 MHz). arm rises with the sixth clock of each
-    ring run and stays two clocks past the end of a burst, so the first
-    decision after the ring starts is never acted on, and a trip between
-    bursts is acted on at most a period late (45 mA at 1.0 V EMF, 71 mA at
-    0.2 V, fast). A trip in the window waits at most a ring period. The
-    synchronised trip counts only samples taken while arm was high, and
-    the restart count and the dead2 guard use the same rule.
+    clocks of the discharge and then in bursts of 6 clocks every 20, or
+    every 40 in the first discharge after a start edge. A burst holds two
+    decisions at the slow corner (first edge within 20 ns of ro_en, then
+    at least 30 MHz). arm rises with the sixth clock of each ring run and
+    stays two clocks past the end of a burst, so the first decision after
+    the ring starts is never acted on, and a trip between bursts is acted
+    on at most a period late: 90 mA at 1.0 V EMF and 142 mA at 0.2 V,
+    fast, for 20 clocks, and up to 180 mA at 1.0 V for the 40 clocks of the
+    first discharge, whose turn-off no limit holds. A trip in the window
+    waits at most a ring period. The synchronised trip counts only samples
+    taken while arm was high, and the restart count and the dead2 guard
+    use the same rule.
+
+    Bursts of 6 clocks every 10 did not make the first cycle cheap: it
+    cost as much as a discharge clocked throughout, 258 CPU-s against 42 to
+    73 for the later ones at typical, +1.0 V, and from an open-circuit Cin
+    413 to 604 CPU-s (records, "Detector clocking"). A longer period
+    brings fewer ring starts, and each start is dear. With 40 clocks the
+    first cycle took 158 CPU-s, against 604 on the same machine before.
 
     The plan also clocked the bursts before the window of every counted
     discharge. Built that way (commit 62b40ff), a steady 1.0 V discharge
@@ -501,9 +526,8 @@ Detector bursts
     to 73 with the window alone (records, "Sequencer attempts",
     schematic). Every run at +-1.0 V with those bursts stopped with too
     small a step, each at the start of a burst ("Stops at the start of a
-    burst" below). Once a trip is counted the ring now runs only in the
-    window, as before; the late-trip bound of the bursts then holds only
-    while no trip is counted.
+    burst" below). Once two counts agree the ring now runs only in the
+    window, and bursts before it run only while the counts are unsettled.
 
     The 40 continuous clocks hold a whole 0.2 V discharge (about 30
     clocks). A trip caught late by a burst misplaces the next restart: in
@@ -512,15 +536,33 @@ Detector bursts
     and M1 restarted at +27 mA, which gave that cycle 1.416 ohm and the run
     1.134 ohm. With the continuous start the same run restarted within
     3.1 mA (1.090 ohm). At 1.0 V EMF the first trip is still caught by a
-    burst: power at typical, +1.0 V, turned off at -32.5 mA in its first
-    cycle and restarted at +27.4 mA.
+    burst, and the restart after it misses the 5 mA aim (+27.4 mA with a
+    10-clock period, +28.5 mA with 40 clocks after a turn-off at -69 mA).
 
-    Bursts do not make the first cycle cheap. Six clocks of every ten are
-    clocked, and the first power cycle at typical, +1.0 V still took 258
-    CPU-s against 42 to 73 for the later ones (285 and 47 to 70 in the CI
-    run of 6979f10). A first cycle no dearer than two steady ones would
-    need about one clocked clock in six, a period of 40 clocks, and a
-    late trip of up to 180 mA at 1.0 V EMF.
+The window after one counted trip
+    From an open-circuit Cin the second discharge is a third shorter than
+    the first (430 against 290 clocks at typical, +1.0 V EMF). A window
+    opened an eighth of the count early let it trip 67 clocks late at
+    -301 mA, and one opened at half the count clocked about 80 clocks of
+    it. Twice the change between the last two counts, the guard of the
+    window with two counts, then clocked the whole third discharge (390
+    CPU-s against about 50 for a steady cycle).
+
+    The window now opens the change plus the margin before the last
+    count, or a quarter of the count plus the margin with one count or a
+    change above a quarter. Under a 700 Hz EMF the change moves by well
+    under a clock a cycle, so the margin covers it (sequencer testbench, a
+    discharge shortening by 6 clocks a cycle). Until two counts agree
+    within an eighth, bursts run from twice that guard before the last
+    count, so a discharge that shortens by more trips at most a burst
+    period late. In power at typical, +1.0 V the second discharge tripped
+    in a burst at -16.4 mA, and M1 restarted after it at +21.1 mA.
+
+    With bursts from half the count and the quarter window for every
+    unsettled count, the third and fourth cycle still cost 122 and 136
+    CPU-s, because the second count, caught by a burst, sits up to a
+    period late and keeps the change above an eighth (records, "Detector
+    clocking").
 
 Restart at the valley
     M1 restarted after the valley of the switch node's ring: the restart

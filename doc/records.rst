@@ -843,3 +843,103 @@ design notes, "Stops at the start of a burst"). The power run at +1.0 V
 with first bursts stops at 4.9955 us, in the first cycle, on every repeat
 of its deck, so the committed sequencer gives no power figure at typical,
 +1.0 V until the bench retries on other settings.
+
+Detector clocking
+~~~~~~~~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/lubeboost.toml BENCH --corner tt
+--at emf=E --samples 0 --out DIR`` on the working tree of branch clk at
+the commit named, schematic. Up to ten ngspice runs of other work shared
+this machine's 8 cores, so each CPU figure is higher than the same run
+alone: the run before the changes took 2,051 CPU-s, and the same deck's
+parent took 1,256 CPU-s with less beside it. Compare the runs with each
+other, not with earlier sections. Power starts from an open-circuit Cin.
+
+.. list-table:: Power at typical, +1.0 V, CPU seconds of each cycle
+   :header-rows: 1
+
+   * - Sequencer and ring
+     - Cycles 1 to 13
+     - Attempts
+   * - 920dba3: half window after one trip, twice the change after two,
+       bursts of 6 clocks every 10, five-stage ring
+     - 604, 169, 390, 170, 132, 103, 91, 75, 80, 69, 45, 44, 54
+     - ran through
+   * - 43bc040: bursts every 20 clocks (40 in the first discharge), a
+       quarter window with bursts from half the count until two counts
+       agree within an eighth, three-stage ring
+     - 158, 71, 96, 123, 86, 71, 65, 57, 60, 60, 47, 53, 51
+     - stopped at 29.2115 us, pacer_190 ran through
+   * - 906e38e: the settled window opens the change plus the margin early,
+       three-stage ring
+     - 171, 84, 122, 136, 69, 61, 60, 58, 60, 60, 52, 57, 56
+     - stopped at 29.2115 us, pacer_190 ran through
+   * - 956b986: as 906e38e, five-stage ring
+     - RING5
+     - RING5ATT
+   * - a1e382c: guard of a quarter only above a quarter's change, bursts
+       from twice the guard, five-stage ring
+     - A1E
+     - A1EATT
+
+.. list-table:: Power at typical, +1.0 V, other figures
+   :header-rows: 1
+
+   * - Commit
+     - Turn-offs after cycle 1 (mA)
+     - Restarts (mA)
+     - Harvest
+   * - 920dba3
+     - -0.2 to +5.2
+     - -5.0 to +9.0 (+9.0 after cycle 1)
+     - 86.16%, efficiency 86.35%, Rin 1.078 ohm
+   * - 43bc040
+     - -16.4 to +7.2 (-16.4 in cycle 2, caught by a burst; cycle 1 -69.4)
+     - -3.8 to +28.5 (+28.5 after cycle 1, +21.1 after cycle 2)
+     - none: Cin had not settled by the end of the run
+   * - 906e38e
+     - -16.4 to +5.5 (cycle 1 -69.4)
+     - -3.2 to +28.5 (+28.5 after cycle 1, +21.1 after cycle 2)
+     - none: Cin had not settled by the end of the run
+   * - 956b986
+     - RING5TO
+     - RING5RS
+     - RING5HV
+   * - a1e382c
+     - A1ETO
+     - A1ERS
+     - A1EHV
+
+The first cycle went from 604 to 158 CPU-s, with its discharge clocked in
+bursts every 400 ns after the first 40 clocks: about 50 CPU-s for those
+40 clocks and M1's turn-off, about 20 CPU-s a microsecond of bursts, and
+about 40 CPU-s for the trip and dead2. That is still about three steady
+cycles, so the aim of two is missed. A steady cycle costs 45 to 60 CPU-s
+here, about 11 of them at M1's turn-off and dead1 and about 35 in the
+window, the trip and dead2, against the aim of 15 to 20. The cycles after
+the first stay dear while the counts settle: with the quarter window the
+third cycle cost 96 CPU-s and the fourth 123, because the second count,
+caught by a burst, sits up to a period late and keeps the change above an
+eighth.
+
+.. list-table:: rin at typical, +0.2 V, same sequencer (906e38e)
+   :header-rows: 1
+
+   * - Ring
+     - Restarts (mA)
+     - Turn-offs (mA)
+     - Rin (ohm)
+     - CPU s a cycle
+   * - three stages
+     - -20.1 to +1.7
+     - -5.3 to +3.4
+     - 1.199
+     - 41.1
+   * - five stages (working tree at 906e38e with the ring of 920dba3)
+     - -0.2 to +1.6
+     - -5.7 to -3.2
+     - 1.079
+     - 52.3
+
+The three-stage ring is not kept (design notes, "A three-stage ring moved
+M1's restart off the valley").
