@@ -18,7 +18,8 @@ module sequencer #(
   // four times the count's cycle-to-cycle jitter in steady operation
   parameter int WINDOW_MARGIN = 8,
   // counts that differ by more than last_count >> SETTLE_SHIFT, or a single
-  // count, are not yet trusted, and bursts run before the window
+  // count, are not yet trusted: the window then opens a quarter of the
+  // count early and bursts run from half the count up to it
   parameter int SETTLE_SHIFT = 3,
   // ring clocks of a burst: two decisions at the slow corner (first edge
   // within 20 ns of ro_en, then 30 MHz, so the second by 53 ns)
@@ -191,27 +192,26 @@ module sequencer #(
   assign discharge_limit = bounded && doubled < (COUNT_BITS+1)'(START_TIMEOUT) ? doubled : (COUNT_BITS+1)'(START_TIMEOUT);
 
   // detector window
-  // Arm is to act from the last discharge's trip less the change between
-  // the last two discharges and the margin. Under a 700 Hz EMF the change
-  // itself moves by well under a clock a cycle, so the margin covers it;
-  // twice the change clocked the whole third discharge from an
-  // open-circuit Cin. With one count, or a change above a quarter of the
-  // count, a quarter of the count stands in for the change. Until the
-  // counts agree within an eighth, bursts from twice that guard before the
-  // trip catch a discharge that shortens by more: from an open-circuit Cin
-  // the second discharge is a third shorter than the first (430 against
-  // 290 clocks at tt, 1.0 V EMF), and a window kept open from half the
-  // count clocked about 80 clocks of it.
+  // Once two counts agree within an eighth, arm is to act from the last
+  // discharge's trip less the change between the last two discharges and
+  // the margin. Under a 700 Hz EMF the change itself moves by well under a
+  // clock a cycle, so the margin covers it; twice the change kept the ring
+  // on for about 60 clocks of the fourth cycle from an open-circuit Cin.
+  // Until the counts agree the window opens a quarter of the count early,
+  // and bursts from half the count catch a discharge that shortens by
+  // more: from an open-circuit Cin the second discharge is a third shorter
+  // than the first (430 against 290 clocks at tt, 1.0 V EMF), and a window
+  // kept open from half the count clocked about 80 clocks of it.
   // The ring starts ARM_DELAY clocks ahead of either. Until a trip is
   // counted (at start, after a time-out or a polarity change) there is no
   // window.
   assign change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
   assign unsettled = counted == 2'd1 || change > (last_count >> SETTLE_SHIFT);
-  assign guard = counted == 2'd1 || change > (last_count >> 2) ? (last_count >> 2) + COUNT_BITS'(WINDOW_MARGIN) :
-                                                                 change + COUNT_BITS'(WINDOW_MARGIN);
+  assign guard = unsettled ? (last_count >> 2) + COUNT_BITS'(WINDOW_MARGIN) :
+                             change + COUNT_BITS'(WINDOW_MARGIN);
   assign window_open = last_count > guard ? last_count - guard : '0;
   assign window_ring = window_open > COUNT_BITS'(ARM_DELAY) ? window_open - COUNT_BITS'(ARM_DELAY) : '0;
-  assign burst_open = last_count > (guard << 1) ? last_count - (guard << 1) : '0;
+  assign burst_open = (last_count >> 1) > COUNT_BITS'(WINDOW_MARGIN) ? (last_count >> 1) - COUNT_BITS'(WINDOW_MARGIN) : '0;
   assign burst_ring = burst_open > COUNT_BITS'(ARM_DELAY + BLANKING) ? burst_open - COUNT_BITS'(ARM_DELAY) : COUNT_BITS'(BLANKING);
   assign period_end = bounded ? PHASE_BITS'(PERIOD - 1) : PHASE_BITS'(START_PERIOD - 1);
 

@@ -239,7 +239,7 @@ module seq_tb;
     int change, guard;
     if (counted == 0) return -1;
     change = last_count > previous_count ? last_count - previous_count : previous_count - last_count;
-    guard = counted == 1 || change > last_count / 4 ? last_count / 4 + WINDOW_MARGIN : change + WINDOW_MARGIN;
+    guard = unsettled_of() ? last_count / 4 + WINDOW_MARGIN : change + WINDOW_MARGIN;
     return last_count > guard ? last_count - guard : 0;
   endfunction
 
@@ -247,7 +247,7 @@ module seq_tb;
   function automatic int burst_ring_of();
     int open;
     if (counted == 0 || !unsettled_of()) return -1;
-    open = 2 * (last_count - window_open_of()) < last_count ? last_count - 2 * (last_count - window_open_of()) : 0;
+    open = last_count / 2 > WINDOW_MARGIN ? last_count / 2 - WINDOW_MARGIN : 0;
     return open > ARM_DELAY + BLANKING ? open - ARM_DELAY : BLANKING;
   endfunction
 
