@@ -517,7 +517,7 @@ Detector bursts
     73 for the later ones at typical, +1.0 V, and from an open-circuit Cin
     413 to 604 CPU-s (records, "Detector clocking"). A longer period
     brings fewer ring starts, and each start is dear. With 40 clocks the
-    first cycle took 158 CPU-s, against 604 on the same machine before.
+    first cycle took 222 CPU-s, against 604 on the same machine before.
 
     The plan also clocked the bursts before the window of every counted
     discharge. Built that way (commit 62b40ff), a steady 1.0 V discharge
@@ -548,21 +548,25 @@ The window after one counted trip
     window with two counts, then clocked the whole third discharge (390
     CPU-s against about 50 for a steady cycle).
 
-    The window now opens the change plus the margin before the last
-    count, or a quarter of the count plus the margin with one count or a
-    change above a quarter. Under a 700 Hz EMF the change moves by well
-    under a clock a cycle, so the margin covers it (sequencer testbench, a
-    discharge shortening by 6 clocks a cycle). Until two counts agree
-    within an eighth, bursts run from twice that guard before the last
-    count, so a discharge that shortens by more trips at most a burst
-    period late. In power at typical, +1.0 V the second discharge tripped
-    in a burst at -16.4 mA, and M1 restarted after it at +21.1 mA.
+    Until two counts agree within an eighth (one count, or a larger
+    change) the window now opens a quarter of the count plus the margin
+    before the last count, and bursts run from half the count less the
+    margin, so a discharge that shortens by more trips at most a burst
+    period late. Once they agree it opens the change plus the margin
+    early. Under a 700 Hz EMF the change moves by well under a clock a
+    cycle, so the margin covers it (sequencer testbench, a discharge
+    shortening by 6 clocks a cycle). In power at typical, +1.0 V the
+    second discharge tripped in a burst at -16.4 mA, and M1 restarted
+    after it at +21.1 mA.
 
-    With bursts from half the count and the quarter window for every
-    unsettled count, the third and fourth cycle still cost 122 and 136
-    CPU-s, because the second count, caught by a burst, sits up to a
-    period late and keeps the change above an eighth (records, "Detector
-    clocking").
+    With the quarter window for every unsettled count, the third and
+    fourth cycle still cost 141 and 131 CPU-s, because the second count,
+    caught by a burst, sits up to a period late and keeps the change above
+    an eighth (records, "Detector clocking"). A quarter guard used only
+    above a quarter's change, with bursts from twice the guard, was tried
+    and taken out: power at typical, +1.0 V stopped with too small a step
+    on all three attempts (15.3966, 16.0366 and 23.008 us), in the second
+    to fourth cycles.
 
 Restart at the valley
     M1 restarted after the valley of the switch node's ring: the restart

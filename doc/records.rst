@@ -875,12 +875,13 @@ other, not with earlier sections. Power starts from an open-circuit Cin.
      - 171, 84, 122, 136, 69, 61, 60, 58, 60, 60, 52, 57, 56
      - stopped at 29.2115 us, pacer_190 ran through
    * - 956b986: as 906e38e, five-stage ring
-     - RING5
-     - RING5ATT
-   * - a1e382c: guard of a quarter only above a quarter's change, bursts
-       from twice the guard, five-stage ring
-     - A1E
-     - A1EATT
+     - 222, 103, 141, 131, 77, 64, 60, 59, 57, 58, 45, 42, 51
+     - ran through
+   * - a1e382c (reverted): a quarter guard only above a quarter's
+       change, bursts from twice the guard, five-stage ring
+     - none
+     - stopped at 15.3966 us, pacer_190 at 16.0366 us, limit_8ns at
+       23.008 us, so no figure
 
 .. list-table:: Power at typical, +1.0 V, other figures
    :header-rows: 1
@@ -902,25 +903,29 @@ other, not with earlier sections. Power starts from an open-circuit Cin.
      - -3.2 to +28.5 (+28.5 after cycle 1, +21.1 after cycle 2)
      - none: Cin had not settled by the end of the run
    * - 956b986
-     - RING5TO
-     - RING5RS
-     - RING5HV
-   * - a1e382c
-     - A1ETO
-     - A1ERS
-     - A1EHV
+     - -16.4 to +6.5 (cycle 1 -69.4)
+     - -7.4 to +28.5 (+28.5 after cycle 1, +21.1 after cycle 2)
+     - 86.13%, efficiency 86.34%, Rin 1.078 ohm
 
-The first cycle went from 604 to 158 CPU-s, with its discharge clocked in
-bursts every 400 ns after the first 40 clocks: about 50 CPU-s for those
-40 clocks and M1's turn-off, about 20 CPU-s a microsecond of bursts, and
-about 40 CPU-s for the trip and dead2. That is still about three steady
-cycles, so the aim of two is missed. A steady cycle costs 45 to 60 CPU-s
-here, about 11 of them at M1's turn-off and dead1 and about 35 in the
-window, the trip and dead2, against the aim of 15 to 20. The cycles after
-the first stay dear while the counts settle: with the quarter window the
-third cycle cost 96 CPU-s and the fourth 123, because the second count,
-caught by a burst, sits up to a period late and keeps the change above an
-eighth.
+With the five-stage ring kept, the run took 1,132 CPU-s against 2,051
+before (956b986 against 920dba3), and the first cycle 222 CPU-s against
+604. Its discharge is clocked in bursts every 400 ns after the first 40
+clocks: about 80 CPU-s for M1's turn-off and those 40 clocks, about 30
+CPU-s a microsecond of bursts, and about 50 CPU-s for the trip and dead2.
+That is still about four steady cycles, so the aim of two is missed. A
+steady cycle costs 42 to 64 CPU-s here, about 12 of them at M1's turn-off
+and dead1 and 30 to 45 in the window, the trip and dead2, against the aim
+of 15 to 20. The cycles after the first stay dear while the counts
+settle: the third and fourth cost 141 and 131 CPU-s, because the second
+count, caught by a burst, sits up to a period late and keeps the change
+above an eighth.
+
+The sequencer and cells of 956b986 are those of the branch's last commit.
+Stops: 920dba3 and 956b986 ran through on the bench's settings; 43bc040
+and 906e38e, with the three-stage ring, stopped at 29.2115 us, about
+0.1 us before the fourth cycle's restart, and ran through on pacer_190;
+a1e382c stopped on every attempt. Where the stops fell against the ring's
+starts was not read from the waveforms.
 
 .. list-table:: rin at typical, +0.2 V, same sequencer (906e38e)
    :header-rows: 1
