@@ -889,13 +889,13 @@ Every figure below comes from ``signoff sim signoff/lubeboost.toml BENCH
      - 0
      - 0
    * - zcd_n trip point (mV)
-     - +0.02
-     - +0.14
-     - +0.02
+     - +0.08
+     - +0.73
+     - +0.27
    * - zcd_n decision at 5 mV (ns)
-     - 5.85
-     - 6.95
-     - 5.53
+     - 6.48
+     - 7.58
+     - 6.20
    * - zcd_n false trips
      - 0
      - 0
@@ -909,7 +909,10 @@ The false-trip count was also taken on zcd_p as it stood before the tail
 was held (tt): no false trip, with the tail at 1.29 V through the
 excursion, against 1.68 V seen in the converter. The bench's excursion
 (0.8 V, 1 ns and 5 ns edges tried) does not reproduce that kick, so this
-row is not shown to catch the early first decision of review row N2.
+row is not shown to catch the early first decision of review row N2. On
+zcd_n the same runs did find it: with the tail left floating while
+precharging, 2 of the 5 decisions tripped 3 mV on the no-trip side (tt),
+and none with the tail held at vnc.
 
 .. list-table:: Cost of a detector sample
    :header-rows: 1
@@ -924,8 +927,12 @@ row is not shown to catch the early first decision of review row N2.
      - 30 samples, 243 CPU-s
    * - zcdn
      - 96
-     - 20 to 34
-     - 30 samples, 711 to 1,010 CPU-s
+     - 21
+     - 30 samples, 628 CPU-s
+
+offset_p is 2.75 mV sigma over 30 samples at typical (zcdp, 30 samples,
+working tree of branch det, schematic), within its 3 mV but above the
+2.4 mV that the plan keeps for layout.
 
 A trial costs about 0.5 CPU-s (210 timepoints at 0.67 ms of model
 evaluation each for zcd_p), so the aim of 5 CPU-s a sample is missed by
@@ -938,7 +945,27 @@ the false-trip runs, which take about half of each sample.
      - Figure and run
    * - 1: zcd_n's tail held at vnc while precharging, cascoded output
        shifter, latch pairs 3u/1u
-     - 4.54 mV sigma over the 26 of 30 samples whose operating point solved
-       (zcdn, tt, 30 samples)
+     - 4.54 mV sigma over the 26 of 30 samples that gave a trip point
+       (zcdn, tt, 30 samples; the others stalled at an operating point)
    * - 2: as 1, latch pairs 6u/1u
      - 4.02 mV sigma over 27 of 30 (zcdn, tt, 30 samples)
+   * - 3: as 2, tail left floating while precharging, rshunt 1e12 in the
+       bench
+     - 3.73 mV sigma over 30 (zcdn, tt, 30 samples), with 2 false trips
+       at tt, so not kept
+   * - 4: as 2, rshunt 1e12 in the bench (the committed state)
+     - 4.39 mV sigma over 30 (zcdn, tt, 30 samples, 628 CPU-s)
+
+The ramp bench gave 3.16 mV on the design before this work (CI run of
+6979f10). That design was not measured on the bisection bench, so how
+much of the rise comes from the measurement and how much from the changes
+is not known.
+
+The oxide of the converter with these detectors was read from
+``signoff sim signoff/lubeboost.toml power --corner fast --at emf=-1.0
+--samples 0`` (working tree of branch det, schematic, 1,776 CPU-s): the
+highest hv device is now zcd_n's enable shifter (xzn.xe3n, 3.51 V), no
+longer its output shifter, and the highest lv device is zcd_n's latch
+(xzn.xl4p, 1.78 V), since its core is still lv between GND and VN. The
+same run met harvest (86.4%), efficiency (86.5%), turnoff (5.7 to
+11.6 mA) and control power (0.072 mW).
