@@ -436,10 +436,13 @@ zcd_n's output shifter spanned VN to VDD with one device
     threshold above GND, above the latch's trip point, and the shifter never
     flipped.
 
-zcd_n's operating point failed on some mismatch samples
-    The cascode gate vc was biased by two diodes 10 um long, and 7 of 30
+zcdn's operating point failed on some mismatch samples
+    With the cascode gate vc biased by two diodes 10 um long, 7 of 30
     samples had trials whose operating point no stepping method solved.
-    Diodes 2 um long (2.4 uA from vnc at typical) solved every sample tried.
+    Diodes 2 um long (2.4 uA from vnc at typical) cured the sample that was
+    examined, but 6 of 30 still stalled, now at the bench's clock buffer.
+    The bench now sets rshunt 1e12, as zcdp's ramp bench did, and all 30
+    solve.
 
 zcd_n on hv devices could not decide
     With the StrongARM and its logic on hv devices between GND and vnc, the
