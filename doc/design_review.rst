@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and with cycle models, without
 SPICE. Each fault below is kept with the fix that was built and the run that
 covers it here. Rows R1 to R8 come from the first review of the plan, rows C1
-and C2 from a second review of the plan and the specification. A run named
+and C2 from a second review of the plan and the specification, rows L1 to
+L10 from the review of the first whole circuit, and rows M1 to M8 and N1 to
+N5 from the review of the corners landing. A run named
 "power" or "rin" is the whole converter on transistors (schematic) through
 ``signoff sim signoff/lubeboost.toml BENCH``.
 
@@ -178,3 +180,202 @@ Review table
      - vddramp, a whole-converter run that ramps VDD from zero with the rails
        charged and reset held, at every corner, prints ``gate_drive_v`` and
        ``rail_droop_mv``.
+   * - L1
+     - high
+     - The converter bench's integration (trap, reltol 1e-3, 5 ns) flipped
+       zcd_n's held latch at slow -1.0 V, and M5 opened with -0.74 A.
+     - Gear, reltol 1e-3, xtrtol 7 and a 10 ns step limit, with step pacers
+       while the ring runs. Each set of settings a bench may use is compared
+       with the reference (gear, reltol 1e-4, 0.5 ns) by ``make reference``.
+     - ``make reference``, power at tt +1.0 V and slow -1.0 V, not yet run (signoff/pending, reference_run)
+   * - L2
+     - medium
+     - By reading, an undecided StrongARM reads as a trip, and the
+       asynchronous turn-off gate would act on it.
+     - Each detector passes only a settled decision (its set gate needs
+       one StrongARM side low and the other back high), and its latch clears
+       while the sequencer does not sense that detector.
+     - zcdp and zcdn print ``false_trips`` with the input held 3 mV on the
+       no-trip side of the run's own trip point (two decisions after a
+       0.8 V excursion with the clock stopped, three with it running); rows
+       ``false_trips_p`` and ``false_trips_n`` at 0 at every corner. The
+       review's 500-clock hold at 100 mV and 0.2 mV is not run.
+   * - L3
+     - high
+     - The start-up row could not fail, because power started with Cin at
+       EMF/2.
+     - power starts at the start edge with Cin at the open-circuit EMF and
+       runs at least 12 cycles, and a run with no steady tail prints a
+       start-up figure above its cycle count.
+     - power at every corner; measurement tests of ``startup_cycles`` with
+       and without a steady tail (tests/measure_test.tcl)
+   * - L4
+     - medium
+     - turnoff_ma was printed only for the steady tail, and a seed ran two
+       cycles.
+     - Every rectifier turn-off after the first cycle is printed, with the
+       count of time-outs. A mismatch seed runs four cycles.
+     - power and rin print ``turnoff_ma`` each cycle; a measurement test
+       with an early trip in cycle 2 prints a figure beyond 150 mA
+   * - L5
+     - medium
+     - A detector latch kept its last trip while its clock was stopped, with
+       5.6 ns of margin against the synchronous trip at slow.
+     - The latch clears while its rectifier's phi2 is low, and arm acts only
+       from the second decision after the ring starts.
+     - sequencer testbench (``make rtl-test``): a trip held at entry to the
+       discharge does not end it
+   * - L6
+     - high
+     - 119 to 141 CPU-seconds a switching cycle, and a CI run of 118 minutes.
+     - See M2.
+     - See M2.
+   * - L7
+     - medium
+     - hv oxide 3.55 V at fast on inverters between VN and VP, and no check
+       of lv devices.
+     - Slower internal edges in the shifters and drivers; every lv device of
+       the converter, kit cells included, is checked.
+     - power prints ``hv_oxide_v`` and ``lv_oxide_v`` with the worst device;
+       rows ``hv_oxide`` (3.3 V) and ``lv_oxide`` (1.65 V) at every corner
+   * - L8
+     - low
+     - The trim range barely spanned the corners (codes 0 and 14).
+     - Ton = k R C0 (1 - 0.0184 code) / (41 + code), steps 4.2 to 4.35%.
+     - ontime_trim; power and rin print ``trim_code`` at every corner
+   * - L9
+     - medium
+     - zcd_p's offset sigma was 2.61 mV at schematic against 3 mV that must
+       hold extracted.
+     - zcd_p's tail is held at vdd while precharging and its pair's width
+       ratio sets the trip point at +1 mV (row ``threshold_p``). offset_p is
+       2.75 mV at schematic, above the 2.4 mV aim; offset_n is 4.39 mV and
+       misses its limit (signoff/pending).
+     - zcdp and zcdn, 30 seeds each
+   * - L10
+     - high
+     - rin read a figure pinned near 1 ohm by Cin's precharge, while the
+       converter's own input resistance was 1.29 to 1.38 ohm at 0.2 V.
+     - rin divides the mean terminal voltage by the inductor's mean current
+       over the cycles over which Cin has settled, and M1 restarts at the
+       valley (M5).
+     - rin at every corner and EMF, with ``restart_ma`` each cycle;
+       measurement test with a drifting Cin
+   * - M1
+     - high
+     - About one converter run in three stopped with too small a step
+       (11 of 44 in the CI run of 6979f10), and the rows of that corner or
+       seed went with it. Eight of nine timed stops fell in the clocked first
+       discharges.
+     - The clocked time of the first cycles is cut (M2). A run that stops is
+       attempted at most twice more, on the other sets of settings that
+       ``make reference`` compares (pacer at 190 MHz, 8 ns step limit), never
+       a looser one; every attempt is printed with its settings and its stop
+       time, and a run whose attempts all stop gives no figure.
+     - Stop count of the CI run in the records; measurement tests of the
+       attempt logic on a recorded stop (tests/cases/stop_slow_rin.log) and a
+       garbled log; ``make reference`` for each set
+   * - M2
+     - high
+     - 414 to 537 CPU-s a power run at 1.0 V, 55 to 63% of it in the first two
+       cycles' clocked discharges, and a CI run of 681 CPU-minutes that a
+       2-core machine cannot land.
+     - Outside the counted window the detectors are clocked in bursts of
+       6 clocks every 20 (40 in the first discharge after a start edge); a
+       quarter window with bursts is used until two counts agree within an
+       eighth. rin holds five cycles, crossing starts 16 us into its ramp,
+       missed_trip ends after M1's next turn-on, and the detector benches
+       find the trip point by bisection (8 and 21 CPU-s a sample). A
+       three-stage ring cut little and moved M1's restart, so the ring keeps
+       five stages. The 200 CPU-minute aim is still missed (records).
+     - CPU seconds of every cycle printed by power and rin and recorded
+       before and after; CI's summed CPU by GNU time in the records
+   * - M3
+     - high
+     - lv devices at up to 1.90 V: zcd_n's latch between GND and VN, and
+       zcd_p's tail as its pair's common source follows the switch node.
+     - zcd_p's tail is held at vdd by a pmos while precharging (row
+       ``tail_oxide_p``). zcd_n's core is still lv between GND and VN: an hv
+       core left too little of 1.45 V for the latch to regenerate, and the
+       local supply is not built, so the row stays open (signoff/pending).
+     - power prints ``lv_oxide_v`` with the worst device; project row
+       ``lv_oxide`` at 1.65 V at every corner
+   * - M4
+     - medium
+     - hv oxide 3.52 V at fast in zcd_n's output shifter, which spanned VN to
+       VDD with one device.
+     - zcd_n's output shifter is a latch between VDD and GND flipped
+       through hv cascodes, so no device spans VN to VDD. The enable shifter
+       (xe3n) now peaks at 3.51 V at fast -1.0 V, so the row stays open
+       (signoff/pending).
+     - ``hv_oxide`` at fast
+   * - M5
+     - medium
+     - M1 restarted 27 ns after the valley at +18 mA, because "between the
+       rails" was the trigger and its synchroniser delayed it.
+     - DEAD2 is counted in half clocks from the rectifier's turn-off to the
+       valley and grows with the discharge count (a half clock for every
+       32 clocks of discharge, at most eight); "between the rails" guards
+       only against an early restart.
+     - power and rin print ``restart_ma`` at every M1 turn-on; sequencer
+       testbench cases for the count
+   * - M6
+     - medium
+     - ``make reference`` had never been run.
+     - It is run for every set of settings that the benches may use, at tt
+       +1.0 V and slow -1.0 V, and recorded.
+     - ``make reference``, not yet run (signoff/pending, reference_run)
+   * - M7
+     - low
+     - Efficiency 86.3% at tt +1.0 V, nearly all of the loss in conduction.
+     - Not acted on in this issue (wider switches and a shorter DEAD1 are
+       later work).
+     - none yet
+   * - M8
+     - high
+     - Half of the specification is not built (drawn detector, model,
+       sequencer bench, reset bench and flow, two faults, datasheet).
+     - The converter's runs first, then the drawing, then the model, logic
+       and datasheet.
+     - signoff/pending
+   * - N1
+     - high
+     - Fixed time-outs let a missed trip at 0.2 V EMF drive about -1.5 A
+       before the 3 us discharge time-out.
+     - Once a trip is counted, a discharge ends by twice the last count plus
+       16 clocks; 600 clocks before the first count. After any time-out
+       DEAD2 holds until the switch node is between the rails, at most
+       300 clocks.
+     - sequencer testbench (missed trip after a counted 30-clock discharge);
+       missed_trip, tt +0.2 V with zcd_p's clock held off from the third
+       cycle, rows ``missed_trip_timeout`` (+-500 mA) and
+       ``missed_trip_restart`` (+-50 mA)
+   * - N2
+     - medium
+     - The first decision after the detector's clock restarted tripped at
+       +36 mA, 48 ns early, at tt +0.2 V.
+     - arm acts only from the second decision after the ring starts. The detectors' rows ``false_trips_p`` and
+       ``false_trips_n`` read the first two decisions after a 0.8 V
+       excursion with the clock stopped.
+     - rin prints ``turnoff_ma`` every cycle, row ``rin_turnoff`` at
+       +-150 mA at +-0.2 V; zcdp and zcdn print ``false_trips``; sequencer testbench cases
+       in which the first decisions after the ring starts read trip
+   * - N3
+     - medium
+     - Body-diode conduction forward-biases parasitic bipolars that the
+       kit's models leave out.
+     - Not acted on in this issue; guard rings come with the drawn power
+       stage.
+     - none until a model of the bipolars exists
+   * - N4
+     - low
+     - d_cosim's 10 ns delay put every sequencer edge a clock late.
+     - The wrapper sends each output one clock ahead and d_cosim delays it
+       10.5 ns, so an edge lands 0.5 ns after its clock edge, the output
+       registers' own delay; the delay stays above the 10 ns step limit.
+     - ``restart_ma`` at +-0.2 V in rin
+   * - N5
+     - low
+     - The plan's first discharge from an open-circuit Cin was wrong.
+     - The 600-clock start time-out covers the 4 to 5 us first discharge.
+     - power from an open-circuit Cin at every corner prints ``timeouts``
