@@ -326,6 +326,20 @@ Cin's start-up charge was counted as harvest
     its figure is the converter's own ratio of mean vi to mean inductor
     current.
 
+Cin did not settle within twelve cycles
+    With the sparse detector clocking (commit 33e4085), power at typical
+    +1.0 V and at fast +-1.0 V printed no harvest, efficiency or control
+    power, because no tail of the twelve cycles settled to 0.2% (CI run of
+    33e4085, schematic). At typical +1.0 V M1 restarted at -6.3 to +8.1 mA
+    over cycles 4 to 13, so the input resistance of single cycles spread
+    from 1.063 to 1.088 ohm and vi moved by up to 1 mV a cycle around its
+    settled 0.517 V. Cin's energy then changes by 0.4 to 0.7% of the energy
+    through the terminal over any tail, which the test does not pass, while
+    the harvest of single cycles read 86.2 to 87.0%. Not fixed yet. Bringing
+    every restart within R1's 5 mA would hold vi still; the other way is to
+    count Cin's energy change in the averaged figures instead of leaving the
+    cycles out.
+
 A stopped run gave no figure
     A process that stops with too small a step is now run again on the next
     set of ``attempt_sets`` in converter.tcl, at most three attempts in all,
