@@ -335,7 +335,7 @@ Cin did not settle within twelve cycles
     from 1.063 to 1.088 ohm and vi moved by up to 1 mV a cycle around its
     settled 0.517 V. Cin's energy then changes by 0.4 to 0.7% of the energy
     through the terminal over any tail, which the test does not pass, while
-    the harvest of single cycles read 86.2 to 87.0%. Not fixed yet. Bringing
+    the last four cycles harvested 86.2 to 87.0% each. Not fixed yet. Bringing
     every restart within R1's 5 mA would hold vi still; the other way is to
     count Cin's energy change in the averaged figures instead of leaving the
     cycles out.
