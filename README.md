@@ -28,37 +28,32 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 6979f10 (.ci/run on a clean clone, `signoff run signoff/lubeboost.toml`). Every whole-converter run starts with Cin at EMF/2; power holds eight switching cycles, rin six and a mismatch seed five. The first cycle starts from that initial state and never counts as settled, so the averages run from the second cycle on. None of the whole-converter figures is yet held against the tight reference run of `make reference` (gear, reltol 1e-4, a step limit of 0.5 ns): that run has not been made, so they are not yet shown to stand apart from the integration settings (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 33e4085 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs twelve switching cycles; rin runs five cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. None of the whole-converter figures is yet held against the tight reference run of `make reference` (gear, reltol 1e-4, a step limit of 0.5 ns), which has not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
 
-The whole-converter transient can still stop with "Timestep too small" (design notes, "Stops in clocked discharges"). Two kinds are known: Newton's method diverges in a step across the ring oscillator's and a detector's edges and the kit's PSP model returns NaN, or NaN appears right after an accepted step that ends on a sequencer output event. A stopped run gives no figure. Two step pacers in the test circuit (numerics only) hold the solver's step near 0.5 ns while the ring runs; still, 11 of the 44 converter runs of that CI run stopped, among them power at slow +1.0 V and at fast -1.0 V.
+A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run RUNS_STOPPED of the 45 converter runs needed a further attempt and every one of them gave its figures (records, "Continuous integration").
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 85.8% / 86.6% | | | met |
-| harvest | >= 74.5% | 85.8% / 86.6% | stopped / 86.8% | 85.9% / stopped | pending |
-| rin (six EMFs) | 0.85 to 1.15 ohm | 0.950 to 1.065 (5 of 6; -0.2 V stopped) | 0.901 to 1.052 (4 of 6; +1.0 and -0.5 V stopped) | 0.901 to 1.065 (5 of 6; -1.0 V stopped) | pending |
-| turnoff | +-150 mA | -1.4 to +11.4 mA | stopped / +5.1 to +10.7 mA | -0.7 to +5.8 mA / stopped | pending |
-| efficiency | >= 75% | 86.3% / 86.9% | stopped / 87.2% | 86.4% / stopped | pending |
-| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -31.0 to +45.6 mA on 15 seeds; seeds 9 and 10 at +1.0 V and 2, 8 and 10 at -1.0 V stopped | | | pending |
-| control_power | <= 0.5 mW | 0.042 / 0.044 mW | | | met |
-| startup | <= 10 cycles | 2 / 2 | stopped / 2 | 2 / stopped | pending |
-| hv_oxide (project) | <= 3.3 V | 3.27 V | 2.98 V | 3.52 V | pending |
-| offset_p (sigma, 30 seeds) | <= 3 mV | 2.60 mV | | | met |
-| offset_n (sigma, 30 seeds) | <= 3 mV | 3.16 mV | | | pending |
-| ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
-| ontime_startup | <= 10 us | 0.121 | 0.557 | 0.273 | met |
-| crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 0 ns | | | met |
-| crossing_polarity (project) | >= 1 | 1 / 2 | | | met |
-| supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
-| supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
-| efficiency_stretch (stretch) | >= 85% | 86.3% / 86.9% | | | met |
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | no figure / 86.92% | | | pending |
+| harvest | >= 74.5% | no figure / 86.92% | 85.29% / 87.52% | no figure / no figure | pending |
+| efficiency | >= 75% | no figure / 87.10% | 85.50% / 87.59% | no figure / no figure | pending |
+| control_power | <= 0.5 mW | no figure / 0.046 mW | | | pending |
+| turnoff | +-150 mA | -16.4 to +8.4 / +5.4 to +17.1 mA | -9.2 to +7.2 / +6.2 to +65.7 mA | -6.7 to +10.3 / +5.6 to +26.2 mA | met |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | MISMATCH_RANGE | | | MISMATCH_STATUS |
+| startup (from an open-circuit Cin) | <= 10 cycles | 4 / 4 | 4 / 4 | 4 / 4 | met |
+| rin (six EMFs) | 0.85 to 1.15 ohm | 1.073 to 1.093 | 0.988 to 1.046 | 1.068 to 1.128 | met |
+| rin_turnoff (project, +-0.2 V) | +-150 mA | +0.4 to +14.2 mA | -4.8 to +13.7 mA | -1.4 to +16.6 mA | met |
+| hv_oxide (project) | <= 3.3 V | 3.22 V | 2.93 V | 3.51 V | pending |
+| lv_oxide (project) | <= 1.65 V | 1.64 V | 1.53 V | 2.14 V | pending |
+DETECTOR_ROWS
+| efficiency_stretch (stretch) | >= 85% | no figure / 87.10% | | | not measured at +1.0 V |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
-The startup figure counts cycles from the start edge with Cin already at EMF/2; the start from an open-circuit Cin is not run, because its first discharges, about 9 us at 1.0 V EMF and all of them clocked, cost more than a bench may take (records, "Cost with the step pacer").
+FAULT_TEXT
 
-The planted fault zcd_p_short_latch (the StrongARM's nmos latch pair at minimum length) is caught. The planted fault zcd_p_narrow_pair is a listed miss: with the pair a tenth as wide, 4 of 30 samples never trip, so offset_p gives no value rather than a failing one. That CI run ended in SIGNOFF OPEN after 90 minutes of wall time and 681 CPU-minutes on this machine's 8 cores, against aims of 30 minutes and 200 CPU-minutes. The power and rin benches print the CPU seconds of every switching cycle: in that run the first two cycles of power at typical took 285 and 180 s at +1.0 V (416 and 251 s at -1.0 V) and the later ones 47 to 70 s, against the plan's 15 (records, "Cost of each cycle").
+The hv and lv oxide rows miss at the fast corner in zcd_n, whose core is still lv between GND and VN (design review, rows M3 and M4). At typical +1.0 V M1 restarts at -6.3 to +28.5 mA (the two largest after the first two cycles), against R1's 5 mA target, and the cycle-to-cycle spread of the restart keeps Cin from settling within twelve cycles, which is why power at typical +1.0 V and fast +-1.0 V gives no averaged figure (design notes, "Cin did not settle within twelve cycles").
 
-The hv oxide row misses at the fast corner (3.52 V, in zcd_n's output shifter, which spans VN to VDD); the lv devices see up to 1.93 V at fast and 1.88 V at typical (CI run of 6979f10), above their 1.65 V rating, and have no row yet.
+That CI run took WALL of wall time on this machine's 8 cores and CPU_MIN CPU-minutes by GNU time (user plus system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about TWO_CORE hours. Its converter runs took 470 to 2,330 CPU-s each (records, "Continuous integration").
 
 ## Changes to the published circuit
 
@@ -85,7 +80,7 @@ The design follows the split-capacitor converter of *Energy Harvesting IC Design
 | rst_n, start | in | VDD | asynchronous reset, and start on a rising edge |
 | trim3 to trim0 | in | VDD | on-time trim code |
 
-The 100 MHz sequencer clock is generated on the digital side of the co-simulation (rtl/sequencer_cosim.sv), because no analog block sees it and its edges would otherwise cost analog timepoints. The sequencer's outputs reach the analog side 10 ns after the clock edge that sets them, one clock of output registers, which is also the benches' step limit, so the co-simulator never has to cut back a step that the analog solver has taken.
+The 100 MHz sequencer clock is generated on the digital side of the co-simulation (rtl/sequencer_cosim.sv), because no analog block sees it and its edges would otherwise cost analog timepoints. The wrapper sends each output one clock ahead and d_cosim delays it by 10.5 ns, so every edge reaches the analog side 0.5 ns after the clock edge that sets it, the delay of the sequencer's own output registers. The d_cosim delay stays above the benches' 10 ns step limit, so the co-simulator never has to cut back a step that the analog solver has taken.
 
 ## Building and testing
 
@@ -95,6 +90,7 @@ The project needs these tools, which come with the machine: ngspice 45 with d_co
 |---|---|
 | `make` | builds the sequencer and runs the whole converter at the typical corner, 1.0 V EMF, then prints the harvested power |
 | `make test` | builds everything, runs the project's own tests (measurement code, sequencer testbenches) and `signoff run` on each configuration in signoff/ |
+| `make -j8 reference` | runs power at tt +1.0 V and slow -1.0 V on the tight reference settings and on every set the benches may use, one run each, and compares them (too long for CI) |
 
 .ci/run installs the distribution packages it uses (tcl, make) and calls `make test`.
 
