@@ -339,6 +339,57 @@ ended in SIGNOFF OPEN, with the planted fault caught and every failing item
 on the pending list. It took 2,576 s of wall time. Its power, rin and zcdn
 figures equal those of the run of 2dd640e digit for digit.
 
+The CI run of commit 33e4085 (.ci/run on a clean clone with an empty HOME,
+GNU time around it) took 79 minutes of wall time on this machine's 8 cores,
+with a second CI run beside it for its last 12 minutes, and 560
+CPU-minutes (33,413 s user, 165 s system), against the aims of 30 minutes and
+200 CPU-minutes. A 2-core machine would need about 4.7 hours, so the project
+cannot land on one. Its ``signoff run`` ended in SIGNOFF FAIL only because
+four pending rows (turnoff, turnoff_mismatch, startup and rin) had nothing
+failing under them; the pending list of the next commit was written from
+that run's report. The share of each bench, from the ``command_cpu_s`` line
+that every converter run prints (kernel CPU of the bench and its ngspice
+processes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - CPU-s a run
+   * - power, mismatch seeds (four cycles from EMF/2)
+     - 20
+     - 193
+     - 468 to 1,062
+   * - rin (five cycles from EMF/2)
+     - 18
+     - 173
+     - 336 to 1,068
+   * - power, corners (twelve cycles from an open-circuit Cin)
+     - 6
+     - 154
+     - 1,219 to 2,327
+   * - crossing, missed_trip, vddramp
+     - 6
+     - 21
+     - 53 to 515
+   * - zcdp, zcdn, ontime benches and the two faults
+     - 
+     - about 19
+     - 
+
+Eight of the 50 converter runs needed a further attempt and all of them
+gave their figures. Of the fixed set of the six power corners and the 20
+mismatch seeds at tt, three needed one: power at slow +1.0 V (the trim
+search stopped at 4.4455 us on the bench's settings and on pacer_190 and
+ran through on limit_8ns, and the corner transient stopped at 37.9255 and
+7.2855 us and ran through on limit_8ns, 2,327 CPU-s in all), seed 10 at
+-1.0 V (4.8255 and 12.7288 us, then limit_8ns) and seed 7 at +1.0 V
+(6.46566 us, then pacer_190). The other five were rin at tt +0.5 V, slow
++0.5, -1.0 and +1.0 V, and fast -0.5 V. None of these sets has been compared
+with the reference run yet (signoff/pending, reference_run).
+
 Attempts at missed limits
 -------------------------
 

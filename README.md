@@ -30,7 +30,7 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 33e4085 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs twelve switching cycles; rin runs five cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. None of the whole-converter figures is yet held against the tight reference run of `make reference` (gear, reltol 1e-4, a step limit of 0.5 ns), which has not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
 
-A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run RUNS_STOPPED of the 45 converter runs needed a further attempt and every one of them gave its figures (records, "Continuous integration").
+A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 8 of the 50 converter runs needed a further attempt, for the trim search or the corner transient, and every one of them gave its figures (records, "Continuous integration").
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -39,21 +39,32 @@ A converter run that stops with "Timestep too small" is run again on another set
 | efficiency | >= 75% | no figure / 87.10% | 85.50% / 87.59% | no figure / no figure | pending |
 | control_power | <= 0.5 mW | no figure / 0.046 mW | | | pending |
 | turnoff | +-150 mA | -16.4 to +8.4 / +5.4 to +17.1 mA | -9.2 to +7.2 / +6.2 to +65.7 mA | -6.7 to +10.3 / +5.6 to +26.2 mA | met |
-| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | MISMATCH_RANGE | | | MISMATCH_STATUS |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -25.4 to +67.1 mA | | | met |
 | startup (from an open-circuit Cin) | <= 10 cycles | 4 / 4 | 4 / 4 | 4 / 4 | met |
 | rin (six EMFs) | 0.85 to 1.15 ohm | 1.073 to 1.093 | 0.988 to 1.046 | 1.068 to 1.128 | met |
 | rin_turnoff (project, +-0.2 V) | +-150 mA | +0.4 to +14.2 mA | -4.8 to +13.7 mA | -1.4 to +16.6 mA | met |
 | hv_oxide (project) | <= 3.3 V | 3.22 V | 2.93 V | 3.51 V | pending |
 | lv_oxide (project) | <= 1.65 V | 1.64 V | 1.53 V | 2.14 V | pending |
-DETECTOR_ROWS
+| offset_p (sigma, 30 seeds) | <= 3 mV | 2.75 mV | | | met |
+| offset_n (sigma, 30 seeds) | <= 3 mV | 4.39 mV | | | pending |
+| threshold_p (project, zcd_p's trip point above VP) | 0 to 2 mV | 1.05 mV | | | met |
+| false_trips_p, false_trips_n (project) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| tail_oxide_p (project) | <= 1.65 V | 1.22 V | 1.10 V | 1.34 V | met |
+| missed_trip_timeout, missed_trip_restart (project, +0.2 V) | +-500 mA, +-50 mA | -295.9 mA, +0.6 mA | | | met |
+| crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 1 ns | | | pending |
+| crossing_polarity (project) | >= 1 | 1 / 1 | | | met |
+| supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
+| supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
+| ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
+| ontime_startup | <= 10 us | 0.121 | 0.557 | 0.273 | met |
 | efficiency_stretch (stretch) | >= 85% | no figure / 87.10% | | | not measured at +1.0 V |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
-FAULT_TEXT
+Both planted faults of zcd_p are caught by the row threshold_p: with the input pair a tenth as wide the trip point moves to -5.52 mV, and with the StrongARM's nmos latch pair at minimum length to +2.55 mV.
 
-The hv and lv oxide rows miss at the fast corner in zcd_n, whose core is still lv between GND and VN (design review, rows M3 and M4). At typical +1.0 V M1 restarts at -6.3 to +28.5 mA (the two largest after the first two cycles), against R1's 5 mA target, and the cycle-to-cycle spread of the restart keeps Cin from settling within twelve cycles, which is why power at typical +1.0 V and fast +-1.0 V gives no averaged figure (design notes, "Cin did not settle within twelve cycles").
+The hv and lv oxide rows miss at the fast corner in zcd_n, whose core is still lv between GND and VN (design review, rows M3 and M4). At typical +1.0 V M1 restarts at +28.5 and +21.1 mA after the first two cycles and at -6.3 to +8.1 mA after the later ones, against R1's 5 mA target, and the cycle-to-cycle spread of the restart keeps Cin from settling within twelve cycles, which is why power at typical +1.0 V and fast +-1.0 V gives no averaged figure (design notes, "Cin did not settle within twelve cycles").
 
-That CI run took WALL of wall time on this machine's 8 cores and CPU_MIN CPU-minutes by GNU time (user plus system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about TWO_CORE hours. Its converter runs took 470 to 2,330 CPU-s each (records, "Continuous integration").
+That CI run took 79 minutes of wall time on this machine's 8 cores and 560 CPU-minutes by GNU time (user plus system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 4.7 hours. The 50 converter runs took 541 of those CPU-minutes, 53 to 2,327 CPU-s each (records, "Continuous integration").
 
 ## Changes to the published circuit
 
