@@ -14,9 +14,9 @@ N5 from the review of the corners landing. A run named
 Figures at the typical corner
 -----------------------------
 
-From the CI run of commit 84d96a8 (.ci/run on a clean clone, ``signoff run
-signoff/lubeboost.toml``, schematic). Every run starts with Cin at EMF/2;
-power holds eight cycles and rin six.
+From the CI run of commit 33e4085 (.ci/run on a clean clone, ``signoff run
+signoff/lubeboost.toml``, schematic). power starts with Cin at the
+open-circuit EMF and holds twelve cycles, rin starts at EMF/2 and holds five.
 
 .. list-table::
    :header-rows: 1
@@ -26,41 +26,35 @@ power holds eight cycles and rin six.
      - -EMF
      - Run
    * - inductor current at each M1 turn-on, 0.2 V EMF (R1 target 5 mA)
-     - -0.0, 12.8, 6.2, 7.1, 6.7, 17.9 mA
-     - -0.2, -17.1, -19.0, -23.4, -19.6, -23.3 mA
+     - -0.0, 0.0, 2.1, -0.1, 2.3 mA
+     - -0.2, 3.1, 1.0, 2.0, 2.2 mA
      - rin, tt, +-0.2 V
    * - inductor current at each M1 turn-on, 1.0 V EMF
-     - 0.2, 2.8, 5.4, 4.6, 3.6, 14.4, 4.4, 6.0 mA
-     - -0.6, -11.5, -17.3, -15.8, -14.8, -12.1, -13.6, -14.9 mA
+     - 0.2, 28.5, 21.1, -3.7, -6.3, -5.1, -5.2, -5.6, -0.3, -6.3, -2.3,
+       2.7, 8.1 mA
+     - -1.1, -5.5, -9.4, -6.4, -4.5, -1.6, -1.3, -4.6, -3.3, -2.6, -2.0,
+       -3.7, -0.8 mA
      - power, tt, +-1.0 V
-   * - inductor current at each rectifier turn-off, 1.0 V EMF
-     - -0.4 to 5.1 mA
-     - 5.3 to 12.1 mA
+   * - inductor current at each rectifier turn-off after the first cycle,
+       1.0 V EMF
+     - -16.4 to 8.4 mA
+     - 5.4 to 17.1 mA
      - power, tt, +-1.0 V
    * - peak hv oxide voltage over every hv device
-     - 3.25 V (zcd_n's xs1p)
-     - 3.25 V (zcd_n's xs1p)
-     - power and rin, tt
-   * - peak lv oxide voltage over every lv device (no row yet)
-     - 1.83 V
-     - 1.68 V
-     - power, tt, +-1.0 V
-   * - VP mean and peak
-     - 1.4515 V, 1.4571 V
-     - 1.4500 V, 1.4505 V
-     - power, tt, +-1.0 V
-   * - VN mean and peak
-     - -1.4500 V, -1.4505 V
-     - -1.4515 V, -1.4571 V
+     - 3.22 V (zcd_n's xe3n)
+     - 3.22 V (zcd_n's xe3n)
+     - power, tt
+   * - peak lv oxide voltage over every lv device
+     - 1.64 V (zcd_n's xm3)
+     - 1.62 V (zcd_n's xl4p)
      - power, tt, +-1.0 V
 
-The first M1 turn-on of each run starts from rest; the later ones restart
-6 to 23 mA past the valley at 0.2 V EMF, against R1's 5 mA target. The
-fallback that is built (DEAD2 ends once both detectors put the switch node
-between the rails) does not yet bring it within 5 mA. Rin at 0.2 V EMF is
-1.001 and 0.927 ohm there (mean terminal voltage over the inductor's mean
-current, over the steady cycles), inside its limit. lv devices see up to 1.83 V,
-above their 1.65 V rating; the project row for it comes with the next issue.
+At 0.2 V EMF the counted DEAD2 restarts M1 within 3.1 mA of zero. At
+1.0 V EMF the restarts after the first two cycles (+28.5 and +21.1 mA)
+and the spread of -9.4 to +8.1 mA later miss R1's 5 mA target
+(signoff/pending, restart_valley). The rails' means are not printed for
+power at +1.0 V, because its tail did not settle (design notes, "Cin did
+not settle within twelve cycles").
 
 Review table
 ------------
