@@ -390,6 +390,13 @@ ran through on limit_8ns, and the corner transient stopped at 37.9255 and
 +0.5, -1.0 and +1.0 V, and fast -0.5 V. None of these sets has been compared
 with the reference run yet (signoff/pending, reference_run).
 
+The CI run of commit 6ee7ab3, whose circuits and benches equal those of
+33e4085 and whose pending list was written from that run's report, ended in
+SIGNOFF OPEN (.ci/run exit 0, clean clone, empty HOME). It took 75 minutes of
+wall time on this machine's 8 cores and 530 CPU-minutes (31,664 s user,
+153 s system, GNU time), and its converter figures equal those of the run of
+33e4085 digit for digit.
+
 Attempts at missed limits
 -------------------------
 

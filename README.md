@@ -64,7 +64,7 @@ Both planted faults of zcd_p are caught by the row threshold_p: with the input p
 
 The hv and lv oxide rows miss at the fast corner in zcd_n, whose core is still lv between GND and VN (design review, rows M3 and M4). At typical +1.0 V M1 restarts at +28.5 and +21.1 mA after the first two cycles and at -6.3 to +8.1 mA after the later ones, against R1's 5 mA target, and the cycle-to-cycle spread of the restart keeps Cin from settling within twelve cycles, which is why power at typical +1.0 V and fast +-1.0 V gives no averaged figure (design notes, "Cin did not settle within twelve cycles").
 
-That CI run took 79 minutes of wall time on this machine's 8 cores and 560 CPU-minutes by GNU time (user plus system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 4.7 hours. The 50 converter runs took 541 of those CPU-minutes, 53 to 2,327 CPU-s each (records, "Continuous integration").
+That CI run took 79 minutes of wall time on this machine's 8 cores and 560 CPU-minutes by GNU time (user plus system); the CI run of 6ee7ab3, with the same circuits and benches and the pending list written from it, ended in SIGNOFF OPEN after 75 minutes and 530 CPU-minutes, against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 4.7 hours. The 50 converter runs took 541 of those CPU-minutes, 53 to 2,327 CPU-s each (records, "Continuous integration").
 
 ## Changes to the published circuit
 
