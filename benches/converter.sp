@@ -44,6 +44,7 @@ rshp vp shp 10m
 vshp shp 0 {vrail}
 rshn vn shn 10m
 vshn shn 0 {-vrail}
+vvpc vp vpc 0
 vvnc vnc vn 0
 
 * control supply, reset, start and trim
@@ -63,7 +64,7 @@ rt2 t2x trim2 50
 rt1 t1x trim1 50
 rt0 t0x trim0 50
 
-xdut vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
+xdut vi vsw vp vn vpc vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
 
 .ic v(vi)={vi_start} v(vp)={vrail} v(vn)={-vrail} v(shp)={vrail} v(shn)={-vrail}
 

@@ -197,7 +197,7 @@ switch $mode {
 # devices whose oxide is watched
 set cells [netlist::read_subcircuits [list $netlist [file join $root cells lubeboost.sp] \
     [file join $pdk libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]]
-set devices [netlist::flatten $cells lubeboost xdut {vi vsw vp vn vnc 0 vdd rst_n start trim3 trim2 trim1 trim0}]
+set devices [netlist::flatten $cells lubeboost xdut {vi vsw vp vn vpc vnc 0 vdd rst_n start trim3 trim2 trim1 trim0}]
 set oxide_devices [dict create hv {} lv {}]
 foreach device $devices {
     switch -glob [dict get $device model] {
@@ -396,7 +396,7 @@ proc corner_control {settings} {
     set tmax [dict get $settings tmax]
     set interval [dict get $settings pause]
     set control "
-save [join [lmap node [dict keys $saved] {string cat v( $node )}] { }] i(vsense) i(vshp) i(vshn) i(vsup) i(vvnc) i(vemf)
+save [join [lmap node [dict keys $saved] {string cat v( $node )}] { }] i(vsense) i(vshp) i(vshn) i(vsup) i(vvpc) i(vvnc) i(vemf)
 rusage cputime
 "
     if {$mode in {power rin missed_trip}} {
@@ -467,7 +467,7 @@ let qin = integ(i(vsense))
 let evi = integ(v(vi))
 let evp = integ(v(vp))
 let evn = integ(v(vn))
-let econtrol = integ(v(supply)*i(vsup)*(-1) - v(vnc)*i(vvnc))
+let econtrol = integ(v(supply)*i(vsup)*(-1) + v(vpc)*i(vvpc) - v(vnc)*i(vvnc))
 let vterm = v(vi)
 let m1g = $m1g
 let phi1 = v(xdut.phi1_b)

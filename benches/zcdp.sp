@@ -3,8 +3,9 @@
 .option method=gear
 
 vdd vdd 0 {vdd}
-* own supply for the detector, so its power is read alone
+* own supplies for the detector, so its power is read alone
 vddd vddd 0 {vdd}
+vcore vcore 0 {vrail}
 
 * 100 MHz clock through a kit buffer, so its edges are a gate's
 vclk clk_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 4.9n 10n)
@@ -23,13 +24,14 @@ vstep sw_b sw_a pulse(0 0 1u 0.1n 0.1n 1u 2u)
 vexcursion sw_c sw_b pulse(0 0 1u 5n 5n 1u 2u)
 rsw sw_c inp 10
 
-xdut inp inn clk en out vddd 0 zcd_p
+xdut inp inn clk en out vddd vcore 0 zcd_p
 xload out_b out vdd 0 sg13g2_inv_1
 
 .control
 * scalars live in the const plot, so they outlast each run's plot
 setplot const
 let vddv = 0
+let vrailv = 0
 let vhalf = 0
 let bound = 16m
 let low = -16m
@@ -46,6 +48,7 @@ let power_uw = 0
 
 op
 let vddv = v(vdd)
+let vrailv = v(vcore)
 let vhalf = vddv/2
 destroy all
 setplot const
@@ -120,8 +123,9 @@ alter @vclk[pulse] = [ 0 $&vddv 1n 0.1n 0.1n 4.9n 10n ]
 tran 0.2n 30n 0 0.2n
 meas tran vout find v(out) at=29.5n
 meas tran ivdd avg i(vddd) from=1n to=21n
+meas tran icore avg i(vcore) from=1n to=21n
 let trips = trips + (vout gt vhalf)
-let power_uw = -1e6*vddv*ivdd
+let power_uw = -1e6*(vddv*ivdd+vrailv*icore)
 destroy all
 setplot const
 echo "false_trips = $&trips"

@@ -1,10 +1,10 @@
-.subckt lubeboost vi vsw vp vn vnc gnd vdd rst_n start trim3 trim2 trim1 trim0
+.subckt lubeboost vi vsw vp vn vpc vnc gnd vdd rst_n start trim3 trim2 trim1 trim0
 
 * analog blocks
 xpol vi gnd pol_a vdd gnd ibias_pol polarity
 xot run_b done_a trim3 trim2 trim1 trim0 vdd gnd ibias_ro ibias_pol ontime
 xro ro_en_b zclk vdd gnd ibias_ro ring_osc
-xzp vsw vp clk_p sense_p_b zp_a vdd gnd zcd_p
+xzp vsw vp clk_p sense_p_b zp_a vdd vpc gnd zcd_p
 xzn vsw vn clk_n sense_n_b zn_a vdd gnd vnc zcd_n
 xps vsw vp vn gnd in1 in4 in5 polh power_stage
 

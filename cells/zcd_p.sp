@@ -1,11 +1,13 @@
-.subckt zcd_p inp inn clk en out vdd gnd
+.subckt zcd_p inp inn clk en out vdd vpc gnd
 
 * input resistors and clamps
 * 5k: clamp current about 0.4 mA at -2.5 V, gate rc about 2 ns
 * 1k made the whole-converter transient stall in a discharge
-xr1 inp sp gnd rppd w=0.5u l=9u
+* 2 um wide: the pair's kickback flows through them, so their width
+* spread turns into offset
+xr1 inp sp gnd rppd w=2u l=36u
 * matches xr1 so both gates settle alike
-xr2 inn sn gnd rppd w=0.5u l=9u
+xr2 inn sn gnd rppd w=2u l=36u
 xmc1 gnd gnd sp gnd sg13_hv_nmos w=2u l=0.6u
 * dummy clamp, equal load
 xmc2 gnd gnd sn gnd sg13_hv_nmos w=2u l=0.6u
@@ -24,39 +26,51 @@ xmt tail clkt gnd gnd sg13_lv_nmos w=0.5u l=0.5u
 * otherwise pump the floating common source past the tail's rating, and
 * every decision, the first after a stop too, starts from the same state
 xmtp tail clkt vdd vdd sg13_lv_pmos w=1u l=0.13u
-* 6% wider than xm2: trip at +1 mV (tt)
-xm1 dp sp tail gnd sg13_hv_nmos w=42.5u l=2u ng=4
+* 3% wider than xm2: trip at +1 mV (tt)
+xm1 dp sp tail gnd sg13_hv_nmos w=41.25u l=2u ng=4
 * 80 um2: 1.1 mV sigma for the pair
 xm2 dn sn tail gnd sg13_hv_nmos w=40u l=2u ng=4
 * 3 um2 against latch offset
 xm3 op on dp gnd sg13_lv_nmos w=3u l=1u
 xm4 on op dn gnd sg13_lv_nmos w=3u l=1u
+* latch and precharge on vpc, the rail at the pair's gates, so the pair
+* stays saturated until the latch engages and latch mismatch is divided by
+* its gain
 * 2u/1u: a larger pair slows the decision
-xm5 op on vdd vdd sg13_lv_pmos w=2u l=1u
-xm6 on op vdd vdd sg13_lv_pmos w=2u l=1u
-xmr1 op clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmr2 on clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm5 op on vpc vpc sg13_lv_pmos w=2u l=1u
+xm6 on op vpc vpc sg13_lv_pmos w=2u l=1u
+* hv: the clock reaches only VDD, 0.2 to 0.5 V below vpc, which leaves an hv
+* pmos off but not an lv one
+xmr1 op clk vpc vpc sg13_hv_pmos w=1u l=0.4u
+xmr2 on clk vpc vpc sg13_hv_pmos w=1u l=0.4u
 * restores dp within the low phase
-xmr3 dp clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmr4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmr3 dp clk vpc vpc sg13_hv_pmos w=2u l=0.4u
+xmr4 dn clk vpc vpc sg13_hv_pmos w=2u l=0.4u
 
 * inverters, one on each output, so op and on carry equal loads
-xb1n ip op gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xb1p ip op vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xb2n in on gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xb2p in on vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+* hv on vpc: op and on overshoot vpc by up to 0.2 V when the precharge
+* lifts the whole stack, past what an lv gate takes at the fast corner
+xb1n ip op gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+xb1p ip op vpc vpc sg13_hv_pmos w=1u l=0.4u
+xb2n in on gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+xb2p in on vpc vpc sg13_hv_pmos w=1u l=0.4u
+* and back to VDD for the nor inputs
+xc1n opd ip gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xc1p opd ip vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+xc2n ond in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xc2p ond in vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 
-* settled decisions: set = nor(on, ip), on low and op back high (trip);
-* rst = nor(op, in), op low and on back high (no trip)
-* Each output drives one inverter and one nor input, equal loads again.
+* settled decisions: set = nor(ond, ip), on low and op back high (trip);
+* rst = nor(opd, in), op low and on back high (no trip)
+* ip and in each drive one inverter and one nor input, equal loads again.
 * series pmos at twice the width of the nmos, minimum otherwise
-xs1p s1 on vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs1p s1 ond vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs2p set ip s1 vdd sg13_lv_pmos w=1u l=0.13u
-xs1n set on gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xs1n set ond gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xs2n set ip gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xt1p t1 op vdd vdd sg13_lv_pmos w=1u l=0.13u
+xt1p t1 opd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xt2p rst in t1 vdd sg13_lv_pmos w=1u l=0.13u
-xt1n rst op gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xt1n rst opd gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xt2n rst in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * clear while en is low

@@ -6,8 +6,9 @@ They worked concrete cases through it by hand and with cycle models, without
 SPICE. Each fault below is kept with the fix that was built and the run that
 covers it here. Rows R1 to R8 come from the first review of the plan, rows C1
 and C2 from a second review of the plan and the specification, rows L1 to
-L10 from the review of the first whole circuit, and rows M1 to M8 and N1 to
-N5 from the review of the corners landing. A run named
+L10 from the review of the first whole circuit, rows M1 to M8 and N1 to
+N5 from the review of the corners landing, and row P1 from a later report
+on the detector's offset. A run named
 "power" or "rin" is the whole converter on transistors (schematic) through
 ``signoff sim signoff/lubeboost.toml BENCH``.
 
@@ -241,10 +242,9 @@ Review table
      - medium
      - zcd_p's offset sigma was 2.61 mV at schematic against 3 mV that must
        hold extracted.
-     - zcd_p's tail is held at vdd while precharging and its pair's width
-       ratio sets the trip point at +1 mV (row ``threshold_p``). offset_p is
-       2.75 mV at schematic, above the 2.4 mV aim; offset_n is 4.39 mV and
-       misses its limit (signoff/pending).
+     - zcd_p's latch runs from vpc, so its pair stays saturated (row P1),
+       and the pair's width ratio sets the trip point at +1 mV (row
+       ``threshold_p``). offset_n misses its limit (signoff/pending).
      - zcdp and zcdn, 30 seeds each
    * - L10
      - high
@@ -373,3 +373,9 @@ Review table
      - The plan's first discharge from an open-circuit Cin was wrong.
      - The 600-clock start time-out covers the 4 to 5 us first discharge.
      - power from an open-circuit Cin at every corner prints ``timeouts``
+   * - P1
+     - high
+     - zcd_p's offset sigma was 3.51 mV at fast: its pair's gates at VP sat
+       above drains precharged to VDD.
+     - Latch and precharge on vpc, joined to VP.
+     - zcdp, 30 seeds at tt, slow and fast (offset_p)

@@ -494,6 +494,46 @@ zcd_n on hv devices could not decide
     review stays open for zcd_n (a local supply is the other way the plan
     allows).
 
+zcd_p's offset grew with VP
+    With dp, dn, op and on precharged to VDD, the input pair's gates at VP
+    sat 0.15 to 0.5 V above its drains. As the stack discharged the pair
+    fell into triode, dp and dn collapsed onto the common source, and the
+    difference built early in the evaluation was gone before the latch
+    engaged. The latch's own mismatch then reached the input with a gain
+    near one, and above one at VDD 1.08 V with VP 1.6 V. Sigma was 2.75 mV
+    at tt, 3.51 mV at fast and 6.1 mV at VDD 1.08 V with VP 1.6 V (zcdp,
+    30 seeds). Larger latch devices, dp and dn alone precharged to VP and a
+    stronger tail did not reach 3 mV at that last condition (records,
+    "Offset of zcd_p at every corner"). The latch, its precharge switches
+    and the first output inverters now run from vpc, a supply pin joined to
+    VP, so the pair stays saturated until the latch engages. Sigma is 1.86,
+    1.62 and 2.18 mV at tt, slow and fast, and 1.83 mV at VDD 1.08 V with
+    VP 1.6 V.
+
+op and on overshot vpc
+    Each precharge lifts the whole stack, and the side of the latch that
+    rises couples through the latch's gate capacitance into the side
+    already at vpc: 1.78 V at fast, past the lv rating of the inverters
+    that read op and on (1.63 V in the converter at tt). Wider and narrower
+    precharge switches, an equaliser, dummy switches and a weaker or absent
+    tail hold all left 1.74 to 1.82 V. The inverters that read op and on
+    are now hv on vpc, and lv inverters bring the decision to VDD. zcd_p's
+    worst lv device then sees 1.61 V at fast (zcdp deck with the dead-time
+    excursion, scratch copy).
+
+zcd_p's dp pumped above vpc
+    The dead2 guard also clocks zcd_p in negative half cycles. With the
+    switch node below GND its input pair is off, dp floats from its
+    precharge at vpc, and the switch node's rise couples into it through
+    the pair's gate-drain capacitance. In power at tt -1.0 V dp reached
+    1.745 V (vpc 1.45 V) while on sat at 0.07 V, 1.686 V across the lv
+    latch nmos xm3; 1.626 V at slow -1.0 V. MIM capacitors of 45 and 96 fF
+    on dp and dn cut the rise by about 0.13 V but left no decision within
+    4.9 ns at slow, a pair of half the width and twice the length did the
+    same, and hv latch nmos decided at no corner. Precharging dp and dn to
+    VDD again gave 3.09 mV of offset at fast. It stays open under lv_oxide
+    (signoff/pending).
+
 A three-stage ring moved M1's restart off the valley
     To cut the solver's work in clocked time, the ring was built with
     three stages at about 1.2 uA (52 MHz at typical, 116 MHz at slow and

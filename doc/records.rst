@@ -1270,3 +1270,75 @@ starts was not read from the waveforms.
 
 The three-stage ring is not kept (design notes, "A three-stage ring moved
 M1's restart off the valley").
+
+Offset of zcd_p at every corner
+-------------------------------
+
+offset_p is now held at tt, slow and fast, 30 seeds each. Every figure
+below is a sigma over 30 seeds from ``signoff sim signoff/lubeboost.toml
+zcdp`` on the working tree of the change that moved zcd_p's core to vpc,
+schematic, 100 MHz bench clock unless a 50 MHz clock is named. The
+condition "VDD 1.08 V, VP 1.6 V" is tt at 27 C with ``--at vdd=1.08 --at
+vrail=1.6``. On the design before the change the 100 MHz bench gave no trip
+point there (no decision within the clock's 4.9 ns high phase), so that
+condition was also read with the bench's clock slowed to 50 MHz, a copy of
+the deck used only for these records.
+
+.. list-table:: Attempts at offset_p
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - fast
+     - VDD 1.08 V, VP 1.6 V
+   * - before (latch and precharge on VDD, rppd 0.5u/9u)
+     - 2.75
+     - 3.51
+     - 6.12 (50 MHz)
+   * - 1: input resistors 2u/36u
+     -
+     - 3.32
+     -
+   * - 2: as 1, latch nmos 6u/1u
+     - 2.13
+     - 2.64
+     - 4.56 (50 MHz)
+   * - 3: as 1, latch nmos 12u/1u
+     -
+     - 2.35, trip point -0.80 mV
+     - 3.44 (50 MHz)
+   * - 4: as 1, latch nmos 6u/2u
+     -
+     - no decision in 4.9 ns
+     -
+   * - 5: as 1, latch, precharge and first inverters on vpc (kept)
+     - 1.86
+     - 2.18
+     - 1.83, and 1.84 (50 MHz)
+
+With the kept design slow reads 1.62 mV, fast at 1.2 V and 27 C 2.01 mV,
+and tt with VP at 1.6 V 1.90 mV. The trip point (no mismatch) is +1.17 mV
+at tt, +0.23 mV at slow and +1.20 mV at fast, and the decision 5 mV past
+it takes 4.21, 5.37 and 3.88 ns.
+
+The contributors were found by moving one device's gate by 10 mV and
+reading the shift of the trip point (bisection on the first decision, no
+mismatch). Referred to the input, the latch nmos pair xm3/xm4 had a gain
+of 0.59 at tt, 0.37 at slow, 0.78 at fast and 1.58 at VDD 1.08 V with VP
+1.6 V (50 MHz) before the change, against 1.0 for the input pair; with
+dp and dn precharged to VP alone it was 0.52, 0.68 and 1.62 at tt, fast
+and VDD 1.08 V; with a four times stronger tail 0.82, 1.02 and 1.49. With
+the core on vpc it is 0.34, 0.26, 0.40 and 0.32. Widening xr1 and xr2 by
+1% moved the trip point by 0.8 mV at fast, so their width spread at
+0.5 um was a contributor of about 1 mV. Every other device moved the
+trip point by less than 0.05 mV per 10 mV.
+
+Both planted faults were applied to the kept design: the pair a tenth as
+wide moves the trip point to -2.9 mV at tt, and the latch nmos pair at
+minimum length leaves the trip point at +1.45 mV but raises sigma to
+2.91, 2.46 and 3.37 mV at tt, slow and fast, so that fault now fails
+offset_p.
+
+offset_n over the same corners, on the unchanged zcd_n: 4.39 mV at tt,
+2.13 mV at slow, and at fast 3 of 30 seeds found no trip point within
+16 mV of VN, with 6.95 mV sigma over the other 27 (zcdn, 30 seeds each).

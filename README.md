@@ -22,7 +22,8 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
    (rppd I -> cmim, trim[3:0])     ^     ^
                                    | zp  | zn      en4 = phi2p and not (zp and arm)
                                  zcd_p  zcd_n      en5 = phi2n and not (zn and arm)
-                                 (vsw, vp) (vsw, vn on GND..VN)
+                                 (vsw, vp;  (vsw, vn on GND..VN)
+                                 core on VP)
    ring_osc (gated by ro_en, current-starved) -> each detector while its rectifier may conduct
 ```
 
@@ -85,6 +86,7 @@ The design follows the split-capacitor converter of *Energy Harvesting IC Design
 | vi | in | -1 to 1 V | generator terminal, sensed by the polarity comparator |
 | vsw | inout | VN-0.9 to VP+0.9 V | switch node, inductor end |
 | vp, vn | inout | rails | output rails and drive supplies |
+| vpc | supply | VP | supply of zcd_p's comparator core, joined to vp on the board and kept apart so its current is measured |
 | vnc | supply | VN | negative supply of zcd_n, joined to vn on the board and kept apart so its current is measured |
 | gnd | supply | 0 | power and signal ground |
 | vdd | supply | 1.08 to 1.32 V | control supply |
