@@ -15,7 +15,7 @@ on the detector's offset. A run named
 Figures at the typical corner
 -----------------------------
 
-From the CI run of commit 33e4085 (.ci/run on a clean clone, ``signoff run
+From the CI run of commit a82b035 (.ci/run on a clean clone, ``signoff run
 signoff/lubeboost.toml``, schematic). power starts with Cin at the
 open-circuit EMF and holds twelve cycles, rin starts at EMF/2 and holds five.
 
@@ -27,35 +27,33 @@ open-circuit EMF and holds twelve cycles, rin starts at EMF/2 and holds five.
      - -EMF
      - Run
    * - inductor current at each M1 turn-on, 0.2 V EMF (R1 target 5 mA)
-     - -0.0, 0.0, 2.1, -0.1, 2.3 mA
-     - -0.2, 3.1, 1.0, 2.0, 2.2 mA
+     - -0.0, 0.1, 1.6, -0.2, 1.3 mA
+     - -0.2, 3.1, 1.0, 2.1, 1.9 mA
      - rin, tt, +-0.2 V
    * - inductor current at each M1 turn-on, 1.0 V EMF
-     - 0.2, 28.5, 21.1, -3.7, -6.3, -5.1, -5.2, -5.6, -0.3, -6.3, -2.3,
-       2.7, 8.1 mA
-     - -1.1, -5.5, -9.4, -6.4, -4.5, -1.6, -1.3, -4.6, -3.3, -2.6, -2.0,
-       -3.7, -0.8 mA
+     - 0.2, 28.5, 21.1, 6.9, 2.7, 6.9, 5.7, 5.2, 4.2, 7.0, -2.7, 2.2,
+       2.7 mA
+     - -1.1, -5.5, -9.4, -6.3, -4.5, -1.5, -1.3, -4.5, -3.3, -2.5, -2.0,
+       -3.7, -0.7 mA
      - power, tt, +-1.0 V
    * - inductor current at each rectifier turn-off after the first cycle,
        1.0 V EMF
-     - -16.4 to 8.4 mA
-     - 5.4 to 17.1 mA
+     - -16.4 to 3.2 mA
+     - 5.5 to 17.1 mA
      - power, tt, +-1.0 V
    * - peak hv oxide voltage over every hv device
-     - 3.22 V (zcd_n's xe3n)
-     - 3.22 V (zcd_n's xe3n)
+     - 3.21 V (zcd_n's xe3n)
+     - 3.21 V (zcd_n's xe3n)
      - power, tt
    * - peak lv oxide voltage over every lv device
-     - 1.64 V (zcd_n's xm3)
-     - 1.62 V (zcd_n's xl4p)
+     - 1.655 V (zcd_n's xm3)
+     - 1.686 V (zcd_p's xm3)
      - power, tt, +-1.0 V
 
 At 0.2 V EMF the counted DEAD2 restarts M1 within 3.1 mA of zero. At
 1.0 V EMF the restarts after the first two cycles (+28.5 and +21.1 mA)
-and the spread of -9.4 to +8.1 mA later miss R1's 5 mA target
-(signoff/pending, restart_valley). The rails' means are not printed for
-power at +1.0 V, because its tail did not settle (design notes, "Cin did
-not settle within twelve cycles").
+and the spread of -9.4 to +7.0 mA later miss R1's 5 mA target
+(signoff/pending, restart_valley).
 
 Review table
 ------------

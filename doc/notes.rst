@@ -527,7 +527,7 @@ zcd_p's dp pumped above vpc
     precharge at vpc, and the switch node's rise couples into it through
     the pair's gate-drain capacitance. In power at tt -1.0 V dp reached
     1.745 V (vpc 1.45 V) while on sat at 0.07 V, 1.686 V across the lv
-    latch nmos xm3; 1.626 V at slow -1.0 V. MIM capacitors of 45 and 96 fF
+    latch nmos xm3; 1.610 V at slow -1.0 V (CI run of a82b035). MIM capacitors of 45 and 96 fF
     on dp and dn cut the rise by about 0.13 V but left no decision within
     4.9 ns at slow, a pair of half the width and twice the length did the
     same, and hv latch nmos decided at no corner. Precharging dp and dn to

@@ -397,6 +397,51 @@ wall time on this machine's 8 cores and 530 CPU-minutes (31,664 s user,
 153 s system, GNU time), and its converter figures equal those of the run of
 33e4085 digit for digit.
 
+The CI run of commit a82b035 (.ci/run on a clean clone with an empty HOME,
+GNU time around it), the first with zcd_p's core on vpc and with offset_p
+and offset_n at every corner, ended in SIGNOFF OPEN with both planted
+faults caught. It took 60 minutes of wall time on this machine's 8 cores and
+443 CPU-minutes (26,431 s user, 146 s system), against the aims of 30
+minutes and 200 CPU-minutes. The share of each bench, from the
+``command_cpu_s`` line of every converter run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - CPU-s a run
+   * - power, mismatch seeds (four cycles from EMF/2)
+     - 20
+     - 153
+     - 328 to 780
+   * - power, corners (twelve cycles from an open-circuit Cin)
+     - 6
+     - 117
+     - 825 to 2,257
+   * - rin (five cycles from EMF/2)
+     - 18
+     - 114
+     - 233 to 589
+   * - crossing, missed_trip, vddramp
+     - 6
+     - 14
+     - 33 to 306
+   * - zcdp and zcdn (93 samples each), ontime benches, the two faults
+       and the project's tests
+     -
+     - about 45
+     -
+
+Nine of the 50 converter runs needed a further attempt and all of them gave
+their figures: power at slow +1.0 V (corner stopped at 5.2855 us on the
+bench's settings) and slow -1.0 V (58.7112 us on the bench, 24.0155 us on
+pacer_190, then the third set), seeds 1 and 2 at tt -1.0 V and seeds 4 and 6
+at tt +1.0 V (12.0 to 12.9 us), and rin at slow -0.2 V, slow -0.5 V and tt
++1.0 V. Of the fixed set of the six power corners and the 20 mismatch seeds,
+six needed one.
+
 Attempts at missed limits
 -------------------------
 
@@ -1316,7 +1361,9 @@ the deck used only for these records.
      - 2.18
      - 1.83, and 1.84 (50 MHz)
 
-With the kept design slow reads 1.62 mV, fast at 1.2 V and 27 C 2.01 mV,
+The CI run of a82b035 gave the kept design's tt, slow and fast figures
+again, digit for digit. With the kept design slow reads 1.62 mV, fast at
+1.2 V and 27 C 2.01 mV,
 and tt with VP at 1.6 V 1.90 mV. The trip point (no mismatch) is +1.17 mV
 at tt, +0.23 mV at slow and +1.20 mV at fast, and the decision 5 mV past
 it takes 4.21, 5.37 and 3.88 ns.

@@ -29,43 +29,43 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 33e4085 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs twelve switching cycles; rin runs five cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. None of the whole-converter figures is yet held against the tight reference run of `make reference` (gear, reltol 1e-4, a step limit of 0.5 ns), which has not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit a82b035 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs twelve switching cycles; rin runs five cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. None of the whole-converter figures is yet held against the tight reference run of `make reference` (gear, reltol 1e-4, a step limit of 0.5 ns), which has not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
 
-A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 8 of the 50 converter runs needed a further attempt, for the trim search or the corner transient, and every one of them gave its figures (records, "Continuous integration").
+A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 9 of the 50 converter runs needed a further attempt for the corner transient, and every one of them gave its figures (records, "Continuous integration").
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | no figure / 86.92% | | | pending |
-| harvest | >= 74.5% | no figure / 86.92% | 85.29% / 87.52% | no figure / no figure | pending |
-| efficiency | >= 75% | no figure / 87.10% | 85.50% / 87.59% | no figure / no figure | pending |
-| control_power | <= 0.5 mW | no figure / 0.046 mW | | | pending |
-| turnoff | +-150 mA | -16.4 to +8.4 / +5.4 to +17.1 mA | -9.2 to +7.2 / +6.2 to +65.7 mA | -6.7 to +10.3 / +5.6 to +26.2 mA | met |
-| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -25.4 to +67.1 mA | | | met |
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 86.15% / 86.92% | | | met |
+| harvest | >= 74.5% | 86.15% / 86.92% | 85.53% / 87.57% | no figure / 86.38% | pending |
+| efficiency | >= 75% | 86.32% / 87.10% | 85.61% / 87.65% | no figure / 86.57% | pending |
+| control_power | <= 0.5 mW | 0.044 / 0.046 mW | | | met |
+| turnoff | +-150 mA | -16.4 to +3.2 / +5.5 to +17.1 mA | -9.2 to +0.9 / +5.8 to +65.6 mA | -6.7 to +5.0 / +5.6 to +26.2 mA | met |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -53.7 to +55.8 mA | | | met |
 | startup (from an open-circuit Cin) | <= 10 cycles | 4 / 4 | 4 / 4 | 4 / 4 | met |
-| rin (six EMFs) | 0.85 to 1.15 ohm | 1.073 to 1.093 | 0.988 to 1.046 | 1.068 to 1.128 | met |
-| rin_turnoff (project, +-0.2 V) | +-150 mA | +0.4 to +14.2 mA | -4.8 to +13.7 mA | -1.4 to +16.6 mA | met |
-| hv_oxide (project) | <= 3.3 V | 3.22 V | 2.93 V | 3.51 V | pending |
-| lv_oxide (project) | <= 1.65 V | 1.64 V | 1.53 V | 2.14 V | pending |
-| offset_p (sigma, 30 seeds) | <= 3 mV | 2.75 mV | | | met |
-| offset_n (sigma, 30 seeds) | <= 3 mV | 4.39 mV | | | pending |
-| threshold_p (project, zcd_p's trip point above VP) | 0 to 2 mV | 1.05 mV | | | met |
+| rin (six EMFs) | 0.85 to 1.15 ohm | 1.071 to 1.093 | 0.989 to 1.036 | 1.072 to 1.234 | pending |
+| rin_turnoff (project, +-0.2 V) | +-150 mA | -5.4 to +14.0 mA | -10.7 to +13.8 mA | -4.9 to +16.5 mA | met |
+| hv_oxide (project) | <= 3.3 V | 3.21 V | 2.93 V | 3.51 V | pending |
+| lv_oxide (project) | <= 1.65 V | 1.69 V | 1.61 V | 2.15 V | pending |
+| offset_p (sigma, 30 seeds a corner) | <= 3 mV | 1.86 mV | 1.62 mV | 2.18 mV | met |
+| offset_n (sigma, 30 seeds a corner) | <= 3 mV | 4.39 mV | 2.13 mV | 3 seeds without a trip point; 6.95 mV over 27 | pending |
+| threshold_p (project, zcd_p's trip point above VP) | 0 to 2 mV | 1.17 mV | | | met |
 | false_trips_p, false_trips_n (project) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| tail_oxide_p (project) | <= 1.65 V | 1.22 V | 1.10 V | 1.34 V | met |
-| missed_trip_timeout, missed_trip_restart (project, +0.2 V) | +-500 mA, +-50 mA | -295.9 mA, +0.6 mA | | | met |
+| tail_oxide_p (project) | <= 1.65 V | 1.23 V | 1.10 V | 1.36 V | met |
+| missed_trip_timeout, missed_trip_restart (project, +0.2 V) | +-500 mA, +-50 mA | -295.9 mA, +0.4 mA | | | met |
 | crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 1 ns | | | pending |
 | crossing_polarity (project) | >= 1 | 1 / 1 | | | met |
 | supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
 | supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
 | ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
 | ontime_startup | <= 10 us | 0.121 | 0.557 | 0.273 | met |
-| efficiency_stretch (stretch) | >= 85% | no figure / 87.10% | | | not measured at +1.0 V |
+| efficiency_stretch (stretch) | >= 85% | 86.32% / 87.10% | | | met |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
-Both planted faults of zcd_p are caught by the row threshold_p: with the input pair a tenth as wide the trip point moves to -5.52 mV, and with the StrongARM's nmos latch pair at minimum length to +2.55 mV.
+Both planted faults of zcd_p are caught: with the input pair a tenth as wide the trip point moves to -2.9 mV (row threshold_p), and with the StrongARM's nmos latch pair at minimum length the offset sigma at fast rises to 3.37 mV (row offset_p).
 
-The hv and lv oxide rows miss at the fast corner in zcd_n, whose core is still lv between GND and VN (design review, rows M3 and M4). At typical +1.0 V M1 restarts at +28.5 and +21.1 mA after the first two cycles and at -6.3 to +8.1 mA after the later ones, against R1's 5 mA target, and the cycle-to-cycle spread of the restart keeps Cin from settling within twelve cycles, which is why power at typical +1.0 V and fast +-1.0 V gives no averaged figure (design notes, "Cin did not settle within twelve cycles").
+The hv oxide row misses at the fast corner in zcd_n. The lv oxide row misses at tt and fast: at fast and at tt +1.0 V (1.655 V) in zcd_n, whose core is still lv between GND and VN (design review, rows M3 and M4), and at tt -1.0 V (1.686 V) in zcd_p's latch nmos, whose floating dp is pumped 0.3 V above vpc when the dead2 guard clocks zcd_p in a negative half cycle (design notes, "zcd_p's dp pumped above vpc"). The same node reaches 1.610 V at slow -1.0 V. rin at fast +0.2 V reads 1.234 ohm, because M1 restarts up to 23.7 mA before the valley there. At typical +1.0 V M1 restarts at +28.5 and +21.1 mA after the first two cycles and at -2.7 to +7.0 mA after the later ones, against R1's 5 mA target. Power at fast +1.0 V gives no averaged figure, because its restarts of -10.4 to +15.3 mA keep Cin from settling within twelve cycles (design notes, "Cin did not settle within twelve cycles").
 
-That CI run took 79 minutes of wall time on this machine's 8 cores and 560 CPU-minutes by GNU time (user plus system); the CI run of 6ee7ab3, with the same circuits and benches and the pending list written from it, ended in SIGNOFF OPEN after 75 minutes and 530 CPU-minutes, against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 4.7 hours. The 50 converter runs took 541 of those CPU-minutes, 53 to 2,327 CPU-s each (records, "Continuous integration").
+That CI run took 60 minutes of wall time on this machine's 8 cores and 443 CPU-minutes by GNU time (26,431 s user and 146 s system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 3.7 hours. The 50 converter runs took 398 of those CPU-minutes, 33 to 2,257 CPU-s each (records, "Continuous integration").
 
 ## Changes to the published circuit
 
