@@ -1362,9 +1362,8 @@ the deck used only for these records.
      - 1.83, and 1.84 (50 MHz)
 
 The CI run of a82b035 gave the kept design's tt, slow and fast figures
-again, digit for digit. With the kept design slow reads 1.62 mV, fast at
-1.2 V and 27 C 2.01 mV,
-and tt with VP at 1.6 V 1.90 mV. The trip point (no mismatch) is +1.17 mV
+again, digit for digit. With the kept design fast at 1.2 V and 27 C reads
+2.01 mV, and tt with VP at 1.6 V 1.90 mV. The trip point (no mismatch) is +1.17 mV
 at tt, +0.23 mV at slow and +1.20 mV at fast, and the decision 5 mV past
 it takes 4.21, 5.37 and 3.88 ns.
 
