@@ -502,19 +502,21 @@ zcd_p's offset grew with VP
     engaged. The latch's own mismatch then reached the input with a gain
     near one, and above one at VDD 1.08 V with VP 1.6 V. Sigma was 2.75 mV
     at tt, 3.51 mV at fast and 6.1 mV at VDD 1.08 V with VP 1.6 V (zcdp,
-    30 seeds). Larger latch devices, dp and dn alone precharged to VP and a
+    30 seeds, schematic, signoff sim on the tree before the change). Larger latch devices, dp and dn alone precharged to VP and a
     stronger tail did not reach 3 mV at that last condition (records,
     "Offset of zcd_p at every corner"). The latch, its precharge switches
     and the first output inverters now run from vpc, a supply pin joined to
     VP, so the pair stays saturated until the latch engages. Sigma is 1.86,
-    1.62 and 2.18 mV at tt, slow and fast, and 1.83 mV at VDD 1.08 V with
-    VP 1.6 V.
+    1.62 and 2.18 mV at tt, slow and fast (CI run of a82b035, schematic),
+    and 1.83 mV at VDD 1.08 V with VP 1.6 V (the records' run, schematic).
 
 op and on overshot vpc
     Each precharge lifts the whole stack, and the side of the latch that
     rises couples through the latch's gate capacitance into the side
-    already at vpc: 1.78 V at fast, past the lv rating of the inverters
-    that read op and on (1.63 V in the converter at tt). Wider and narrower
+    already at vpc: 1.78 V at fast (a scratch copy of the zcdp deck,
+    schematic), past the lv rating of the inverters that read op and on
+    (1.63 V in power at tt +1.0 V on a working tree with those inverters
+    still lv, schematic). Wider and narrower
     precharge switches, an equaliser, dummy switches and a weaker or absent
     tail hold all left 1.74 to 1.82 V. The inverters that read op and on
     are now hv on vpc, and lv inverters bring the decision to VDD. zcd_p's
@@ -527,11 +529,14 @@ zcd_p's dp pumped above vpc
     precharge at vpc, and the switch node's rise couples into it through
     the pair's gate-drain capacitance. In power at tt -1.0 V dp reached
     1.745 V (vpc 1.45 V) while on sat at 0.07 V, 1.686 V across the lv
-    latch nmos xm3; 1.610 V at slow -1.0 V (CI run of a82b035). MIM capacitors of 45 and 96 fF
-    on dp and dn cut the rise by about 0.13 V but left no decision within
+    latch nmos xm3; 1.610 V at slow -1.0 V (CI run of a82b035, schematic;
+    the node voltages from a rerun of the same tt -1.0 V deck). MIM
+    capacitors of 45 and 96 fF on dp and dn cut the rise by about 0.13 V
+    (a scratch copy of the zcdp deck at fast) but left no decision within
     4.9 ns at slow, a pair of half the width and twice the length did the
     same, and hv latch nmos decided at no corner. Precharging dp and dn to
-    VDD again gave 3.09 mV of offset at fast. It stays open under lv_oxide
+    VDD again gave 3.09 mV of offset at fast (zcdp, 30 seeds, schematic).
+    It stays open under lv_oxide
     (signoff/pending).
 
 A three-stage ring moved M1's restart off the valley
