@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl test unit rtl-test signoff reference reference-sets clean
+.PHONY: all rtl test unit rtl-test signoff reference reference-rin reference-sets clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/lubeboost.toml power --corner tt --at emf=1.0 --samples 0 | tee build/power_tt.log
@@ -39,14 +39,16 @@ signoff: rtl
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# power with the tight settings and with every set the benches may run on,
-# at tt +1.0 V and slow -1.0 V; too long for CI, so its results are recorded
-# in the records. Every run is a target of its own, so make -j8 reference
-# runs them side by side, one run folder each.
-REFERENCE_POINTS := tt:1.0 slow:-1.0
+# Reference points, BENCH:CORNER:EMF, run on the tight settings and on every
+# set the benches may use; too long for CI, so their results are recorded in
+# the records. Every run is a target of its own, so make -j12 reference runs
+# them side by side, one run folder each. make reference-rin runs the rin
+# point alone, as a power point takes hours.
+REFERENCE_POINTS := power:tt:1.0 power:slow:-1.0 rin:fast:0.2
 REFERENCE_SETS := $(shell $(TCLSH) benches/converter.tcl numerics 2>/dev/null)
-REFERENCE_RUNS := $(foreach point,$(REFERENCE_POINTS),$(foreach numerics,reference $(REFERENCE_SETS),\
-	reference-run/$(subst :,_,$(point))/$(numerics)))
+reference_runs = $(foreach point,$(1),$(foreach numerics,reference $(REFERENCE_SETS),\
+	reference-run/$(subst :,/,$(point))/$(numerics)))
+REFERENCE_RUNS := $(call reference_runs,$(REFERENCE_POINTS))
 .PHONY: $(REFERENCE_RUNS)
 
 reference-sets:
@@ -55,20 +57,31 @@ reference-sets:
 # a run that fails still leaves its output for the comparison to judge
 $(REFERENCE_RUNS): reference-run/%: rtl reference-sets
 	@mkdir -p build/reference
-	@name=$*; point=$${name%/*}; numerics=$${name#*/}; corner=$${point%%_*}; emf=$${point#*_}; \
-	run=build/reference/$$point.$$numerics; rm -rf $$run $$run.sim $$run.log; \
-	echo "power $$corner emf=$$emf, $$numerics settings"; \
-	LUBEBOOST_NUMERICS=$$numerics $(SIGNOFF) sim signoff/lubeboost.toml power --corner $$corner \
+	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	emf=$(word 3,$(subst /, ,$*)); numerics=$(word 4,$(subst /, ,$*)); \
+	run=build/reference/$${bench}_$${corner}_$$emf.$$numerics; rm -rf $$run $$run.sim $$run.log; \
+	echo "$$bench $$corner emf=$$emf, $$numerics settings"; \
+	LUBEBOOST_NUMERICS=$$numerics $(SIGNOFF) sim signoff/lubeboost.toml $$bench --corner $$corner \
 		--at emf=$$emf --samples 0 --out $$run > $$run.sim 2>&1; \
-	cp $$run/spec/power/$${corner}_emf_$$emf/command.log $$run.log 2>/dev/null || : > $$run.log
+	cp $$run/spec/$$bench/$${corner}_emf_$$emf/command.log $$run.log 2>/dev/null || : > $$run.log
+
+# every point is compared before the target fails
+define reference_compare
+[ -n "$(strip $(1))" ] || { echo "no reference points" >&2; exit 1; }; \
+for point in $(1); do \
+	bench=$${point%%:*}; place=$${point#*:}; corner=$${place%%:*}; emf=$${place#*:}; \
+	name=$${bench}_$${corner}_$$emf; outputs=""; \
+	for numerics in $(REFERENCE_SETS); do outputs="$$outputs $$numerics=build/reference/$$name.$$numerics.log"; done; \
+	echo "$$bench $$corner emf=$$emf against the reference:"; \
+	$(TCLSH) benches/reference.tcl $$bench build/reference/$$name.reference.log $$outputs || status=1; \
+done; exit $${status:-0}
+endef
 
 reference: $(REFERENCE_RUNS)
-	@for point in $(subst :,_,$(REFERENCE_POINTS)); do \
-		outputs=""; \
-		for numerics in $(REFERENCE_SETS); do outputs="$$outputs $$numerics=build/reference/$$point.$$numerics.log"; done; \
-		echo "power $$point against the reference:"; \
-		$(TCLSH) benches/reference.tcl build/reference/$$point.reference.log $$outputs || status=1; \
-	done; exit $${status:-0}
+	@$(call reference_compare,$(REFERENCE_POINTS))
+
+reference-rin: $(call reference_runs,$(filter rin:%,$(REFERENCE_POINTS)))
+	@$(call reference_compare,$(filter rin:%,$(REFERENCE_POINTS)))
 
 clean:
 	rm -rf build

@@ -73,17 +73,26 @@ xdut vi vsw vp vn vpc vnc 0 vdd rst_n start trim3 trim2 trim1 trim0 lubeboost
 * switch every few ns. A solver step of 1 ns or more across those edges let
 * Newton's method wander until the kit's PSP model returned NaN, which no
 * retry of the step clears, and the run stopped with too small a step
-* (design notes, "Stops in clocked discharges"). A 150 MHz sine on 1 pF,
-* switched by ro_en, holds the truncation-error steps near 0.5 ns while the
-* ring runs. A single sine let a 1.2 ns step through where its third
-* derivative passes zero, twice a period; the cosine on a second 1 pF has
-* its largest third derivative there, so the pair leaves no such gap
-* (design notes). The sources only sense ro_en_b and drive their own nodes.
-* The sign-off benches set pace_freq from their integration settings.
-.param pace_freq=150e6
-bpace pace 0 v=v(xdut.ro_en_b)*sin(2*3.14159265*pace_freq*time)
+* (design notes, "Stops in clocked discharges"). A 150 MHz sine on 1 pF
+* holds the truncation-error steps near 0.5 ns while it runs. A single sine
+* let a 1.2 ns step through where its third derivative passes zero, twice a
+* period; the cosine on a second 1 pF has its largest third derivative
+* there, so the pair leaves no such gap (design notes). The pacer also runs
+* while no switch is commanded on (dead1, and dead2 from the trip to M1's
+* restart), where the switch node rings and the ring sets the restart
+* current: gated by ro_en alone, the steps grew after dead2's continuous
+* clocking and M1's restart read less reverse current (design notes, "M1
+* restarted before the valley at the fast corner"). With pace_discharge=1
+* it runs through the whole off phase, from M1's turn-off to its next
+* turn-on, as the reference settings do. The sources only sense the
+* sequencer's buffered outputs and drive their own nodes. The sign-off
+* benches set pace_freq and pace_discharge from their integration settings.
+.param pace_freq=150e6 pace_discharge=0
+bgate pacegate 0 v=max(v(xdut.ro_en_b), v(vdd) - max(v(xdut.phi1_b),
++ (1 - pace_discharge)*max(v(xdut.phi2p_b), v(xdut.phi2n_b))))
+bpace pace 0 v=v(pacegate)*sin(2*3.14159265*pace_freq*time)
 cpace pace 0 1p
-bpaceq paceq 0 v=v(xdut.ro_en_b)*cos(2*3.14159265*pace_freq*time)
+bpaceq paceq 0 v=v(pacegate)*cos(2*3.14159265*pace_freq*time)
 cpaceq paceq 0 1p
 
 * numerics of the sign-off benches' own settings (bench in converter.tcl)

@@ -47,18 +47,19 @@ proc env_value {name} {
 
 # integration settings
 # Every set keeps the step limit at or below the co-simulator's 10 ns output
-# delay in lubeboost.sp. pacer is the step pacer's frequency and pause the
-# interval of the cpu-mark pauses of power, rin and missed_trip, which
-# restart the step control like a breakpoint. A process that stops with too
-# small a step is run again on the next set of attempt_sets, at most three
-# attempts in all. make reference runs every set of attempt_sets, and a
-# set's figures are results only where the records show that it reproduced
-# the reference.
+# delay in lubeboost.sp. pacer is the step pacer's frequency, discharge 1
+# runs it through the whole off phase rather than only while ro_en is high
+# or no switch is commanded on, and pause is the interval of the cpu-mark
+# pauses of power, rin and missed_trip, which restart the step control like
+# a breakpoint. A process that stops with too small a step is run again on
+# the next set of attempt_sets, at most three attempts in all. make
+# reference runs every set of attempt_sets, and a set's figures are results
+# only where the records show that it reproduced the reference.
 set numerics_sets {
-    bench {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 150e6 pause 0.25e-6}
-    pacer_190 {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 190e6 pause 0.25e-6}
-    limit_8ns {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 8e-9 pacer 150e6 pause 0.25e-6}
-    reference {options {method=gear reltol=1e-4 rshunt=1e12} tmax 0.5e-9 pacer 150e6 pause 0.25e-6}
+    bench {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 150e6 discharge 0 pause 0.25e-6}
+    pacer_190 {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 10e-9 pacer 190e6 discharge 0 pause 0.25e-6}
+    limit_8ns {options {method=gear reltol=1e-3 xtrtol=7 rshunt=1e12} tmax 8e-9 pacer 150e6 discharge 0 pause 0.25e-6}
+    reference {options {method=gear reltol=1e-4 rshunt=1e12} tmax 0.5e-9 pacer 300e6 discharge 1 pause 0.25e-6}
 }
 set attempt_sets {bench pacer_190 limit_8ns}
 
@@ -109,7 +110,11 @@ if {![file exists $sequencer]} {
 
 # run length by switching cycles
 # power starts at the start edge with Cin at the open-circuit EMF and holds
-# twelve cycles, so that a start-up of more than ten cycles shows. rin, the
+# sixteen cycles, so that a start-up of more than ten cycles shows and a
+# tail of several steady cycles remains for Cin to settle over: the restart
+# current scatters by a few mA from cycle to cycle, and vi follows each
+# cycle's input resistance within about two cycles. rin runs
+# nine, so that its figure averages eight cycles after the first. rin, the
 # mismatch seeds and missed_trip start from the steady terminal voltage,
 # EMF/2. The stop time comes from an ideal cycle model, with 3% and half a
 # steady cycle to spare.
@@ -121,13 +126,13 @@ switch $mode {
         if {$seed ne ""} {
             set switching_cycles 4
         } else {
-            set switching_cycles 12
+            set switching_cycles 16
             set min_cycles 12
             set vi_start $emf
         }
     }
     rin {
-        set switching_cycles 5
+        set switching_cycles 9
     }
     missed_trip {
         set switching_cycles 2
@@ -263,7 +268,7 @@ proc deck_text {numerics values extra} {
     dict for {name value} $values {
         lappend lines ".param $name=$value"
     }
-    lappend lines ".param pace_freq=[dict get $settings pacer]" {*}$extra
+    lappend lines ".param pace_freq=[dict get $settings pacer] pace_discharge=[dict get $settings discharge]" {*}$extra
     lappend lines ".option [dict get $settings options]"
     return [join $lines \n]
 }
@@ -275,8 +280,9 @@ proc settings_text {numerics} {
     if {$mode in {power rin missed_trip}} {
         set pauses [format "pauses %.3g us" [expr {[dict get $settings pause] * 1e6}]]
     }
-    format "%s, step limit %.3g ns, pacer %.4g MHz, %s" [join [dict get $settings options] { }] \
-        [expr {[dict get $settings tmax] * 1e9}] [expr {[dict get $settings pacer] * 1e-6}] $pauses
+    set phase [expr {[dict get $settings discharge] ? "the whole off phase" : "ro_en and the dead times"}]
+    format "%s, step limit %.3g ns, pacer %.4g MHz through %s, %s" [join [dict get $settings options] { }] \
+        [expr {[dict get $settings tmax] * 1e9}] [expr {[dict get $settings pacer] * 1e-6}] $phase $pauses
 }
 
 # one ngspice process a run, so that the co-simulated sequencer starts at

@@ -15,7 +15,13 @@ xbpol pol_b pol_a vdd gnd sg13g2_buf_1
 xbzp zp_b zp_a vdd gnd sg13g2_buf_1
 xbzn zn_b zn_a vdd gnd sg13g2_buf_1
 xbdone done_b done_a vdd gnd sg13g2_buf_1
-aadc [rst_b start_b pol_b zp_b zn_b done_b] [rst_d start_d pol_d zp_d zn_d done_d] lb_adc
+* the trim code also sets the sequencer's restart count
+xbt3 t3_b trim3 vdd gnd sg13g2_buf_1
+xbt2 t2_b trim2 vdd gnd sg13g2_buf_1
+xbt1 t1_b trim1 vdd gnd sg13g2_buf_1
+xbt0 t0_b trim0 vdd gnd sg13g2_buf_1
+aadc [rst_b start_b pol_b zp_b zn_b done_b t3_b t2_b t1_b t0_b]
++ [rst_d start_d pol_d zp_d zn_d done_d t3_d t2_d t1_d t0_d] lb_adc
 .model lb_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * sequencer, with its 100 MHz clock inside the wrapper
@@ -27,7 +33,7 @@ aadc [rst_b start_b pol_b zp_b zn_b done_b] [rst_d start_d pol_d zp_d zn_d done_
 * it and never cuts back a step that the analog solver has already taken.
 * With 1 ns it cut such steps, Icarus ran ahead of a retried step, and the
 * transient stopped at the late output (see the design notes).
-aseq [rst_d start_d pol_d zp_d zn_d done_d] [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d sense_p_d sense_n_d] lb_seq
+aseq [rst_d start_d pol_d zp_d zn_d done_d t3_d t2_d t1_d t0_d] [phi1_d phi2p_d phi2n_d arm_d run_d ro_en_d polq_d sense_p_d sense_n_d] lb_seq
 .model lb_seq d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=10.5n
 
 * logic to analog
@@ -48,8 +54,11 @@ xbsensep sense_p_b sense_p_a vdd gnd sg13g2_buf_1
 xbsensen sense_n_b sense_n_a vdd gnd sg13g2_buf_1
 
 * detector clocks, each only while the sequencer senses that detector
-xckp clk_p zclk sense_p_b vdd gnd sg13g2_and2_1
-xckn clk_n zclk sense_n_b vdd gnd sg13g2_and2_1
+* A trip stops its own detector's clock until phi2 falls: a decision in the
+* turn-off's kick above the rail (about 11 ns) would otherwise read the node
+* outside and hold a restart that is due.
+xckp clk_p zclk sense_p_b keep_p vdd gnd sg13g2_and3_1
+xckn clk_n zclk sense_n_b keep_n vdd gnd sg13g2_and3_1
 
 * rectifier enable, dropped at once by an armed trip and held low by a
 * set-reset latch until phi2 falls, whatever the detector decides next

@@ -7,8 +7,8 @@ SPICE. Each fault below is kept with the fix that was built and the run that
 covers it here. Rows R1 to R8 come from the first review of the plan, rows C1
 and C2 from a second review of the plan and the specification, rows L1 to
 L10 from the review of the first whole circuit, rows M1 to M8 and N1 to
-N5 from the review of the corners landing, and row P1 from a later report
-on the detector's offset. A run named
+N5 from the review of the corners landing, and rows P1 and Q1 from later
+reports on the detector's offset and on the restart at the fast corner. A run named
 "power" or "rin" is the whole converter on transistors (schematic) through
 ``signoff sim signoff/lubeboost.toml BENCH``.
 
@@ -306,9 +306,9 @@ Review table
      - M1 restarted 27 ns after the valley at +18 mA, because "between the
        rails" was the trigger and its synchroniser delayed it.
      - DEAD2 is counted in half clocks from the rectifier's turn-off to the
-       valley and grows with the discharge count (a half clock for every
-       32 clocks of discharge, at most eight); "between the rails" guards
-       only against an early restart.
+       valley, by half cycle, discharge count and trim code (row Q1); the
+       own detector's "outside the rail" guards only against an early
+       restart.
      - power and rin print ``restart_ma`` at every M1 turn-on; sequencer
        testbench cases for the count
    * - M6
@@ -377,3 +377,10 @@ Review table
        above drains precharged to VDD.
      - Latch and precharge on vpc, joined to VP.
      - zcdp, 30 seeds at tt, slow and fast (offset_p)
+   * - Q1
+     - high
+     - M1 restarted up to 23.7 mA before the valley at fast +0.2 V (Rin
+       1.234 ohm): the count was set at typical.
+     - Count per half cycle and trim code; kick-free guard, own detector
+       only.
+     - rin at every corner and EMF, nine cycles

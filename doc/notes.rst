@@ -340,6 +340,21 @@ Cin did not settle within twelve cycles
     count Cin's energy change in the averaged figures instead of leaving the
     cycles out.
 
+Steps grew in dead2 after the detector clock stopped
+    The step pacer ran only while ro_en was high. ro_en falls eight clocks
+    into dead2, and from there to M1's restart the solver's steps grew to
+    several nanoseconds while the switch node rang, and the ring sets the
+    restart current. The pacer now also runs while no switch is commanded
+    on (dead1 and dead2), and rin runs nine cycles, so that its figure
+    averages eight cycles after the first rather than four. On the design
+    before the restart fix (the sequencer and top level of commit 2d758af)
+    this bench reads rin at fast +0.2 V as 1.196 ohm, with restarts of
+    -23.6 to +0.3 mA (``signoff sim`` on the working tree, schematic). The reference settings
+    run a 300 MHz pacer through the whole off phase, from M1's turn-off to
+    its next turn-on, with gear, reltol 1e-4 and a 0.5 ns step limit;
+    ``make reference-rin`` holds the bench's rin at fast +0.2 V against
+    them (records, "Reference runs").
+
 A stopped run gave no figure
     A process that stops with too small a step is now run again on the next
     set of ``attempt_sets`` in converter.tcl, at most three attempts in all,
@@ -691,44 +706,83 @@ Restart at the valley
     M1 restarted after the valley of the switch node's ring: the restart
     waited for both detectors to read the node between the rails, then for
     the synchroniser and a clock of co-simulator delay. rin at typical,
-    +0.2 V EMF restarted at +8.8 to +18.4 mA (1.0 V EMF: see below). The
-    restart is now counted: M1 turns on a number of half clocks after the
-    end of the half clock in which the trip was sampled. The sequencer
-    samples its detector on both clock edges, and a restart whose count is
-    odd launches phi1, run and the rectifier enables on the falling edge
-    for that cycle. The detectors only guard the count: the next charge
-    waits while the own detector reads the node outside its rail, or the
-    other one does after two decisions of its own. At 0.2 V EMF the valley
-    lies just beyond the other rail, so that detector, sensed only from
-    dead2, must not hold a restart that is due.
-
-    The plan put the valley 45 to 55 ns after the rectifier opens at 1.0 V
-    EMF and about 73 ns at 0.2 V. From the rectifier's gate crossing, the
-    runs put it at 65 ns at +0.2 V and 74 to 81 ns at +1.0 V, and the peak
-    of the negative half's ring at 56 ns at -0.2 V and 52 ns at -1.0 V
-    (rin and power at typical, waveforms read cycle by cycle, records,
-    "Sequencer attempts", schematic). A count of 9 half clocks restarted M1
-    at -16 mA at +1.0 V, and one sized for +1.0 V restarted it at -16 to
-    -18 mA at -1.0 V. The count is now 9 half clocks plus one for every 32
-    clocks of the discharge just ended, at most 8 more in positive half
-    cycles and at most one more in negative ones.
+    +0.2 V EMF restarted at +8.8 to +18.4 mA. The restart is now counted:
+    M1 turns on a number of half clocks after the end of the half clock in
+    which the trip was sampled. The sequencer samples its detector on both
+    clock edges, and a restart whose count is odd launches phi1, run and
+    the rectifier enables on the falling edge for that cycle. The own
+    detector only guards the count: the next charge waits while it reads
+    the node outside its rail. The other detector is neither clocked nor
+    read in dead2 outside a time-out, because at low EMF the valley lies
+    just beyond the other rail and that is where M1 is due. The count
+    depends on the half cycle, the discharge just ended and the trim code
+    (below, "M1 restarted before the valley at the fast corner").
 
     An early turn-off leaves the current in the rectifier's body diode for
     about a nanosecond a milliampere and moves the valley later, so the
     restart current follows the turn-off current with the opposite sign:
     at typical, +1.0 V EMF, turn-offs at +0.3 to +7.2 mA restarted at +0.5
     to -6.4 mA. The turn-off current scatters by about a ring period times
-    the slope, which the sequencer cannot see. At the fast corner the
-    restart comes early, at slow slightly late, because M1's turn-on path
-    and the node's capacitance follow the corner while the count does not
-    (records, "Sequencer attempts").
+    the slope, which the sequencer cannot see.
 
-    The guard acts only if the own detector reads the node outside its
-    rail before the restart's count ends. An early trip moves the node
-    above VP within a few nanoseconds, but the next decision can come a
-    ring period later, and the synchroniser adds one or two clocks; at
-    1.0 V EMF the count ends 4 clocks after the trip is sampled. The
-    testbench checks the guard with a typical ring at 0.2 V EMF.
+    The guard holds a restart only on a decision taken in dead2, which
+    reaches the sequencer two clocks after phi2 falls at the earliest. A
+    restart due in dead2's first two clocks (every negative half cycle,
+    and positive ones at slow) therefore turns M1 on even if an early
+    trip left the body diode conducting. The diode current of a trip
+    X mA early lasts about X / 0.8 ns, so this needs a trip about 35 mA
+    early or more. The sequencer testbench keeps its early-trip cases
+    with such counts as listed misses (signoff/pending, restart_guard).
+
+M1 restarted before the valley at the fast corner
+    rin at fast +0.2 V read 1.234 ohm, with M1 restarting at -23.7 to 0 mA
+    (CI run of a82b035, schematic). The count of 9 half clocks plus one
+    for every 32 clocks of discharge was set at typical. Waveforms read
+    cycle by cycle (rin at each corner and at +-0.2, +-0.5 and +-1.0 V,
+    the sequencer's state printed from a copy of the co-simulated RTL)
+    showed three causes.
+
+    - In positive half cycles m1's gate follows the node below gnd through
+      its clamp, so m1's gate capacitance joins the ring there. The valley
+      comes 62 ns after the rectifier's gate crossing at slow, 76 ns at
+      typical and 83 ns at fast (+0.2 V EMF), because the rails (1.3, 1.45
+      and 1.6 V) set how deep the node swings below gnd and the corners
+      move the gate capacitance. The discharge count, which grows with the
+      EMF, shrinks with the rails, so its term moved the count the wrong
+      way between corners. In negative half cycles the node rings above
+      gnd and the valley moves less: phi1 had to rise about 40, 48 and
+      55 ns after the rectifier's gate crossing at slow, typical and fast.
+    - After a normal turn-off the node stays above VP for about 11 ns (the
+      turn-off's kick). A detector decision in that time read the node
+      outside its rail, and the guard then held the restart until a later
+      decision came through the synchroniser, 10 to 20 ns late. Whether a
+      decision fell in the kick depended on the ring's phase, so at fast
+      +0.2 V phi1 rose either 44 to 47 or 67 to 68 ns after the
+      rectifier's gate crossing, and at typical every cycle was held to
+      56 to 60 ns, which was the valley there. This is also why the
+      three-stage ring moved the restart (above, "A three-stage ring moved
+      M1's restart off the valley").
+    - The other detector read the node beyond its rail at the valley at
+      +0.2 V and could hold a restart that was due.
+
+    Fix: a trip stops its own detector's clock (an and3 with the trip
+    latch's keep node) until phi2 falls, so no decision samples the kick.
+    The other detector is no longer read or clocked in dead2 outside a
+    time-out. The count is 12 half clocks in positive half cycles plus one
+    for every 128 clocks of discharge, at most 2, and 10 in negative ones
+    less one for every 128 clocks, at most 1. The trim code, chosen at
+    27 C and 1.2 V for each process corner and frozen, adds +2, 0 and -2
+    half clocks in positive half cycles and +1, 0 and -1 in negative ones
+    at codes 3, 8 and 12 (fast, typical and slow), linear between and
+    beyond. The code follows the process only: a part whose rails or
+    temperature differ from its corner's restarts off the valley by what
+    the ring moves, about 7 ns between 1.45 and 1.6 V rails.
+
+    With the fix rin reads 1.039 to 1.093 ohm at the 18 corners and EMFs,
+    and the restarts after the second cycle lie within -5.9 to +9.1 mA
+    (records, "Restart at each corner"). The restart after the first
+    discharge, whose trip no count predicts, still misses at +-0.5 and
+    +-1.0 V (up to +140 mA at fast -1.0 V).
 
 Co-simulator delay of a whole clock
     d_cosim's 10 ns output delay stood for the sequencer's output

@@ -563,45 +563,39 @@ each attempt with its settings and the time at which it stopped.
    * - bench
      - gear, reltol 1e-3, xtrtol 7, rshunt 1e12
      - 10 ns
-     - 150 MHz
+     - 150 MHz while ro_en is high or no switch is on
      - 0.25 us
      - first attempt
    * - pacer_190
      - as bench
      - 10 ns
-     - 190 MHz
+     - 190 MHz, as bench
      - 0.25 us
      - second attempt
    * - limit_8ns
      - as bench
      - 8 ns
-     - 150 MHz
+     - 150 MHz, as bench
      - 0.25 us
      - third attempt
    * - reference
      - gear, reltol 1e-4, rshunt 1e12
      - 0.5 ns
-     - 150 MHz
+     - 300 MHz through the whole off phase
      - 0.25 us
      - ``make reference`` only
 
-``make reference`` runs power at typical +1.0 V and slow -1.0 V on the
-reference set and on each set of the attempts, and compares each with the
-reference (harvest within 0.5 points, every turn-off within 10 mA). Each
+``make reference`` runs power at typical +1.0 V and slow -1.0 V and rin
+at fast +0.2 V on the reference set and on each set of the attempts, and
+compares each with the reference: for power, harvest within 0.5 points and
+every turn-off within 10 mA; for rin, rin within 0.02 ohm, every restart
+after the first cycle within 5 mA and every turn-off within 10 mA. Each
 point and set is a make target of its own with its own run folder
-(build/reference/POINT.SET), so ``make -j8 reference`` runs all eight at
-once, one single-threaded ngspice each, and the comparison follows when
-all have ended. A run that fails leaves an empty output, which the
-comparison reports as not reproduced. It has not been run: a reference run
-costs 40 to 50 CPU-minutes at eight cycles and more at the twelve of the
-open-circuit start. The wiring of the parallel targets was checked with
-``make -n -j8 reference`` and with ``make -j8 reference`` on a stand-in for
-signoff outside the project that wrote fixed outputs after two seconds: the
-eight runs started within 13 ms of each other and ended after 2.0 s, a set
-0.7 points off and a set whose run failed with no output were reported as
-not reproduced, and the target failed; with no set listed it failed before
-any run. So no figure of any set, the bench's own included, is yet shown
-to reproduce the reference.
+(build/reference/BENCH_CORNER_EMF.SET), so ``make -j12 reference`` runs
+all twelve at once, and ``make -j4 reference-rin`` runs the rin point
+alone. A run that fails leaves an empty output, which the comparison
+reports as not reproduced. The power points have not been run: a reference
+power run costs hours of CPU at twelve cycles (records, "Reference runs").
 
 Runs made with the bench of this section, each ``signoff sim
 signoff/lubeboost.toml BENCH`` alone or beside one other run, schematic. CPU

@@ -40,15 +40,21 @@ module sequencer #(
   parameter int ARM_HOLD = 2,
   // half clocks from the end of the half clock in which the turn-off was
   // sampled to m1's turn-on, so that m1 restarts at the switch node's
-  // valley. At tt the valley comes 65 ns after the rectifier's gate
-  // crossing at +0.2 V EMF (a 30-clock discharge) and 74 to 81 ns at
-  // +1.0 V (220 clocks), so the count adds a half clock for every
-  // 2^RESTART_SHIFT clocks of discharge, at most RESTART_SPAN. In negative
-  // half cycles the ring's peak comes at 56 ns at 0.2 V and 52 ns at
-  // 1.0 V, and the count adds at most RESTART_SPAN_NEGATIVE.
-  parameter int RESTART_BASE = 9,
-  parameter int RESTART_SHIFT = 5,
-  parameter int RESTART_SPAN = 8,
+  // valley. In positive half cycles m1's gate follows the node below gnd,
+  // so its capacitance joins the ring there: the valley comes 62 ns after
+  // the rectifier's gate crossing at slow, 76 ns at typical and 83 ns at
+  // fast (+0.2 V EMF), later with a deeper swing (higher rails) and more
+  // gate capacitance. In negative half cycles the ring stays above gnd and
+  // moves less with the corner. The count is RESTART_BASE in positive and
+  // RESTART_BASE_NEGATIVE in negative half cycles, plus the trim code's
+  // process offset (restart_trim), plus (positive) or less (negative) a
+  // half clock for every 2^RESTART_SHIFT clocks of the discharge just ended,
+  // at most RESTART_SPAN or RESTART_SPAN_NEGATIVE (rin at each corner,
+  // design notes, "M1 restarted before the valley at the fast corner").
+  parameter int RESTART_BASE = 12,
+  parameter int RESTART_BASE_NEGATIVE = 10,
+  parameter int RESTART_SHIFT = 7,
+  parameter int RESTART_SPAN = 2,
   parameter int RESTART_SPAN_NEGATIVE = 1,
   // dead2 runs the ring continuously for this long after a trip, the
   // longest restart count plus a guard decision
@@ -67,6 +73,7 @@ module sequencer #(
   input  logic zp,
   input  logic zn,
   input  logic done,
+  input  logic [3:0] trim,
   output logic phi1,
   output logic phi2p,
   output logic phi2n,
@@ -123,7 +130,9 @@ module sequencer #(
   logic [COUNT_BITS-1:0] change, guard, window_open, window_ring, burst_open, burst_ring;
   logic unsettled;
   logic [PHASE_BITS-1:0] period_end;
-  logic [COUNT_BITS+1:0] restart_halves, restart_extra, restart_span;
+  logic [COUNT_BITS+1:0] restart_halves, restart_extra, restart_span, restart_step;
+  logic [COUNT_BITS+2:0] restart_sum;
+  logic own_inside, other_inside;
 
   // registered outputs: the switches, which a restart may launch half a
   // clock late, and the controls
@@ -216,14 +225,52 @@ module sequencer #(
   assign period_end = bounded ? PHASE_BITS'(PERIOD - 1) : PHASE_BITS'(START_PERIOD - 1);
 
   // restart after a trip
+  // The trim code, chosen at 27 C and 1.2 V for each process corner and then
+  // frozen, is 3 at fast, 8 at typical and 12 at slow. The switch node's
+  // capacitance and the rails follow the same corners, so the code also
+  // places the valley: the half clocks below move the count by the
+  // offsets that the rin runs gave at those three codes (+2, 0 and -2 in
+  // positive half cycles, +1, 0 and -1 in negative ones), linear between
+  // them and beyond, rounded.
+  function automatic logic signed [4:0] restart_trim(input logic positive, input logic [3:0] code);
+    logic signed [4:0] p, n;
+    case (code)
+      4'd0: begin p = 3; n = 2; end
+      4'd1: begin p = 3; n = 1; end
+      4'd2: begin p = 2; n = 1; end
+      4'd3: begin p = 2; n = 1; end
+      4'd4: begin p = 2; n = 1; end
+      4'd5: begin p = 1; n = 1; end
+      4'd6: begin p = 1; n = 0; end
+      4'd7: begin p = 0; n = 0; end
+      4'd8: begin p = 0; n = 0; end
+      4'd9: begin p = 0; n = 0; end
+      4'd10: begin p = -1; n = 0; end
+      4'd11: begin p = -1; n = -1; end
+      4'd12: begin p = -2; n = -1; end
+      4'd13: begin p = -2; n = -1; end
+      4'd14: begin p = -3; n = -1; end
+      default: begin p = -3; n = -2; end
+    endcase
+    return positive ? p : n;
+  endfunction
+
   // m1 turns on restart_halves half clocks after the rising edge that
   // first sampled the trip: the rising edge after dead2's count, half a
   // clock later when the count is odd
   assign restart_extra = ((COUNT_BITS+2)'(count) + (COUNT_BITS+2)'(1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT;
   assign restart_span = polq ? (COUNT_BITS+2)'(RESTART_SPAN) : (COUNT_BITS+2)'(RESTART_SPAN_NEGATIVE);
-  assign restart_halves = (COUNT_BITS+2)'(RESTART_BASE) - (COUNT_BITS+2)'(trip_early) +
-                          (restart_extra > restart_span ? restart_span : restart_extra);
+  assign restart_step = restart_extra > restart_span ? restart_span : restart_extra;
+  assign restart_sum = (polq ? (COUNT_BITS+3)'(RESTART_BASE) + (COUNT_BITS+3)'(restart_step) :
+                               (COUNT_BITS+3)'(RESTART_BASE_NEGATIVE) - (COUNT_BITS+3)'(restart_step)) +
+                       (COUNT_BITS+3)'(restart_trim(polq, trim)) - (COUNT_BITS+3)'(trip_early);
+  assign restart_halves = restart_sum[COUNT_BITS+2] ? '0 : restart_sum[COUNT_BITS+1:0];
   assign restart_odd = restart_halves[0];
+
+  // the detectors' readings in dead2, the latest valid decision that the
+  // guard reads or the one held before it
+  assign own_inside = polq ? (zp_valid ? zp_seen : p_inside) : (zn_valid ? zn_seen : n_inside);
+  assign other_inside = polq ? (zn_valid ? zn_seen : n_inside) : (zp_valid ? zp_seen : p_inside);
 
   // next state
   always_comb begin
@@ -308,19 +355,20 @@ module sequencer #(
         end
       end
 
-      // The restart count is the trigger and the detectors only a guard: the
-      // next charge waits while either one reads the switch node outside
-      // its rail, as after an early trip, and after a time-out it waits for
-      // both to read it between the rails. At 0.2 V EMF the valley lies
-      // just beyond the other rail, which is why that detector counts only
-      // after two decisions of its own.
+      // The restart count is the trigger and the own detector only a guard:
+      // the next charge waits while it reads the switch node outside its
+      // rail, as after an early trip. Its clock stops at the trip until
+      // dead2 (lubeboost.sp), so no decision samples the turn-off's kick
+      // above the rail. The other detector is not read: the valley lies
+      // just beyond its rail at low EMF, and beyond it is where m1 is due.
+      // After a time-out dead2 waits for both to read the node between the
+      // rails.
       DEAD_TWO: begin
         if (zp_valid)
           p_inside_next = zp_seen;
         if (zn_valid)
           n_inside_next = zn_seen;
-        if ((count >= restart_count || holding) && (zp_valid ? zp_seen : p_inside) &&
-            (zn_valid ? zn_seen : n_inside) ||
+        if ((holding ? own_inside && other_inside : count >= restart_count && own_inside) ||
             count == COUNT_BITS'(HOLD_LIMIT - 1)) begin
           count_next = '0;
           if (stop) begin
@@ -423,9 +471,9 @@ module sequencer #(
 
   // outputs after the next edge
   // detectors decide after blanking, the rectifier's own one in
-  // discharge and both in dead2; otherwise they are held clear. After a
-  // time-out a switch launched half a clock late is still on at dead2's
-  // first edge, so sensing starts a clock later.
+  // discharge and in dead2, and both in dead2 after a time-out; otherwise
+  // they are held clear. After a time-out a switch launched half a clock
+  // late is still on at dead2's first edge, so sensing starts a clock later.
   always_comb begin
     switches_next[3] = state_next == CHARGE;
     switches_next[2] = state_next == CHARGE;
@@ -435,9 +483,9 @@ module sequencer #(
     controls_next[3] = ring_next || burst_next;
     controls_next[2] = polq_next;
     controls_next[1] = state_next == DISCHARGE && polq_next && count_next >= COUNT_BITS'(BLANKING) ||
-                       state_next == DEAD_TWO && !(holding_next && count_next == '0);
+                       state_next == DEAD_TWO && (holding_next ? count_next != '0 : polq_next);
     controls_next[0] = state_next == DISCHARGE && !polq_next && count_next >= COUNT_BITS'(BLANKING) ||
-                       state_next == DEAD_TWO && !(holding_next && count_next == '0);
+                       state_next == DEAD_TWO && (holding_next ? count_next != '0 : !polq_next);
   end
 
   // state and registered outputs

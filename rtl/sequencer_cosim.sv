@@ -13,7 +13,7 @@
 module sequencer_cosim #(
   parameter real HALF_PERIOD = 5.0
 ) (
-  input  [5:0] din,
+  input  [9:0] din,
   output [8:0] dout
 );
 
@@ -24,12 +24,13 @@ module sequencer_cosim #(
 
   sequencer core (
     .clk(clk),
-    .rst_n(din[5]),
-    .start(din[4]),
-    .pol(din[3]),
-    .zp(din[2]),
-    .zn(din[1]),
-    .done(din[0]),
+    .rst_n(din[9]),
+    .start(din[8]),
+    .pol(din[7]),
+    .zp(din[6]),
+    .zn(din[5]),
+    .done(din[4]),
+    .trim(din[3:0]),
     .phi1(phi1),
     .phi2p(phi2p),
     .phi2n(phi2n),
@@ -50,6 +51,6 @@ module sequencer_cosim #(
   wire [8:0] ahead = {switches_ahead[3], switches_ahead[1], switches_ahead[0], controls_ahead[4],
                       switches_ahead[2], controls_ahead[3:0]};
 
-  assign dout = din[5] ? ahead : 9'b0;
+  assign dout = din[9] ? ahead : 9'b0;
 
 endmodule

@@ -387,20 +387,20 @@ set tight [reference::figures [output tight.log "cycle start 1 us\nharvest_pct =
 check "figures in order" {[dict get $tight turnoff_ma] eq {-5 -6 -7}}
 check "other lines ignored" {![dict exists $tight cycle]}
 set loose [reference::figures [output loose.log "harvest_pct = 83.4\nturnoff_ma = -5\nturnoff_ma = -6\nturnoff_ma = -16"]]
-lassign [reference::compare $tight $loose] harvest worst misses
+lassign [reference::compare_power $tight $loose] harvest worst misses
 check "harvest difference" {[near $harvest 0.4 1e-9]}
 check "worst turn-off last" {[near $worst -9.0 1e-9]}
 check "within tolerance" {[llength $misses] == 0}
 set loose [reference::figures [output loose.log "harvest_pct = 82.4\nturnoff_ma = -17.5\nturnoff_ma = -6\nturnoff_ma = -7"]]
-lassign [reference::compare $tight $loose] harvest worst misses
+lassign [reference::compare_power $tight $loose] harvest worst misses
 check "harvest short by 0.6 misses" {[string match "*harvest differs by -0.600*" $misses]}
 check "worst turn-off first" {[near $worst -12.5 1e-9]}
 check "turn-off beyond 10 mA misses" {[string match "*-12.50 mA*" $misses]}
 set loose [reference::figures [output loose.log "harvest_pct = 83.0\nturnoff_ma = -5\nturnoff_ma = -6"]]
-lassign [reference::compare $tight $loose] harvest worst misses
+lassign [reference::compare_power $tight $loose] harvest worst misses
 check "lost turn-off misses" {[string match "*2 turn-offs against 3*" $misses]}
 set loose [reference::figures [output loose.log "turnoff_ma = -5"]]
-check "missing harvest fails" {[fails {reference::compare $tight $loose} "*no harvest_pct*"]}
+check "missing harvest fails" {[fails {reference::compare_power $tight $loose} "*no harvest_pct*"]}
 check "garbled figure fails" {[fails {reference::figures [output loose.log "harvest_pct = 8x3"]} "*not a number*"]}
 check "missing output fails" {[fails {reference::figures [file join $directory none.log]} "*missing*"]}
 
@@ -408,19 +408,102 @@ check "missing output fails" {[fails {reference::figures [file join $directory n
 set reference_output [output reference.log "harvest_pct = 83.0\nturnoff_ma = -5\nturnoff_ma = -6\ncommand_cpu_s = 2400\nintegration reference"]
 set good [output good.log "harvest_pct = 83.2\nturnoff_ma = -4\nturnoff_ma = -7\ncommand_cpu_s = 500\nintegration bench"]
 set bad [output bad.log "harvest_pct = 82.0\nturnoff_ma = -4\nturnoff_ma = -7\ncommand_cpu_s = 500\nintegration pacer_190"]
-lassign [reference::report $reference_output [list bench $good pacer_190 $bad]] lines reproduced
+lassign [reference::report power $reference_output [list bench $good pacer_190 $bad]] lines reproduced
 check "a set that misses fails the report" {!$reproduced}
 check "reproduced set" {[string match "bench: harvest 83.200 against 83.000 %*reproduced" [lindex $lines 0]]}
 check "command cpu of the set against the reference" {[string match "*cpu 500 against 2400 s*" [lindex $lines 0]]}
 check "missed set" {[string match "pacer_190: *not reproduced: harvest differs by -1.000 points" [lindex $lines 1]]}
-lassign [reference::report $reference_output [list bench $good]] lines reproduced
+lassign [reference::report power $reference_output [list bench $good]] lines reproduced
 check "every set reproduced" {$reproduced}
-lassign [reference::report $reference_output [list limit_8ns $good]] lines reproduced
+lassign [reference::report power $reference_output [list limit_8ns $good]] lines reproduced
 check "output of other settings misses" {!$reproduced && [string match "limit_8ns: not reproduced: *used the settings bench" [lindex $lines 0]]}
-lassign [reference::report $reference_output [list bench [file join $directory none.log]]] lines reproduced
+lassign [reference::report power $reference_output [list bench [file join $directory none.log]]] lines reproduced
 check "missing output misses" {!$reproduced && [string match "bench: not reproduced: *missing" [lindex $lines 0]]}
-check "missing reference fails" {[fails {reference::report [file join $directory none.log] [list bench $good]} "*missing*"]}
-check "reference on other settings fails" {[fails {reference::report $good [list bench $good]} "*not run on the reference*"]}
+check "missing reference fails" {[fails {reference::report power [file join $directory none.log] [list bench $good]} "*missing*"]}
+check "reference on other settings fails" {[fails {reference::report power $good [list bench $good]} "*not run on the reference*"]}
+
+# rin against the reference: the first restart is left out though it
+# differs by 50 mA; set a is off by +0.015 ohm, +4 mA first among the
+# restarts and -4 mA first among the turn-offs, set b by -0.012 ohm, -4.5 mA
+# last and +6.5 mA last
+proc rin_text {settings cpu rin restarts turnoffs} {
+    set lines [list "rin_ohm = $rin"]
+    foreach current $restarts {
+        lappend lines "restart_ma = $current"
+    }
+    foreach current $turnoffs {
+        lappend lines "turnoff_ma = $current"
+    }
+    lappend lines "command_cpu_s = $cpu" "integration $settings"
+    return [join $lines \n]
+}
+set rin_reference [output rin_reference.log [rin_text reference 1800 1.2500 {40.00 3.00 -2.00 1.00} {-5.00 -6.00 -7.00}]]
+set tight [reference::figures $rin_reference]
+set rin_a [output rin_a.log [rin_text bench 300 1.2650 {90.00 7.00 0.00 1.00} {-9.00 -6.00 -5.00}]]
+lassign [reference::compare_rin $tight [reference::figures $rin_a]] rin restart turnoff misses
+check "rin difference" {[near $rin 0.015 1e-9]}
+check "worst restart first" {[near $restart 4.0 1e-9]}
+check "worst rin turn-off first" {[near $turnoff -4.0 1e-9]}
+check "rin within tolerance" {[llength $misses] == 0}
+set rin_b [output rin_b.log [rin_text bench 300 1.2380 {40.00 2.00 -2.00 -3.50} {-5.00 -4.00 -0.50}]]
+lassign [reference::compare_rin $tight [reference::figures $rin_b]] rin restart turnoff misses
+check "rin difference below" {[near $rin -0.012 1e-9]}
+check "worst restart last" {[near $restart -4.5 1e-9]}
+check "worst rin turn-off last" {[near $turnoff 6.5 1e-9]}
+check "rin below within tolerance" {[llength $misses] == 0}
+
+# rin misses
+set loose [reference::figures [output loose.log [rin_text bench 300 1.2750 {40.00 8.50 -2.00 1.00} {-5.00 -6.00 -7.00}]]]
+lassign [reference::compare_rin $tight $loose] rin restart turnoff misses
+check "rin high by 0.025 misses" {[string match "*rin differs by 0.0250 ohm*" $misses]}
+check "restart high by 5.5 misses" {[string match "*a restart differs by 5.50 mA*" $misses]}
+set loose [reference::figures [output loose.log [rin_text bench 300 1.2250 {40.00 3.00 -2.00 -4.50} {-5.00 -6.00 4.00}]]]
+lassign [reference::compare_rin $tight $loose] rin restart turnoff misses
+check "rin low by 0.025 misses" {[string match "*rin differs by -0.0250 ohm*" $misses]}
+check "restart low by 5.5 misses" {[string match "*a restart differs by -5.50 mA*" $misses]}
+check "rin turn-off beyond 10 mA misses" {[string match "*a turn-off differs by 11.00 mA*" $misses]}
+set loose [reference::figures [output loose.log [rin_text bench 300 1.2500 {40.00 3.00 -2.00} {-5.00 -6.00 -7.00}]]]
+lassign [reference::compare_rin $tight $loose] rin restart turnoff misses
+check "lost restart misses" {[string match "*2 restarts against 3 in the reference*" $misses]}
+set loose [reference::figures [output loose.log [rin_text bench 300 1.2500 {40.00 3.00 -2.00 1.00} {-5.00 -6.00}]]]
+lassign [reference::compare_rin $tight $loose] rin restart turnoff misses
+check "lost rin turn-off misses" {[string match "*2 turn-offs against 3*" $misses]}
+set loose [reference::figures [output loose.log "restart_ma = 40.00\nrestart_ma = 3.00\nturnoff_ma = -5.00"]]
+check "missing rin fails" {[fails {reference::compare_rin $tight $loose} "*no rin_ohm*"]}
+set loose [reference::figures [output loose.log "rin_ohm = 1.2500\nturnoff_ma = -5.00"]]
+check "missing restarts fail" {[fails {reference::compare_rin $tight $loose} "*no restart_ma*"]}
+set loose [reference::figures [output loose.log "rin_ohm = 1.2500\nrin_ohm = 1.2500\nrestart_ma = 40.00\nturnoff_ma = -5.00"]]
+check "rin twice fails" {[fails {reference::compare_rin $tight $loose} "*2 values of rin_ohm*"]}
+set first_only [reference::figures [output loose.log [rin_text reference 1800 1.2500 {40.00} {-5.00}]]]
+check "reference with only the first restart fails" {[fails {reference::compare_rin $first_only $tight} "*no restarts to compare*"]}
+check "power output in the rin comparison fails" {[fails {reference::compare_rin $tight [reference::figures $good]} "*power output*"]}
+check "garbled restart fails" {[fails {reference::figures [output loose.log "restart_ma = 3.O0"]} "*not a number*"]}
+check "nan rin fails" {[fails {reference::figures [output loose.log "rin_ohm = nan"]} "*not a number*"]}
+check "infinite rin fails" {[fails {reference::figures [output loose.log "rin_ohm = 1e400"]} "*not a number*"]}
+check "rin with a unit fails" {[fails {reference::figures [output loose.log "rin_ohm = 1.25 ohm"]} "*not a number*"]}
+
+# every rin set against the reference
+set lost [output rin_lost.log [rin_text pacer_190 300 1.2500 {40.00 3.00 -2.00} {-5.00 -6.00 -7.00}]]
+set garbled [output rin_garbled.log [string map {{restart_ma = -2.00} {restart_ma = -2.0.0}} [rin_text limit_8ns 300 1.2500 {40.00 3.00 -2.00 1.00} {-5.00 -6.00 -7.00}]]]
+set unmeasured [output rin_unmeasured.log [string map {{rin_ohm = 1.2500} {}} [rin_text limit_8ns 300 1.2500 {40.00 3.00 -2.00 1.00} {-5.00 -6.00 -7.00}]]]
+lassign [reference::report rin $rin_reference [list bench $rin_a pacer_190 $lost limit_8ns $garbled]] lines reproduced
+check "a rin set that misses fails the report" {!$reproduced}
+check "reproduced rin set" {[lindex $lines 0] eq "bench: rin 1.2650 against 1.2500 ohm, worst restart difference 4.00 mA, worst turn-off difference -4.00 mA, cpu 300 against 1800 s, reproduced"}
+check "rin set with a lost restart" {[string match "pacer_190: rin 1.2500 against 1.2500 ohm, *not reproduced: 2 restarts against 3 in the reference" [lindex $lines 1]]}
+check "rin set with a garbled restart" {[string match "limit_8ns: not reproduced: *'-2.0.0' of restart_ma is not a number" [lindex $lines 2]]}
+lassign [reference::report rin $rin_reference [list limit_8ns $unmeasured]] lines reproduced
+check "rin set without rin misses" {!$reproduced && [lindex $lines 0] eq "limit_8ns: not reproduced: no rin_ohm in the output"}
+lassign [reference::report rin $rin_reference [list bench $rin_a pacer_190 $rin_b]] lines reproduced
+check "rin output of other settings misses" {!$reproduced && [string match "pacer_190: not reproduced: *used the settings bench" [lindex $lines 1]]}
+lassign [reference::report rin $rin_reference [list bench $rin_a]] lines reproduced
+check "every rin set reproduced" {$reproduced}
+lassign [reference::report rin $reference_output [list bench $good]] lines reproduced
+check "power outputs in the rin report miss" {!$reproduced && [string match "bench: not reproduced: *power output*" [lindex $lines 0]]}
+check "bench without a comparison fails" {[fails {reference::report zcdp $rin_reference [list bench $rin_a]} "*no comparison for the bench zcdp*"]}
+set script [file join $root benches reference.tcl]
+check "command passes a reproduced set" {![catch {exec [info nameofexecutable] $script rin $rin_reference bench=$rin_a}]}
+check "command fails a lost restart" {[catch {exec [info nameofexecutable] $script rin $rin_reference bench=$rin_a pacer_190=$lost}]}
+check "command without a bench fails" {[catch {exec [info nameofexecutable] $script $rin_reference bench=$rin_a}]}
 
 # cost of a sign-off run: power 300 s over two runs, zcdp 60 s in one
 # deck run with a total and a later rusage line, a fault's zcdp copy 30 s

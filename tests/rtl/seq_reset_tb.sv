@@ -5,6 +5,7 @@ module seq_reset_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic start, pol, zp, zn, done;
+  logic [3:0] trim;
   logic phi1, phi2p, phi2n, arm, run, ro_en, polq, sense_p, sense_n;
   int unknown_outputs = 0;
   int high_outputs = 0;
@@ -39,15 +40,17 @@ module seq_reset_tb;
   initial begin
     // every input unknown
     rst_n = 1'b0;
-    {start, pol, zp, zn, done} = 'x;
+    {start, pol, zp, zn, done, trim} = 'x;
     #2 check_low("reset, inputs unknown");
     repeat (5) @(negedge clk) check_low("reset, inputs unknown");
 
     rst_n = 1'b1;
     repeat (20) @(negedge clk) check_low("released, inputs unknown");
 
-    // random inputs, start held at its value through reset and release
+    // random inputs, start held at its value through reset and release,
+    // one trim code a round
     for (int round = 0; round < 20; round++) begin
+      trim = $urandom % 16;
       repeat (200 + $urandom % 400) begin
         @(negedge clk);
         randomize_inputs(1'b0);

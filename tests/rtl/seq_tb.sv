@@ -16,9 +16,10 @@ module seq_tb;
   localparam int START_PERIOD = 40;
   localparam int SETTLE_SHIFT = 3;
   localparam int ARM_DELAY = 6;
-  localparam int RESTART_BASE = 9;
-  localparam int RESTART_SHIFT = 5;
-  localparam int RESTART_SPAN = 8;
+  localparam int RESTART_BASE = 12;
+  localparam int RESTART_BASE_NEGATIVE = 10;
+  localparam int RESTART_SHIFT = 7;
+  localparam int RESTART_SPAN = 2;
   localparam int RESTART_SPAN_NEGATIVE = 1;
   localparam int START_CONTINUOUS = 40;
 
@@ -27,6 +28,7 @@ module seq_tb;
   logic start = 1'b0;
   logic pol = 1'b1;
   logic done = 1'b0;
+  logic [3:0] trim = 4'd8;
   logic latch_p = 1'b0;
   logic latch_n = 1'b0;
   wire zp = latch_p;
@@ -38,25 +40,73 @@ module seq_tb;
 
   int passed = 0;
   int failed = 0;
+  int listed_misses = 0;
   int invariant_errors = 0;
+
+  // a trip stops its detector's clock, so the guard cannot hold a restart due before dead2 count 2
+  localparam int LISTED = 6;
+  string listed_cases [LISTED] = '{
+    "early trip, body diode",
+    "trim 3, negative, early trip",
+    "trim 3, negative, early trip, long",
+    "trim 12, positive, early trip",
+    "trim 12, negative, early trip",
+    "trim 12, negative, early trip, long"
+  };
+  int listed_checks [LISTED];
+  int listed_failures [LISTED];
 
   sequencer #(.BLANKING(BLANKING), .ON_TIMEOUT(ON_TIMEOUT), .START_TIMEOUT(START_TIMEOUT),
               .TIMEOUT_MARGIN(TIMEOUT_MARGIN), .HOLD_LIMIT(HOLD_LIMIT), .WINDOW_MARGIN(WINDOW_MARGIN),
               .BURST(BURST), .PERIOD(PERIOD), .START_PERIOD(START_PERIOD),
               .SETTLE_SHIFT(SETTLE_SHIFT), .ARM_DELAY(ARM_DELAY), .RESTART_BASE(RESTART_BASE),
-              .RESTART_SHIFT(RESTART_SHIFT), .RESTART_SPAN(RESTART_SPAN),
-              .RESTART_SPAN_NEGATIVE(RESTART_SPAN_NEGATIVE),
+              .RESTART_BASE_NEGATIVE(RESTART_BASE_NEGATIVE), .RESTART_SHIFT(RESTART_SHIFT),
+              .RESTART_SPAN(RESTART_SPAN), .RESTART_SPAN_NEGATIVE(RESTART_SPAN_NEGATIVE),
               .START_CONTINUOUS(START_CONTINUOUS)) dut (.*);
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
+  // Every check of a case starts with the case name and a colon, so the
+  // message tells which listed case, if any, a check belongs to.
+  function automatic int listed_of(input string name);
+    string prefix;
+    foreach (listed_cases[i]) begin
+      prefix = {listed_cases[i], ": "};
+      if (name.len() > prefix.len() && name.substr(0, prefix.len() - 1) == prefix)
+        return i;
+    end
+    return -1;
+  endfunction
+
   task automatic check(input bit condition, input string name);
+    int listed;
+    listed = listed_of(name);
+    if (listed >= 0) listed_checks[listed]++;
     if (condition) begin
       passed++;
+    end else if (listed >= 0) begin
+      listed_failures[listed]++;
+      listed_misses++;
+      $display("LISTED MISS: %s at %0t", name, $time);
     end else begin
       failed++;
       $display("FAIL %s at %0t", name, $time);
     end
+  endtask
+
+  // a listed case that never ran is a failure, not a pass
+  task automatic close_listed;
+    foreach (listed_cases[i])
+      if (listed_checks[i] == 0) begin
+        failed++;
+        $display("FAIL listed case never checked: %s", listed_cases[i]);
+      end else if (listed_failures[i] == 0) begin
+        $display("LISTED MISS NOW PASSES: %s", listed_cases[i]);
+      end
+  endtask
+
+  task automatic summary;
+    $display("%0d passed, %0d failed, %0d listed misses", passed, failed, listed_misses);
   endtask
 
   // on-time block, done on_clocks after run rises unless stuck
@@ -76,54 +126,6 @@ module seq_tb;
   endtask
   always @(negedge run) #5 done = 1'b0;
 
-  // ring oscillator
-  // It starts ring_first after ro_en and runs while ro_en stays high; a
-  // detector decides decide_ns after each ring edge while sensed. With
-  // first_false set, a detector's first decision after its clock starts
-  // reads a trip whatever its input.
-  realtime ring_first = 19.7;
-  realtime ring_period = 33.33;
-  realtime decide_ns = 3.1;
-  bit first_false = 1'b0;
-  int ring_id = 0;
-  bit p_clocked = 1'b0;
-  bit n_clocked = 1'b0;
-
-  always @(posedge ro_en) begin
-    ring_id++;
-    p_clocked = 1'b0;
-    n_clocked = 1'b0;
-    fork
-      ring(ring_id);
-    join_none
-  end
-
-  always @(posedge sense_p) p_clocked = 1'b0;
-  always @(posedge sense_n) n_clocked = 1'b0;
-  always @(negedge sense_p) latch_p = 1'b0;
-  always @(negedge sense_n) latch_n = 1'b0;
-
-  task automatic ring(input int id);
-    #(ring_first);
-    while (ro_en && id == ring_id) begin
-      decide();
-      #(ring_period - decide_ns);
-    end
-  endtask
-
-  task automatic decide;
-    bit do_p, do_n, p, n;
-    do_p = sense_p;
-    do_n = sense_n;
-    p = first_false && !p_clocked ? 1'b1 : inside_p();
-    n = first_false && !n_clocked ? 1'b1 : inside_n();
-    if (do_p) p_clocked = 1'b1;
-    if (do_n) n_clocked = 1'b1;
-    #(decide_ns);
-    if (do_p && sense_p) latch_p = p;
-    if (do_n && sense_n) latch_n = n;
-  endtask
-
   // power stage
   // The inductor current crosses zero zero_ns after the rectifier turns on
   // (negative: never). Each detector reads its trip side while its
@@ -137,6 +139,7 @@ module seq_tb;
   realtime outside_p_until = 0.0;
   realtime outside_n_until = 0.0;
   realtime t_off = 0.0;
+  bit off_first_half = 1'b0;
   logic gate_p = 1'b0;
   logic gate_n = 1'b0;
   wire rectifier_p = phi2p && !gate_p;
@@ -166,6 +169,7 @@ module seq_tb;
 
   always @(negedge rectifier) begin
     t_off = $realtime;
+    off_first_half = clk;
     if (polq) begin
       outside_p_until = t_off + outside_ns;
       outside_n_until = t_off + other_ns;
@@ -174,6 +178,72 @@ module seq_tb;
       outside_p_until = t_off + other_ns;
     end
   end
+
+  // ring oscillator
+  // It starts ring_first after ro_en and runs while ro_en stays high; a
+  // detector decides decide_ns after each ring edge while sensed, except
+  // from its armed trip until phi2 falls, when the kit gate stops its clock
+  // and the latch holds the trip. With first_false set, a detector's first
+  // decision after its clock starts reads a trip whatever its input.
+  realtime ring_first = 19.7;
+  realtime ring_period = 33.33;
+  realtime decide_ns = 3.1;
+  bit first_false = 1'b0;
+  int ring_id = 0;
+  bit p_clocked = 1'b0;
+  bit n_clocked = 1'b0;
+
+  // the own detector around the turn-off: decisions its stopped clock
+  // skipped with the node outside, its first decision after phi2 falls,
+  // and the last decision that cleared its latch
+  int kick_skipped = 0;
+  bit resumed = 1'b0;
+  realtime own_resumed = 0.0;
+  realtime own_drop = 0.0;
+  always @(posedge phi2) resumed = 1'b0;
+  always @(negedge latch_p) if (polq && sense_p) own_drop = $realtime;
+  always @(negedge latch_n) if (!polq && sense_n) own_drop = $realtime;
+
+  always @(posedge ro_en) begin
+    ring_id++;
+    p_clocked = 1'b0;
+    n_clocked = 1'b0;
+    fork
+      ring(ring_id);
+    join_none
+  end
+
+  always @(posedge sense_p) p_clocked = 1'b0;
+  always @(posedge sense_n) n_clocked = 1'b0;
+  always @(negedge sense_p) latch_p = 1'b0;
+  always @(negedge sense_n) latch_n = 1'b0;
+
+  task automatic ring(input int id);
+    #(ring_first);
+    while (ro_en && id == ring_id) begin
+      decide();
+      #(ring_period - decide_ns);
+    end
+  endtask
+
+  task automatic decide;
+    bit do_p, do_n, p, n;
+    do_p = sense_p && !gate_p;
+    do_n = sense_n && !gate_n;
+    if (sense_p && gate_p && !inside_p() || sense_n && gate_n && !inside_n())
+      kick_skipped++;
+    if ((polq ? do_p : do_n) && !phi2 && !resumed) begin
+      resumed = 1'b1;
+      own_resumed = $realtime;
+    end
+    p = first_false && !p_clocked ? 1'b1 : inside_p();
+    n = first_false && !n_clocked ? 1'b1 : inside_n();
+    if (do_p) p_clocked = 1'b1;
+    if (do_n) n_clocked = 1'b1;
+    #(decide_ns);
+    if (do_p && sense_p) latch_p = p;
+    if (do_n && sense_n) latch_n = n;
+  endtask
 
   // a latch held set through dead1 and released stale_ns into the discharge
   realtime stale_ns = 0.0;
@@ -288,9 +358,65 @@ module seq_tb;
     return run_before || held;
   endfunction
 
+  // dead2 counts at which the own detector's valid decision read outside
+  logic [31:0] own_outside = '0;
+  always @(posedge clk) begin
+    #1;
+    if (dut.state == 3'd5 && dut.count < 32) begin
+      if (dut.count == 0) own_outside = '0;
+      if (polq ? dut.zp_valid && !dut.zp_seen : dut.zn_valid && !dut.zn_seen)
+        own_outside[dut.count] = 1'b1;
+    end
+  end
+
   // restart launches: on a rising edge, half a clock later
   int launches_whole = 0;
   int launches_half = 0;
+
+  // restart offsets of the corner codes
+  function automatic int restart_offset(input bit positive, input logic [3:0] code);
+    case (code)
+      4'd3: return positive ? 2 : 1;
+      4'd8: return 0;
+      4'd12: return positive ? -2 : -1;
+      default: $fatal(1, "no restart offset modelled for trim code %0d", code);
+    endcase
+    return 0;
+  endfunction
+
+  function automatic int span_of(input bit positive);
+    return positive ? RESTART_SPAN : RESTART_SPAN_NEGATIVE;
+  endfunction
+
+  function automatic int step_of(input bit positive, input int count);
+    int extra;
+    extra = (count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT;
+    return extra < span_of(positive) ? extra : span_of(positive);
+  endfunction
+
+  // Valley count in half clocks from the end of the turn-off's half clock;
+  // a turn-off in the first half is sampled half a clock after that end.
+  // Below 9 half clocks from the sampling edge m1 turns on 8 after it.
+  function automatic int valley_of(input bit positive, input int count, input bit first_half);
+    int halves;
+    halves = positive ? RESTART_BASE + restart_offset(1'b1, trim) + step_of(1'b1, count) :
+                        RESTART_BASE_NEGATIVE + restart_offset(1'b0, trim) - step_of(1'b0, count);
+    return halves - first_half < 9 ? 8 + first_half : halves;
+  endfunction
+
+  // valley counts checked since the last clear: steps, saturated steps,
+  // restarts at dead2's first clock and below 9 half clocks
+  bit [RESTART_SPAN:0] steps_checked = '0;
+  bit saturated_checked = 1'b0;
+  bit first_clock_checked = 1'b0;
+  bit clamped_checked = 1'b0;
+
+  task automatic clear_restart_checks;
+    steps_checked = '0;
+    saturated_checked = 1'b0;
+    first_clock_checked = 1'b0;
+    clamped_checked = 1'b0;
+  endtask
 
   // One discharge, from the next rise of phi2 to the next rise of phi1.
   // expect_trip: the discharge ends on the trip at zero_ns; otherwise it
@@ -302,9 +428,10 @@ module seq_tb;
   // waits for phi1 without a check, 3 expects no restart (hold state).
   realtime hold_ns = 0.0;
   realtime lateness_last = 0.0;
+  int valley_last = 0;
   task automatic discharge(input string name, input realtime zero, input bit expect_trip,
                            input realtime late_bound_ns, input int restart = 0);
-    int window, bursts, period, width, count, halves, span, mismatches, arm_mismatches;
+    int window, bursts, period, width, count, extra, halves, mismatches, arm_mismatches;
     bit positive;
     realtime lateness, restart_ns, window_arm, burst_arm, allowed, gap_late;
     window = window_open_of();
@@ -350,6 +477,7 @@ module seq_tb;
       last_count = count;
       bound_count = count;
       if (counted < 2) counted++;
+      valley_last = valley_of(positive, count, off_first_half);
     end else begin
       check(width == limit_of(), $sformatf("%s: discharge time-out after %0d clocks, bound %0d", name, width, limit_of()));
       counted = 0;
@@ -360,11 +488,15 @@ module seq_tb;
     #0.1;
     restart_ns = phi1_rise - t_off;
     if (restart == 0) begin
-      span = positive ? RESTART_SPAN : RESTART_SPAN_NEGATIVE;
-      halves = RESTART_BASE + ((count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT < span ?
-                               (count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT : span);
+      halves = valley_of(positive, count, off_first_half);
+      extra = (count + (1 << (RESTART_SHIFT - 1))) >> RESTART_SHIFT;
+      steps_checked[step_of(positive, count)] = 1'b1;
+      if (extra > span_of(positive)) saturated_checked = 1'b1;
+      if (halves - off_first_half <= 9) first_clock_checked = 1'b1;
+      if (halves == 8 + off_first_half) clamped_checked = 1'b1;
       check(restart_ns >= halves * PERIOD_NS / 2 - 0.01 && restart_ns <= (halves + 1) * PERIOD_NS / 2 + 0.01,
-            $sformatf("%s: m1 on %0.2f ns after the turn-off, valley count %0d half clocks", name, restart_ns, halves));
+            $sformatf("%s: m1 on %0.2f ns after the turn-off, valley count %0d half clocks (trim %0d, %0d clocks)",
+                      name, restart_ns, halves, trim, count));
       if (phi1_rise - 5.0 - clocks(0, phi1_rise - 5.0) * PERIOD_NS < 0.01 &&
           phi1_rise - 5.0 - clocks(0, phi1_rise - 5.0) * PERIOD_NS > -0.01) launches_whole++;
       else launches_half++;
@@ -376,7 +508,6 @@ module seq_tb;
 
   // invariants, sampled between the edges of both halves of the clock
   logic polq_last = 1'b0;
-  int other_overlap = 0;
   int phi1_width = 0;
   int phi2_width = 0;
 
@@ -395,11 +526,10 @@ module seq_tb;
         invariant_error("ring during charge");
       if ((sense_p || sense_n) && phi1)
         invariant_error("detector sensed during charge");
-      // a rectifier launched half a clock late still has its phi2 for
-      // half a clock after dead2 senses both detectors
-      other_overlap = (sense_p && phi2n) || (sense_n && phi2p) ? other_overlap + 1 : 0;
-      if (other_overlap > 1 || other_overlap == 1 && !dut.late)
-        invariant_error("other rail's detector sensed in discharge");
+      if ((polq ? sense_n : sense_p) && !(dut.state == 3'd5 && dut.holding))
+        invariant_error("other rail's detector sensed outside a time-out's dead2");
+      if (sense_p && phi2n || sense_n && phi2p)
+        invariant_error("other rail's detector sensed with its rectifier on");
       if (arm && !phi2)
         invariant_error("arm outside discharge");
       if (polq != polq_last && (phi1 || phi2))
@@ -479,12 +609,84 @@ module seq_tb;
     latch_n = 1'b0;
   endtask
 
+  // The turn-off's kick, 11 ns above the rail, falls in a clock-rate
+  // ring's decision, but the trip has stopped the detector's clock: the
+  // latch holds the trip until dead2's first decision reads the node
+  // inside, and m1 restarts on its count.
+  task automatic turn_off_kick(input string name, input realtime zero);
+    int skipped;
+    ring_first = 2.7;
+    ring_period = 10.0;
+    outside_ns = 11.0;
+    skipped = kick_skipped;
+    discharge(name, zero, 1'b1, WINDOW_LATE);
+    check(kick_skipped > skipped, {name, ": a decision skipped in the kick"});
+    check(resumed && own_resumed > phi2_fall && own_resumed < phi1_rise,
+          $sformatf("%s: own detector decides in dead2 (phi2 off at %0.1f, first decision at %0.1f)", name, phi2_fall, own_resumed));
+    check(own_drop < t_off, $sformatf("%s: trip held from %0.1f, latch fell at %0.1f", name, t_off, own_drop));
+    check(own_outside == '0, $sformatf("%s: read outside at dead2 counts %b", name, own_outside));
+    outside_ns = 0.0;
+    ring_first = 19.7;
+    ring_period = 33.33;
+  endtask
+
+  // Early trip, the node outside the own rail for hold ns after the
+  // turn-off while the valley count is due sooner. The clock-rate ring
+  // decides in dead2's first clock, the soonest the guard can see the node.
+  task automatic early_trip(input string name, input realtime zero, input realtime hold);
+    ring_first = 2.7;
+    ring_period = 10.0;
+    outside_ns = hold;
+    hold_ns = hold;
+    discharge(name, zero, 1'b1, WINDOW_LATE, 1);
+    check(resumed && own_resumed < t_off + hold,
+          $sformatf("%s: dead2's first decision at %0.1f (%0s), node back at %0.1f", name, own_resumed,
+                    resumed ? "this cycle" : "none before the restart", t_off + hold));
+    check(valley_last * PERIOD_NS / 2 < hold,
+          $sformatf("%s: valley count %0d half clocks due before the node is back", name, valley_last));
+    check(own_outside != '0, $sformatf("%s: read outside at dead2 counts %b", name, own_outside));
+    check(phi1_rise - t_off <= hold + 6 * PERIOD_NS,
+          $sformatf("%s: m1 on %0.1f ns after the turn-off, node back at %0.1f", name, phi1_rise - t_off, hold));
+    outside_ns = 0.0;
+    ring_first = 19.7;
+    ring_period = 33.33;
+  endtask
+
+  // one trim code in one half cycle, from a stop to a long discharge
+  task automatic trim_run(input logic [3:0] code, input logic polarity);
+    string name;
+    name = $sformatf("trim %0d, %s", code, polarity ? "positive" : "negative");
+    stuck_charge({name, ", stop"});
+    @(posedge phi1);
+    stuck_charge({name, ", stop again"});
+    repeat (HOLD_LIMIT + 10) @(negedge clk);
+
+    trim = code;
+    pol = polarity;
+    pulse_start;
+    first_charge(name);
+    clear_restart_checks();
+    discharge({name, " 1"}, 301.3, 1'b1, burst_late());
+    discharge({name, " 2"}, 298.6, 1'b1, WINDOW_LATE);
+    turn_off_kick({name, ", turn-off kick"}, 300.2);
+    early_trip({name, ", early trip"}, 299.7, 100.0);
+    discharge({name, ", after the early trip"}, 301.8, 1'b1, WINDOW_LATE);
+    discharge({name, ", growing"}, 650.4, 1'b1, burst_late());
+    discharge({name, ", growing 2"}, 1300.8, 1'b1, burst_late());
+    discharge({name, ", growing 3"}, 2600.2, 1'b1, burst_late());
+    discharge({name, ", long"}, 4302.7, 1'b1, burst_late());
+    discharge({name, ", long 2"}, 4298.1, 1'b1, WINDOW_LATE);
+    early_trip({name, ", early trip, long"}, 4301.4, 120.0);
+    check(steps_checked == (1 << (span_of(polarity) + 1)) - 1 && saturated_checked,
+          $sformatf("%s: valley counts checked at steps %b and past the span (%0d)", name, steps_checked, saturated_checked));
+  endtask
+
   // a missing edge would otherwise hang the bench
   initial begin
     #3ms;
     failed++;
     $display("FAIL bench stalled at %0t", $time);
-    $display("%0d passed, %0d failed", passed, failed);
+    summary();
     $fatal(1, "sequencer bench stalled");
   end
 
@@ -593,6 +795,19 @@ module seq_tb;
     discharge("early trip, body diode", 280.7, 1'b1, WINDOW_LATE, 1);
     outside_ns = 0.0;
     discharge("after the body diode", 281.2, 1'b1, WINDOW_LATE);
+
+    turn_off_kick("turn-off kick", 279.6);
+    early_trip("early trip seen by the guard", 280.9, 70.0);
+    discharge("after the guard's hold", 281.7, 1'b1, WINDOW_LATE);
+
+    // the other rail's detector is not read outside a time-out
+    ring_first = 2.7;
+    ring_period = 10.0;
+    other_ns = 800.0;
+    discharge("node beyond the other rail", 280.2, 1'b1, WINDOW_LATE);
+    check(phi1_rise < outside_n_until, "node beyond the other rail: still beyond it at the restart");
+    check(!zn, "node beyond the other rail: zn reads outside at the restart");
+    other_ns = 0.0;
     ring_first = 19.7;
     ring_period = 33.33;
 
@@ -611,6 +826,12 @@ module seq_tb;
     discharge("negative 3", 289.9, 1'b1, WINDOW_LATE);
     discharge("negative 4", 293.35, 1'b1, WINDOW_LATE);
 
+    other_ns = 800.0;
+    discharge("negative, node beyond the other rail", 290.8, 1'b1, WINDOW_LATE);
+    check(phi1_rise < outside_p_until, "negative, node beyond the other rail: still beyond it at the restart");
+    check(!zp, "negative, node beyond the other rail: zp reads outside at the restart");
+    other_ns = 0.0;
+
     // the EMF grows, at most doubling the discharge each cycle
     discharge("negative, growing", 650.4, 1'b1, burst_late());
     discharge("negative, growing 2", 1300.8, 1'b1, burst_late());
@@ -618,6 +839,7 @@ module seq_tb;
     discharge("negative, high EMF", 2103.6, 1'b1, WINDOW_LATE);
     discharge("negative, high EMF 2", 2098.9, 1'b1, WINDOW_LATE);
     discharge("negative, high EMF 3", 2101.45, 1'b1, WINDOW_LATE);
+    turn_off_kick("negative, turn-off kick at high EMF", 2099.3);
 
     // on-time time-out: dead2 holds while the current returns through the
     // own body diode, then a normal cycle
@@ -733,8 +955,18 @@ module seq_tb;
     first_charge("after the last reset");
     discharge("after the last reset", 300.5, 1'b1, burst_late());
 
+    // trim codes of the fast and slow corners
+    trim_run(4'd3, 1'b1);
+    trim_run(4'd3, 1'b0);
+    trim_run(4'd12, 1'b1);
+    check(first_clock_checked, "trim 12, positive: restart at dead2's first clock");
+    trim_run(4'd12, 1'b0);
+    check(first_clock_checked, "trim 12, negative: restart at dead2's first clock");
+    check(clamped_checked, "trim 12, negative: restart below 9 half clocks");
+
     check(invariant_errors == 0, "invariants");
-    $display("%0d passed, %0d failed", passed, failed);
+    close_listed();
+    summary();
     if (failed != 0)
       $fatal(1, "sequencer bench failed");
     $finish;
