@@ -8,16 +8,17 @@ covers it here. Rows R1 to R8 come from the first review of the plan, rows C1
 and C2 from a second review of the plan and the specification, rows L1 to
 L10 from the review of the first whole circuit, rows M1 to M8 and N1 to
 N5 from the review of the corners landing, and rows P1 and Q1 from later
-reports on the detector's offset and on the restart at the fast corner. A run named
-"power" or "rin" is the whole converter on transistors (schematic) through
-``signoff sim signoff/lubeboost.toml BENCH``.
+reports on the detector's offset and on the restart at the fast corner. A
+run named "power" or "rin" is the whole converter on transistors
+(schematic) through ``signoff sim signoff/lubeboost.toml BENCH``.
 
 Figures at the typical corner
 -----------------------------
 
-From the CI run of commit a82b035 (.ci/run on a clean clone, ``signoff run
+From the CI run of commit 5e80e76 (.ci/run on a clean clone, ``signoff run
 signoff/lubeboost.toml``, schematic). power starts with Cin at the
-open-circuit EMF and holds twelve cycles, rin starts at EMF/2 and holds five.
+open-circuit EMF and holds sixteen cycles, rin starts at EMF/2 and holds
+nine.
 
 .. list-table::
    :header-rows: 1
@@ -27,33 +28,33 @@ open-circuit EMF and holds twelve cycles, rin starts at EMF/2 and holds five.
      - -EMF
      - Run
    * - inductor current at each M1 turn-on, 0.2 V EMF (R1 target 5 mA)
-     - -0.0, 0.1, 1.6, -0.2, 1.3 mA
-     - -0.2, 3.1, 1.0, 2.1, 1.9 mA
+     - -0.0, -4.0, -2.7, -1.4, 0.5, -0.9, 0.6, -0.6, 0.6, -0.3 mA
+     - -0.2, 3.1, 0.9, 2.2, 1.9, 1.9, 2.0, 2.0, 1.9 mA
      - rin, tt, +-0.2 V
    * - inductor current at each M1 turn-on, 1.0 V EMF
-     - 0.2, 28.5, 21.1, 6.9, 2.7, 6.9, 5.7, 5.2, 4.2, 7.0, -2.7, 2.2,
-       2.7 mA
-     - -1.1, -5.5, -9.4, -6.3, -4.5, -1.5, -1.3, -4.5, -3.3, -2.5, -2.0,
-       -3.7, -0.7 mA
+     - 0.2, 19.1, 20.4, -1.9, -0.4, 3.4, -2.7, -6.8, -0.0, -4.6, -3.0,
+       0.5, 2.5, -0.5, 0.3, 2.9, 4.5 mA
+     - -1.1, 0.6, -5.7, 3.7, -0.4, 1.6, 1.9, 3.9, -0.1, 1.5, 0.2, 3.8,
+       1.6, 1.0, 1.9, 0.7, 2.6 mA
      - power, tt, +-1.0 V
    * - inductor current at each rectifier turn-off after the first cycle,
        1.0 V EMF
-     - -16.4 to 3.2 mA
-     - 5.5 to 17.1 mA
+     - -19.0 to 3.1 mA
+     - 5.3 to 21.2 mA
      - power, tt, +-1.0 V
    * - peak hv oxide voltage over every hv device
-     - 3.21 V (zcd_n's xe3n)
-     - 3.21 V (zcd_n's xe3n)
+     - 2.99 V (power stage's xm4a)
+     - 3.20 V (zcd_n's xe3n)
      - power, tt
    * - peak lv oxide voltage over every lv device
-     - 1.655 V (zcd_n's xm3)
-     - 1.686 V (zcd_p's xm3)
+     - 1.481 V (zcd_p's xc1n)
+     - 1.624 V (zcd_n's xl4p)
      - power, tt, +-1.0 V
 
-At 0.2 V EMF the counted DEAD2 restarts M1 within 3.1 mA of zero. At
-1.0 V EMF the restarts after the first two cycles (+28.5 and +21.1 mA)
-and the spread of -9.4 to +7.0 mA later miss R1's 5 mA target
-(signoff/pending, restart_valley).
+At 0.2 V EMF the counted DEAD2 restarts M1 within 4.0 mA of zero. At
+1.0 V EMF the restarts after the first two cycles (+19.1 and +20.4 mA),
+whose trips no settled count predicts, and single later ones (-6.8 and
+-5.7 mA) miss R1's 5 mA target (signoff/pending, restart_valley).
 
 Review table
 ------------

@@ -335,10 +335,18 @@ Cin did not settle within twelve cycles
     from 1.063 to 1.088 ohm and vi moved by up to 1 mV a cycle around its
     settled 0.517 V. Cin's energy then changes by 0.4 to 0.7% of the energy
     through the terminal over any tail, which the test does not pass, while
-    the last four cycles harvested 86.2 to 87.0% each. Not fixed yet. Bringing
-    every restart within R1's 5 mA would hold vi still; the other way is to
-    count Cin's energy change in the averaged figures instead of leaving the
-    cycles out.
+    the last four cycles harvested 86.2 to 87.0% each.
+
+    With the restart mend (commit 5e80e76) fast +1.0 V settled, but
+    typical +1.0 V did not within twelve cycles (``signoff sim`` on the
+    working tree, schematic): its last five cycles restarted at -4.6 to
+    +2.5 mA, their input resistance moved from 1.085 to 1.073 ohm, vi fell
+    from 0.5198 to 0.5166 V while each cycle harvested 86.3 to 86.5%, and
+    even the last cycle alone changed Cin's energy by 0.5% of the
+    terminal's. vi follows each cycle's input resistance within about two
+    cycles, so a tail of a few cycles settles only by chance, while the
+    bound on Cin's energy grows with the tail's length. power now holds
+    sixteen cycles, so that a tail of eight or more steady cycles remains.
 
 Steps grew in dead2 after the detector clock stopped
     The step pacer ran only while ro_en was high. ro_en falls eight clocks
@@ -351,9 +359,10 @@ Steps grew in dead2 after the detector clock stopped
     this bench reads rin at fast +0.2 V as 1.196 ohm, with restarts of
     -23.6 to +0.3 mA (``signoff sim`` on the working tree, schematic). The reference settings
     run a 300 MHz pacer through the whole off phase, from M1's turn-off to
-    its next turn-on, with gear, reltol 1e-4 and a 0.5 ns step limit;
-    ``make reference-rin`` holds the bench's rin at fast +0.2 V against
-    them (records, "Reference runs").
+    its next turn-on, with gear, reltol 1e-4 and a 0.5 ns step limit. On
+    the mended design they read rin at fast +0.2 V as 1.0476 ohm and the
+    bench 1.0403, with every restart within 3.9 mA of the reference's
+    (records, "Reference runs", schematic).
 
 A stopped run gave no figure
     A process that stops with too small a step is now run again on the next
@@ -779,8 +788,8 @@ M1 restarted before the valley at the fast corner
     the ring moves, about 7 ns between 1.45 and 1.6 V rails.
 
     With the fix rin reads 1.039 to 1.093 ohm at the 18 corners and EMFs,
-    and the restarts after the second cycle lie within -5.9 to +9.1 mA
-    (records, "Restart at each corner"). The restart after the first
+    and the restarts from the third cycle on lie within -5.9 to +13.3 mA,
+    12 of 135 beyond 5 mA (records, "Restart at each corner", schematic). The restart after the first
     discharge, whose trip no count predicts, still misses at +-0.5 and
     +-1.0 V (up to +140 mA at fast -1.0 V).
 

@@ -442,6 +442,48 @@ at tt +1.0 V (12.0 to 12.9 us), and rin at slow -0.2 V, slow -0.5 V and tt
 +1.0 V. Of the fixed set of the six power corners and the 20 mismatch seeds,
 six needed one.
 
+The CI run of commit 5e80e76 (.ci/run on a clean clone with an empty HOME,
+GNU time around it), the first with the restart mend, rin at nine cycles,
+power at sixteen and the step pacer through the dead times, ended in
+SIGNOFF OPEN with both planted faults caught. It took 89 minutes of wall
+time on this machine's 8 cores, beside the reference run of rin (records,
+"Reference runs") for its first 25 minutes, and 606 CPU-minutes (36,155 s
+user, 196 s system), 37% more than the run of a82b035. The longer runs
+that the bench now makes (rin's nine cycles, power's sixteen) and the
+pacer through the dead times cost the difference; the circuit change
+clocks the detectors less. The share of each bench, from the
+``command_cpu_s`` line of every converter run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Largest CPU-s of a run
+   * - power, mismatch seeds (four cycles from EMF/2)
+     - 20
+     - 163
+     - 898
+   * - power, corners (sixteen cycles from an open-circuit Cin)
+     - 6
+     - 157
+     - 1,764
+   * - rin (nine cycles from EMF/2)
+     - 18
+     - 211
+     - 1,460
+   * - crossing, missed_trip, vddramp
+     - 6
+     - 25
+     - 430
+
+Sixteen of the 50 converter runs needed a further attempt and all of them
+gave their figures: power at fast +-1.0 V, slow +-1.0 V and tt +1.0 V,
+seeds 2 and 5 at tt -1.0 V and seeds 3 and 4 at tt +1.0 V, and rin at
+fast -1.0 V, fast +0.5 V, slow -0.2 V, slow +0.5 V, tt -1.0 V, tt +0.2 V
+and tt +1.0 V.
+
 Attempts at missed limits
 -------------------------
 
@@ -1382,3 +1424,148 @@ offset_p.
 offset_n over the same corners, on the unchanged zcd_n: 4.39 mV at tt,
 2.13 mV at slow, and at fast 3 of 30 seeds found no trip point within
 16 mV of VN, with 6.95 mV sigma over the other 27 (zcdn, 30 seeds each).
+
+Restart at each corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/lubeboost.toml rin --corner C
+--at emf=E --samples 0`` on a copy of the working tree, schematic, nine
+cycles with the step pacer through ro_en and the dead times, six to ten
+runs at a time. "Cycle 2" is the restart after the first discharge, whose
+trip no count predicts. The rin figure averages cycles 2 to 9.
+
+.. list-table:: Attempts at the restart
+   :header-rows: 1
+
+   * - Sequencer and top level
+     - rin_ohm at the 12 or 18 points
+     - Restarts from cycle 3 on
+     - Result
+   * - commit 2d758af (count set at typical), fast +0.2 V only
+     - 1.196
+     - -23.6 to +0.3 mA
+     - fails rin
+   * - count 12 / 10 half clocks, trim offsets +2, 0, -4 (positive) and
+       +1, 0, -2 (negative), the own detector's decisions read only from
+       dead2's third clock, other detector not read
+     - 1.046 to 1.138 (+-0.2, +-1.0 V)
+     - slow +0.2 V -14.6 to -0.7, slow +1.0 V -11.5 to -5.4, others -5.2
+       to +7.7 mA
+     - slow too early: the offset at code 12 was too large; guard blind
+       before dead2's third clock
+   * - the committed mend (commit 5e80e76): offsets +2, 0, -2 and +1, 0,
+       -1, the trip stops its own detector's clock until phi2 falls, every
+       decision in dead2 read
+     - 1.039 to 1.093 (all 18)
+     - -5.9 to +13.3 mA, 12 of 135 beyond 5 mA
+     - rin met at every point
+
+.. list-table:: The committed mend, each point
+   :header-rows: 1
+
+   * - Point
+     - rin_ohm
+     - Cycle 2 (mA)
+     - Cycles 3 to 9 (mA)
+   * - fast +0.2 / -0.2 V
+     - 1.0403 / 1.0859
+     - +8.0 / -0.2
+     - +0.6 to +8.0 / +0.3 to +2.8
+   * - fast +0.5 / -0.5 V
+     - 1.0790 / 1.0833
+     - -18.4 / +62.8
+     - -3.1 to +9.1 / +2.2 to +5.6
+   * - fast +1.0 / -1.0 V
+     - 1.0699 / 1.0687
+     - +7.5 / +140.5
+     - -5.4 to +6.2 / -1.3 to +2.2
+   * - tt +0.2 / -0.2 V
+     - 1.0933 / 1.0922
+     - -4.0 / +3.1
+     - -2.7 to +0.6 / +0.9 to +2.2
+   * - tt +0.5 / -0.5 V
+     - 1.0730 / 1.0916
+     - +6.1 / +15.1
+     - -4.1 to +6.2 / +3.1 to +4.4
+   * - tt +1.0 / -1.0 V
+     - 1.0770 / 1.0771
+     - +9.4 / +18.1
+     - -5.9 to +3.8 / -1.5 to +1.6
+   * - slow +0.2 / -0.2 V
+     - 1.0441 / 1.0386
+     - +1.0 / -0.8
+     - -2.6 to +6.1 / -1.3 to +2.4
+   * - slow +0.5 / -0.5 V
+     - 1.0480 / 1.0509
+     - +9.7 / +124.7
+     - -0.9 to +4.4 / -3.5 to +13.3
+   * - slow +1.0 / -1.0 V
+     - 1.0522 / 1.0460
+     - +12.4 / +12.2
+     - -4.6 to +1.9 / -2.9 to +3.3
+
+In a negative half cycle the restart current is positive when M1 turns on
+early. Seven of the 18 runs stopped once with too small a step and gave
+their figures on pacer_190. The 18 runs took 15,400 CPU-s in all, 390 to
+1,780 each, against 230 to 590 at five cycles.
+
+The targets came from the runs of the design before, read cycle by cycle
+with the sequencer's trip and dead2 states printed from a copy of the RTL
+with display statements: the time from the rectifier's gate crossing to
+phi1 that restarts M1 at zero current is about 70, 58 and 37 ns in
+positive half cycles at fast, typical and slow (+0.2 and +0.5 V) and 70,
+70 and 50 ns at +1.0 V, and about 55, 48 and 40 ns in negative ones.
+
+Reference runs
+~~~~~~~~~~~~~~
+
+``make -j4 reference-rin`` ran rin at fast +0.2 V on the committed mend
+(commit 5e80e76's circuits and benches, schematic) on each set. The
+reference run reached 41.25 us of its 45.1 us when ``signoff sim`` ended
+it at the rin bench's 60-minute limit, so it was run again by hand: the
+bench's own command (``tclsh benches/converter.tcl rin``) with
+LUBEBOOST_NUMERICS=reference and the environment, header and netlist that
+``signoff sim`` had given it, alone, in 3,261 CPU-s. benches/reference.tcl
+then compared each set with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - rin_ohm
+     - Restarts, cycles 2 to 9 (mA)
+     - Worst restart and turn-off difference
+     - CPU-s
+     - Result
+   * - reference (300 MHz pacer through the whole off phase, gear,
+       reltol 1e-4, 0.5 ns)
+     - 1.0476
+     - 4.2, 2.5, 0.9, 2.4, 8.3, 4.6, 0.9, 3.8
+     -
+     - 3,261
+     -
+   * - bench
+     - 1.0403
+     - 8.0, 3.8, 0.8, 3.2, 8.0, 5.3, 0.6, 4.3
+     - 3.83 mA, -2.65 mA
+     - 553
+     - reproduced
+   * - limit_8ns
+     - 1.0405
+     - 7.7, 4.2, 0.4, 3.1, 8.2, 5.0, 0.9, 4.0
+     - 3.52 mA, -2.93 mA
+     - 569
+     - reproduced
+   * - pacer_190
+     - none
+     -
+     -
+     - 491
+     - not reproduced: it stopped with too small a step at 36.39 us, and
+       a run on one set has no further attempt
+
+So the bench's rin at fast +0.2 V is held to within 0.008 ohm and each
+restart to within 3.9 mA by the tighter reference. The power points of
+``make reference`` were not run: at sixteen cycles and a 0.5 ns step
+limit a reference power run would take several CPU-hours and would also
+pass the power bench's 90-minute limit.

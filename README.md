@@ -29,43 +29,43 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit a82b035 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs twelve switching cycles; rin runs five cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. None of the whole-converter figures is yet held against the tight reference run of `make reference` (gear, reltol 1e-4, a step limit of 0.5 ns), which has not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 5e80e76 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs sixteen switching cycles; rin runs nine cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. rin at fast +0.2 V on the bench settings (1.0403 ohm) is reproduced by the tight reference settings of `make reference-rin` (1.0476 ohm, a 300 MHz step pacer through the whole off phase, gear, reltol 1e-4, a 0.5 ns step limit; records, "Reference runs"); the power points of `make reference` have not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
 
-A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 9 of the 50 converter runs needed a further attempt for the corner transient, and every one of them gave its figures (records, "Continuous integration").
+A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 16 of the 50 converter runs needed a further attempt for the corner transient, and every one of them gave its figures (records, "Continuous integration").
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 86.15% / 86.92% | | | met |
-| harvest | >= 74.5% | 86.15% / 86.92% | 85.53% / 87.57% | no figure / 86.38% | pending |
-| efficiency | >= 75% | 86.32% / 87.10% | 85.61% / 87.65% | no figure / 86.57% | pending |
-| control_power | <= 0.5 mW | 0.044 / 0.046 mW | | | met |
-| turnoff | +-150 mA | -16.4 to +3.2 / +5.5 to +17.1 mA | -9.2 to +0.9 / +5.8 to +65.6 mA | -6.7 to +5.0 / +5.6 to +26.2 mA | met |
-| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -53.7 to +55.8 mA | | | met |
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 86.18% / 86.96% | | | met |
+| harvest | >= 74.5% | 86.18% / 86.96% | 85.45% / 87.30% | 86.32% / 86.32% | met |
+| efficiency | >= 75% | 86.35% / 87.15% | 85.63% / 87.44% | 86.45% / 86.50% | met |
+| control_power | <= 0.5 mW | 0.043 / 0.046 mW | | | met |
+| turnoff | +-150 mA | -19.0 to +3.1 / +5.3 to +21.2 mA | -11.6 to +1.1 / +5.9 to +69.3 mA | -4.3 to +4.6 / +5.5 to +26.2 mA | met |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -53.8 to +54.1 mA | | | met |
 | startup (from an open-circuit Cin) | <= 10 cycles | 4 / 4 | 4 / 4 | 4 / 4 | met |
-| rin (six EMFs) | 0.85 to 1.15 ohm | 1.071 to 1.093 | 0.989 to 1.036 | 1.072 to 1.234 | pending |
-| rin_turnoff (project, +-0.2 V) | +-150 mA | -5.4 to +14.0 mA | -10.7 to +13.8 mA | -4.9 to +16.5 mA | met |
-| hv_oxide (project) | <= 3.3 V | 3.21 V | 2.93 V | 3.51 V | pending |
-| lv_oxide (project) | <= 1.65 V | 1.69 V | 1.61 V | 2.15 V | pending |
+| rin (six EMFs) | 0.85 to 1.15 ohm | 1.073 to 1.093 | 1.039 to 1.052 | 1.040 to 1.086 | met |
+| rin_turnoff (project, +-0.2 V) | +-150 mA | -4.6 to +14.1 mA | -10.9 to +16.9 mA | -9.1 to +18.2 mA | met |
+| hv_oxide (project) | <= 3.3 V | 3.20 V | 2.93 V | 3.49 V | pending |
+| lv_oxide (project) | <= 1.65 V | 1.62 V | 1.49 V | 1.78 V | pending |
 | offset_p (sigma, 30 seeds a corner) | <= 3 mV | 1.86 mV | 1.62 mV | 2.18 mV | met |
 | offset_n (sigma, 30 seeds a corner) | <= 3 mV | 4.39 mV | 2.13 mV | 3 seeds without a trip point; 6.95 mV over 27 | pending |
 | threshold_p (project, zcd_p's trip point above VP) | 0 to 2 mV | 1.17 mV | | | met |
 | false_trips_p, false_trips_n (project) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | tail_oxide_p (project) | <= 1.65 V | 1.23 V | 1.10 V | 1.36 V | met |
-| missed_trip_timeout, missed_trip_restart (project, +0.2 V) | +-500 mA, +-50 mA | -295.9 mA, +0.4 mA | | | met |
+| missed_trip_timeout, missed_trip_restart (project, +0.2 V) | +-500 mA, +-50 mA | -297.8 mA, +4.5 mA | | | met |
 | crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 1 ns | | | pending |
 | crossing_polarity (project) | >= 1 | 1 / 1 | | | met |
 | supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
-| supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0 mV | met |
+| supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0.001 mV | met |
 | ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
 | ontime_startup | <= 10 us | 0.121 | 0.557 | 0.273 | met |
-| efficiency_stretch (stretch) | >= 85% | 86.32% / 87.10% | | | met |
+| efficiency_stretch (stretch) | >= 85% | 86.35% / 87.15% | | | met |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
 Both planted faults of zcd_p are caught: with the input pair a tenth as wide the trip point moves to -2.9 mV (row threshold_p), and with the StrongARM's nmos latch pair at minimum length the offset sigma at fast rises to 3.37 mV (row offset_p).
 
-The hv oxide row misses at the fast corner in zcd_n. The lv oxide row misses at tt and fast: at fast and at tt +1.0 V (1.655 V) in zcd_n, whose core is still lv between GND and VN (design review, rows M3 and M4), and at tt -1.0 V (1.686 V) in zcd_p's latch nmos, whose floating dp is pumped 0.3 V above vpc when the dead2 guard clocks zcd_p in a negative half cycle (design notes, "zcd_p's dp pumped above vpc"). The same node reaches 1.610 V at slow -1.0 V. rin at fast +0.2 V reads 1.234 ohm, because M1 restarts up to 23.7 mA before the valley there. At typical +1.0 V M1 restarts at +28.5 and +21.1 mA after the first two cycles and at -2.7 to +7.0 mA after the later ones, against R1's 5 mA target. Power at fast +1.0 V gives no averaged figure, because its restarts of -10.4 to +15.3 mA keep Cin from settling within twelve cycles (design notes, "Cin did not settle within twelve cycles").
+The hv and lv oxide rows miss only at fast -1.0 V, in zcd_n (3.49 V in its enable shifter xe3n, 1.78 V in its core, which is still lv between GND and VN; design review, rows M3 and M4). M1 restarts at the valley by a count of half clocks from the trip, set by the half cycle, the discharge just ended and the trim code's process offset (design notes, "M1 restarted before the valley at the fast corner"), so rin holds 1.039 to 1.093 ohm at every corner and EMF. The restart after the first discharge, whose trip no count predicts, and single later cycles still miss R1's 5 mA target (signoff/pending, restart_valley), and a restart due before the guard's first decision in dead2 is not held by an early trip (signoff/pending, restart_guard).
 
-That CI run took 60 minutes of wall time on this machine's 8 cores and 443 CPU-minutes by GNU time (26,431 s user and 146 s system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 3.7 hours. The 50 converter runs took 398 of those CPU-minutes, 33 to 2,257 CPU-s each (records, "Continuous integration").
+That CI run took 89 minutes of wall time on this machine's 8 cores, beside one other run, and 606 CPU-minutes by GNU time (36,155 s user and 196 s system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 5 hours. The 50 converter runs took 556 of those CPU-minutes (records, "Continuous integration").
 
 ## Changes to the published circuit
 
@@ -91,7 +91,7 @@ The design follows the split-capacitor converter of *Energy Harvesting IC Design
 | gnd | supply | 0 | power and signal ground |
 | vdd | supply | 1.08 to 1.32 V | control supply |
 | rst_n, start | in | VDD | asynchronous reset, and start on a rising edge |
-| trim3 to trim0 | in | VDD | on-time trim code |
+| trim3 to trim0 | in | VDD | trim code, chosen at 27 C and 1.2 V for each process corner: sets the on-time and the process offset of the restart count |
 
 The 100 MHz sequencer clock is generated on the digital side of the co-simulation (rtl/sequencer_cosim.sv), because no analog block sees it and its edges would otherwise cost analog timepoints. The wrapper sends each output one clock ahead and d_cosim delays it by 10.5 ns, so every edge reaches the analog side 0.5 ns after the clock edge that sets it, the delay of the sequencer's own output registers. The d_cosim delay stays above the benches' 10 ns step limit, so the co-simulator never has to cut back a step that the analog solver has taken.
 
@@ -103,7 +103,8 @@ The project needs these tools, which come with the machine: ngspice 45 with d_co
 |---|---|
 | `make` | builds the sequencer and runs the whole converter at the typical corner, 1.0 V EMF, then prints the harvested power |
 | `make test` | builds everything, runs the project's own tests (measurement code, sequencer testbenches) and `signoff run` on each configuration in signoff/ |
-| `make -j8 reference` | runs power at tt +1.0 V and slow -1.0 V on the tight reference settings and on every set the benches may use, one run each, and compares them (too long for CI) |
+| `make -j12 reference` | runs power at tt +1.0 V and slow -1.0 V and rin at fast +0.2 V on the tight reference settings and on every set the benches may use, one run each, and compares them (too long for CI) |
+| `make -j4 reference-rin` | the same for the rin point alone |
 
 .ci/run installs the distribution packages it uses (tcl, make) and calls `make test`.
 
