@@ -276,7 +276,7 @@ Review table
      - Outside the counted window the detectors are clocked in bursts of
        6 clocks every 20 (40 in the first discharge after a start edge); a
        quarter window with bursts is used until two counts agree within an
-       eighth. rin holds five cycles, crossing starts 16 us into its ramp,
+       eighth. rin holds nine cycles, crossing starts 16 us into its ramp,
        missed_trip ends after M1's next turn-on, and the detector benches
        find the trip point by bisection (8 and 21 CPU-s a sample). A
        three-stage ring cut little and moved M1's restart, so the ring keeps
