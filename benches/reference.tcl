@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
 # tclsh benches/reference.tcl power|rin REFERENCE_OUTPUT SETTINGS=OUTPUT...
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval reference {
     namespace export *
 }
 
 # figures printed as "name = value", each name with every value in order
 # Tcl's own test for a number takes nan, inf and hex, so a value must be a
-# finite decimal number; any other value after "name = " garbles the output.
+# finite decimal number (measure::is_number, and 1e400 overflows to Inf);
+# any other value after "name = " garbles the output.
 proc reference::figures {path} {
     if {![file exists $path]} {
         error "bench output $path is missing"
@@ -19,7 +22,7 @@ proc reference::figures {path} {
     foreach line [split $text \n] {
         if {[regexp {^([a-z_]+) = (.*)$} $line -> name value]} {
             set value [string trim $value]
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] || !(abs($value) < Inf)} {
+            if {![measure::is_number $value] || !(abs($value) < Inf)} {
                 error "$path: '$value' of $name is not a number"
             }
             dict lappend figures $name $value
