@@ -15,7 +15,8 @@ xbpol pol_b pol_a vdd gnd sg13g2_buf_1
 xbzp zp_b zp_a vdd gnd sg13g2_buf_1
 xbzn zn_b zn_a vdd gnd sg13g2_buf_1
 xbdone done_b done_a vdd gnd sg13g2_buf_1
-* the trim code also sets the sequencer's restart count
+* the trim code also sets the sequencer's restart count; buf_1, as each
+* input only drives its bridge
 xbt3 t3_b trim3 vdd gnd sg13g2_buf_1
 xbt2 t2_b trim2 vdd gnd sg13g2_buf_1
 xbt1 t1_b trim1 vdd gnd sg13g2_buf_1

@@ -380,8 +380,7 @@ Review table
      - zcdp, 30 seeds at tt, slow and fast (offset_p)
    * - Q1
      - high
-     - M1 restarted up to 23.7 mA before the valley at fast +0.2 V (Rin
-       1.234 ohm): the count was set at typical.
-     - Count per half cycle and trim code; kick-free guard, own detector
-       only.
-     - rin at every corner and EMF, nine cycles
+     - M1 restarted up to 23.7 mA before the valley at fast +0.2 V (CI
+       run of a82b035): the count was set at typical.
+     - Count per half cycle and trim code; kick-free own-detector guard.
+     - rin, every corner and EMF, nine cycles

@@ -731,25 +731,27 @@ Restart at the valley
     about a nanosecond a milliampere and moves the valley later, so the
     restart current follows the turn-off current with the opposite sign:
     at typical, +1.0 V EMF, turn-offs at +0.3 to +7.2 mA restarted at +0.5
-    to -6.4 mA. The turn-off current scatters by about a ring period times
+    to -6.4 mA (records, "Sequencer attempts", schematic). The turn-off current scatters by about a ring period times
     the slope, which the sequencer cannot see.
 
     The guard holds a restart only on a decision taken in dead2, which
     reaches the sequencer two clocks after phi2 falls at the earliest. A
     restart due in dead2's first two clocks (every negative half cycle,
     and positive ones at slow) therefore turns M1 on even if an early
-    trip left the body diode conducting. The diode current of a trip
-    X mA early lasts about X / 0.8 ns, so this needs a trip about 35 mA
-    early or more. The sequencer testbench keeps its early-trip cases
+    trip left the body diode conducting. At 0.2 V EMF the diode current
+    falls at about 0.8 mA/ns, so a trip X mA early keeps the diode on for
+    about X / 0.8 ns, and this needs a trip about 35 mA early or more (an
+    estimate from that slope, not a run). The sequencer testbench keeps its early-trip cases
     with such counts as listed misses (signoff/pending, restart_guard).
 
 M1 restarted before the valley at the fast corner
     rin at fast +0.2 V read 1.234 ohm, with M1 restarting at -23.7 to 0 mA
     (CI run of a82b035, schematic). The count of 9 half clocks plus one
     for every 32 clocks of discharge was set at typical. Waveforms read
-    cycle by cycle (rin at each corner and at +-0.2, +-0.5 and +-1.0 V,
-    the sequencer's state printed from a copy of the co-simulated RTL)
-    showed three causes.
+    cycle by cycle (rin at each corner and at +-0.2, +-0.5 and +-1.0 V from
+    the CI run of a82b035, and the same decks run again with the
+    sequencer's state printed from a copy of the co-simulated RTL,
+    schematic) showed three causes.
 
     - In positive half cycles m1's gate follows the node below gnd through
       its clamp, so m1's gate capacitance joins the ring there. The valley
@@ -785,13 +787,20 @@ M1 restarted before the valley at the fast corner
     at codes 3, 8 and 12 (fast, typical and slow), linear between and
     beyond. The code follows the process only: a part whose rails or
     temperature differ from its corner's restarts off the valley by what
-    the ring moves, about 7 ns between 1.45 and 1.6 V rails.
+    the ring moves with them, which was not run apart from the corners.
 
     With the fix rin reads 1.039 to 1.093 ohm at the 18 corners and EMFs,
     and the restarts from the third cycle on lie within -5.9 to +13.3 mA,
     12 of 135 beyond 5 mA (records, "Restart at each corner", schematic). The restart after the first
     discharge, whose trip no count predicts, still misses at +-0.5 and
     +-1.0 V (up to +140 mA at fast -1.0 V).
+
+    Seen and not traced: at fast +0.2 V the node now swings to -1.9 V at
+    the valley, 0.3 V beyond VN, and zcd_p, clocked in dead2, reads it as
+    above VP from about 62 ns after the rectifier opens (zp falls while
+    the node is at -1.79 V; CI run of 5e80e76, rin at fast +0.2 V, sixth
+    cycle, schematic). The reading reaches the guard only after that
+    cycle's restart, but a count that ended later would be held by it.
 
 Co-simulator delay of a whole clock
     d_cosim's 10 ns output delay stood for the sequencer's output
