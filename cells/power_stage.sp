@@ -19,7 +19,7 @@ xm5b vsw gnd x5 vn sg13_hv_nmos w=10u l=0.6u ng=2 m=6000 $ 60 mm: 78 mohm at vgs
 * The pull-up's cascode keeps the pmos off its 4 V gate-drain stress when the
 * clamp drags m1g below gnd in a negative half cycle.
 xpu pux pug vp vp sg13_hv_pmos w=10u l=0.5u ng=2 m=100 $ 1 mm: 140 mA at vgs 2.9, charges 310 pC in 3 ns
-xpuc m1g gnd pux vp sg13_hv_pmos w=10u l=0.5u ng=2 m=300 $ 3 mm: cascode at vgs 1.45 must pass the same current
+xpuc m1g gnd pux vp sg13_hv_pmos w=10u l=0.5u ng=2 m=900 $ 9 mm: its drive is the rail alone; at 3 mm m1 turned on 31 ns after phi1 at slow with 1.3 V rails, 16 ns with 1.6 V
 xpd m1g pdg gnd m1b sg13_hv_nmos w=10u l=0.6u ng=2 m=150 $ 1.5 mm: 100 mA at vgs 1.45, bulk in m1 well so its drain never forward-biases
 xclamp m1g gnd m1b m1b sg13_hv_nmos w=10u l=0.6u ng=2 m=600 $ 6 mm: pulls 250 pF of m1 gate to the bulk within 1 ns at 1 V
 xkeep m1g gnd gnd rppd w=0.5u l=200u $ 100 kohm: holds m1 off while no input is driven

@@ -7,8 +7,8 @@ SPICE. Each fault below is kept with the fix that was built and the run that
 covers it here. Rows R1 to R8 come from the first review of the plan, rows C1
 and C2 from a second review of the plan and the specification, rows L1 to
 L10 from the review of the first whole circuit, rows M1 to M8 and N1 to
-N5 from the review of the corners landing, and rows P1 and Q1 from later
-reports on the detector's offset and on the restart at the fast corner. A
+N5 from the review of the corners landing, and rows P1, Q1 and Q2 from later
+reports on the detector's offset and on the restart across corners and rails. A
 run named "power" or "rin" is the whole converter on transistors
 (schematic) through ``signoff sim signoff/lubeboost.toml BENCH``.
 
@@ -384,3 +384,9 @@ Review table
        run of a82b035): the count was set at typical.
      - Count per half cycle and trim code; kick-free own-detector guard.
      - rin, every corner and EMF, nine cycles
+   * - Q2
+     - high
+     - M1 restarted up to 19.1 mA early at slow with 1.6 V rails (rin
+       1.181 ohm): the count's offsets assumed each corner's own rails.
+     - 9 mm pull-up cascode; offsets midway between rail extremes.
+     - rin_rails_slow, rin_rails_fast

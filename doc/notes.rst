@@ -736,8 +736,8 @@ Restart at the valley
 
     The guard holds a restart only on a decision taken in dead2, which
     reaches the sequencer two clocks after phi2 falls at the earliest. A
-    restart due in dead2's first two clocks (every negative half cycle,
-    and positive ones at slow) therefore turns M1 on even if an early
+    restart due in dead2's first two clocks (every negative half cycle)
+    therefore turns M1 on even if an early
     trip left the body diode conducting. At 0.2 V EMF the diode current
     falls at about 0.8 mA/ns, so a trip X mA early keeps the diode on for
     about X / 0.8 ns, and this needs a trip about 35 mA early or more (an
@@ -753,16 +753,15 @@ M1 restarted before the valley at the fast corner
     sequencer's state printed from a copy of the co-simulated RTL,
     schematic) showed three causes.
 
-    - In positive half cycles m1's gate follows the node below gnd through
-      its clamp, so m1's gate capacitance joins the ring there. The valley
-      comes 62 ns after the rectifier's gate crossing at slow, 76 ns at
-      typical and 83 ns at fast (+0.2 V EMF), because the rails (1.3, 1.45
-      and 1.6 V) set how deep the node swings below gnd and the corners
-      move the gate capacitance. The discharge count, which grows with the
-      EMF, shrinks with the rails, so its term moved the count the wrong
-      way between corners. In negative half cycles the node rings above
-      gnd and the valley moves less: phi1 had to rise about 40, 48 and
-      55 ns after the rectifier's gate crossing at slow, typical and fast.
+    - In positive half cycles phi1 had to rise 62 ns after the
+      rectifier's gate crossing at slow, 76 ns at typical and 83 ns at
+      fast (+0.2 V EMF) for m1 to conduct at the valley, and in negative
+      ones about 40, 48 and 55 ns. The discharge count, which grows with
+      the EMF, shrinks with the rails, so its term moved the count the
+      wrong way between corners. The next note shows that the valley
+      itself hardly moves between corners. What moved was m1's turn-on
+      delay and the trip's lead on the current zero, both set by the
+      rails.
     - After a normal turn-off the node stays above VP for about 11 ns (the
       turn-off's kick). A detector decision in that time read the node
       outside its rail, and the guard then held the restart until a later
@@ -779,15 +778,10 @@ M1 restarted before the valley at the fast corner
     Fix: a trip stops its own detector's clock (an and3 with the trip
     latch's keep node) until phi2 falls, so no decision samples the kick.
     The other detector is no longer read or clocked in dead2 outside a
-    time-out. The count is 12 half clocks in positive half cycles plus one
-    for every 128 clocks of discharge, at most 2, and 10 in negative ones
-    less one for every 128 clocks, at most 1. The trim code, chosen at
-    27 C and 1.2 V for each process corner and frozen, adds +2, 0 and -2
-    half clocks in positive half cycles and +1, 0 and -1 in negative ones
-    at codes 3, 8 and 12 (fast, typical and slow), linear between and
-    beyond. The code follows the process only: a part whose rails or
-    temperature differ from its corner's restarts off the valley by what
-    the ring moves with them, which was not run apart from the corners.
+    time-out. The count is set per half cycle, grows (positive) or shrinks
+    (negative) with the discharge just ended, and takes a process offset
+    from the trim code, chosen at 27 C and 1.2 V for each process corner
+    and frozen. Its present values are in the next note.
 
     With the fix rin reads 1.039 to 1.093 ohm at the 18 corners and EMFs,
     and the restarts from the third cycle on lie within -5.9 to +13.3 mA,
@@ -801,6 +795,44 @@ M1 restarted before the valley at the fast corner
     the node is at -1.79 V; CI run of 5e80e76, rin at fast +0.2 V, sixth
     cycle, schematic). The reading reaches the guard only after that
     cycle's restart, but a count that ended later would be held by it.
+
+M1 restarted early on slow silicon with 1.6 V rails
+    The node's shunt load sets the rails anywhere from 1.3 to 1.6 V at
+    every corner, but the count's process offsets had been set at each
+    corner's own rails. rin at slow +0.2 V with 1.6 V rails read 1.181 ohm,
+    with M1 restarting at -19.1 to -8.0 mA (schematic, commit eb52e1b).
+    Waveforms of rin at slow and fast with 1.3 and 1.6 V rails (+0.2 V
+    EMF, same commit) were read cycle by cycle. Where M1 restarted after
+    it, the valley came 81 to 86 ns after the rectifier's current zero at
+    both corners and both rails. The rails moved two delays that the
+    count spans instead.
+
+    - M1 conducts only once its pull-up has lifted the gate, which the
+      clamp holds to the node below gnd in positive half cycles. The
+      pull-up's cascode (xpuc) has only the rail as its drive, so at slow
+      M1 reached half the rail 28 to 33 ns after phi1 with 1.3 V rails
+      and 12 to 21 ns with 1.6 V. At fast the delays were 21 and 18 ns.
+    - With 1.6 V rails the rectifier's resistance is lower, so zcd_p's
+      threshold stands for a larger current and the trip came about 8 ns
+      earlier against the current zero at slow.
+
+    Fix: xpuc is 9 mm instead of 3 mm. M1 then reaches half the rail
+    19 to 22 ns after phi1 at slow with 1.3 V rails, 15 to 17 ns with
+    1.6 V, 15 to 16 ns at typical and 13 to 17 ns at fast. The positive
+    count is 13 half clocks, and the trim code's offsets are +2, 0 and -1
+    in positive half cycles and +1, 0 and 0 in negative ones (codes 3, 8
+    and 12), set between the restarts with 1.3 and 1.6 V rails. At fast
+    the positive count is a half clock longer than before, because with
+    +1 half clock M1 restarted up to 10.0 mA early at +1.0 V EMF in
+    power. An odd count launches the cycle half a clock late, and the
+    rectifier enable then fell half a clock into dead2, so the own
+    detector's clock and the guard's first decision came half a clock
+    late as well. The enables now fall on the rising edge in every cycle.
+
+    The count still does not see the rails. At one corner the two delays
+    above still differ by about 5 and 8 ns between 1.3 and 1.6 V rails,
+    and the offsets only split that difference (records, "Rails against
+    the process corners").
 
 Co-simulator delay of a whole clock
     d_cosim's 10 ns output delay stood for the sequencer's output

@@ -1569,3 +1569,88 @@ restart to within 3.9 mA by the tighter reference. The power points of
 ``make reference`` were not run: at sixteen cycles and a 0.5 ns step
 limit a reference power run would take several CPU-hours and would also
 pass the power bench's 90-minute limit.
+
+Rails against the process corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/lubeboost.toml rin --corner C
+--at vrail=V --at emf=E --samples 0`` (or ``power --corner C --at
+emf=E``) on a copy of the working tree, schematic, rin at nine cycles and
+power at sixteen, eight to fourteen runs at a time. Restart figures are
+the inductor current at each M1 turn-on from the third cycle on.
+
+.. list-table:: rin at +0.2 V EMF, positive half cycles
+   :header-rows: 1
+
+   * - Design
+     - slow 1.6 V
+     - slow 1.3 V
+     - tt 1.45 V
+     - fast 1.3 V
+     - fast 1.6 V
+     - Result
+   * - commit eb52e1b (xpuc 3 mm, counts 10, 12 and 14 half clocks at
+       slow, typical and fast)
+     - 1.1814, -19.1 to -8.0 mA
+     - 1.0441
+     - 1.0933 (CI run of 5e80e76)
+     - 1.0242
+     - 1.0403
+     - fails at slow 1.6 V
+   * - 1: xpuc 9 mm, counts as before
+     - 1.1832
+     - 1.1144
+     - 1.1177
+     - 1.0415
+     - 1.0581
+     - every restart earlier; at slow the turn-on delay between the rails
+       fell from 14 to 7 ns
+   * - 2: xpuc 9 mm, counts 13, 13 and 12
+     - 1.0375
+     - 0.9927
+     - 1.0945
+     - 1.0989
+     - 1.1842
+     - fast 1.6 V fails: fast 10 ns too early
+   * - 3: xpuc 9 mm, counts 12, 13 and 13
+     - 1.0486, -2.1 to +1.5 mA
+     - 1.0250, -0.2 to +6.8 mA
+     - 1.0945
+     - 1.0588
+     - 1.1199
+     - fast 1.6 V still 4 mA early on average
+   * - 4: xpuc 9 mm, counts 11, 13 and 14, rectifier enables on the
+       rising edge
+     - 1.1092
+     - 1.0910
+     - 1.0941
+     - 1.0415
+     - 1.0581
+     - slow 3.5 mA earlier than attempt 3 predicted
+   * - 5, committed: counts 12, 13 and 15, negative offsets +1, 0 and 0
+     - 1.0486 (attempt 3's run)
+     - 1.0250 (attempt 3's run)
+     - 1.0941 (attempt 4's run)
+     - 1.0078, +3.4 to +12.1 mA
+     - 1.0501, -0.5 to +8.3 mA
+     - met at every point run
+
+Attempt 3 and the committed design share slow's even count of 12, for
+which the rectifier enables fall on the same edge in both, so the slow
+runs of attempt 3 stand for the committed design at +0.2 and +1.0 V, and
+attempt 4 shares typical's count of 13. Power at fast +1.0 V restarted
+M1 at -10.0 to +6.0 mA from the fourth cycle on with fast's count of 14
+(attempt 4) and at -3.7 to +5.5 mA with 15 (committed), against -7.3 to
++6.2 mA over every power run of the CI run of 5e80e76. Power at slow
++1.0 V with the count of 12 (attempt 3) restarted at -2.2 to +7.6 mA,
+and at typical +1.0 V with 13 at -1.5 to +4.5 mA. In
+negative half cycles at slow (-0.2 V), an offset of -1 gave 1.1117 ohm
+with 1.6 V rails (restarts +6.7 to +8.7 mA, M1 early) and 1.0545 with
+1.3 V, and an offset of 0 gave 1.0638 and 1.0242.
+
+A loop that would have moved the count a half clock a cycle towards the
+node's valley, as read by a slope detector sampled when phi1 rises, was
+drafted (RTL, testbench and a first cut of the detector) and dropped
+before any converter run. The waveforms above show m1 conducting 13 to
+31 ns after phi1, so phi1 must rise well before the valley that the loop
+would have found, by a delay that the rails move.

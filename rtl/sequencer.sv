@@ -39,19 +39,18 @@ module sequencer #(
   // arm outlasts a burst by two clocks, for a decision on the stopping ring
   parameter int ARM_HOLD = 2,
   // half clocks from the end of the half clock in which the turn-off was
-  // sampled to m1's turn-on, so that m1 restarts at the switch node's
-  // valley. In positive half cycles m1's gate follows the node below gnd,
-  // so its capacitance joins the ring there: the valley comes 62 ns after
-  // the rectifier's gate crossing at slow, 76 ns at typical and 83 ns at
-  // fast (+0.2 V EMF), later with a deeper swing (higher rails) and more
-  // gate capacitance. In negative half cycles the ring stays above gnd and
-  // moves less with the corner. The count is RESTART_BASE in positive and
-  // RESTART_BASE_NEGATIVE in negative half cycles, plus the trim code's
-  // process offset (restart_trim), plus (positive) or less (negative) a
-  // half clock for every 2^RESTART_SHIFT clocks of the discharge just ended,
-  // at most RESTART_SPAN or RESTART_SPAN_NEGATIVE (rin at each corner,
-  // design notes, "M1 restarted before the valley at the fast corner").
-  parameter int RESTART_BASE = 12,
+  // sampled to phi1, so that m1 conducts at the switch node's valley. The
+  // valley comes 81 to 86 ns after the rectifier's current zero (+0.2 V
+  // EMF, every corner, rails 1.3 and 1.6 V). In positive half cycles m1's
+  // gate follows the node below gnd through its clamp, so m1 conducts only
+  // 13 to 21 ns after phi1; in negative ones about 10 ns after. The count
+  // is RESTART_BASE in positive and RESTART_BASE_NEGATIVE in negative half
+  // cycles, plus the trim code's process offset (restart_trim), plus
+  // (positive) or less (negative) a half clock for every 2^RESTART_SHIFT
+  // clocks of the discharge just ended, at most RESTART_SPAN or
+  // RESTART_SPAN_NEGATIVE (design notes, "M1 restarted early on slow
+  // silicon with 1.6 V rails").
+  parameter int RESTART_BASE = 13,
   parameter int RESTART_BASE_NEGATIVE = 10,
   parameter int RESTART_SHIFT = 7,
   parameter int RESTART_SPAN = 2,
@@ -226,12 +225,10 @@ module sequencer #(
 
   // restart after a trip
   // The trim code, chosen at 27 C and 1.2 V for each process corner and then
-  // frozen, is 3 at fast, 8 at typical and 12 at slow. The switch node's
-  // capacitance and the rails follow the same corners, so the code also
-  // places the valley: the half clocks below move the count by the
-  // offsets that the rin runs gave at those three codes (+2, 0 and -2 in
-  // positive half cycles, +1, 0 and -1 in negative ones), linear between
-  // them and beyond, rounded.
+  // frozen, is 3 at fast, 8 at typical and 12 at slow. The offsets below are
+  // +2, 0 and -1 half clocks in positive half cycles and +1, 0 and 0 in
+  // negative ones at those codes, set between the restarts with 1.3 and
+  // 1.6 V rails, linear between the codes and beyond, rounded.
   function automatic logic signed [4:0] restart_trim(input logic positive, input logic [3:0] code);
     logic signed [4:0] p, n;
     case (code)
@@ -245,12 +242,12 @@ module sequencer #(
       4'd7: begin p = 0; n = 0; end
       4'd8: begin p = 0; n = 0; end
       4'd9: begin p = 0; n = 0; end
-      4'd10: begin p = -1; n = 0; end
-      4'd11: begin p = -1; n = -1; end
-      4'd12: begin p = -2; n = -1; end
-      4'd13: begin p = -2; n = -1; end
-      4'd14: begin p = -3; n = -1; end
-      default: begin p = -3; n = -2; end
+      4'd10: begin p = 0; n = 0; end
+      4'd11: begin p = -1; n = 0; end
+      4'd12: begin p = -1; n = 0; end
+      4'd13: begin p = -1; n = 0; end
+      4'd14: begin p = -1; n = 0; end
+      default: begin p = -2; n = 0; end
     endcase
     return positive ? p : n;
   endfunction
@@ -554,7 +551,11 @@ module sequencer #(
       switches_half <= switches;
   end
 
-  assign {phi1, run, phi2p, phi2n} = late ? switches_half : switches;
+  // In a cycle launched half a clock late the rectifier enables still fall
+  // on the rising edge, so the own detector's clock restarts on time and
+  // the guard's first decision in dead2 comes as in any other cycle.
+  assign {phi1, run} = late ? switches_half[3:2] : switches[3:2];
+  assign {phi2p, phi2n} = late ? switches_half[1:0] & switches[1:0] : switches[1:0];
   assign {arm, ro_en, polq, sense_p, sense_n} = controls;
 
 endmodule

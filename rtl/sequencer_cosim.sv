@@ -44,9 +44,10 @@ module sequencer_cosim #(
 
   // a switch launched half a clock late follows its rising-edge register
   // by half a clock, so one clock ahead it is the register itself while
-  // the clock is high
+  // the clock is high; the rectifier enables still fall with the register
   wire [3:0] half_ahead = clk ? core.switches : core.switches_next;
-  wire [3:0] switches_ahead = core.late_next ? half_ahead : core.switches_next;
+  wire [3:0] late_ahead = {half_ahead[3:2], half_ahead[1:0] & core.switches_next[1:0]};
+  wire [3:0] switches_ahead = core.late_next ? late_ahead : core.switches_next;
   wire [4:0] controls_ahead = core.controls_next;
   wire [8:0] ahead = {switches_ahead[3], switches_ahead[1], switches_ahead[0], controls_ahead[4],
                       switches_ahead[2], controls_ahead[3:0]};
