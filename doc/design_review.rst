@@ -15,7 +15,7 @@ run named "power" or "rin" is the whole converter on transistors
 Figures at the typical corner
 -----------------------------
 
-From the CI run of commit 5e80e76 (.ci/run on a clean clone, ``signoff run
+From the CI run of commit e02b1e0 (.ci/run on a clean clone, ``signoff run
 signoff/lubeboost.toml``, schematic). power starts with Cin at the
 open-circuit EMF and holds sixteen cycles, rin starts at EMF/2 and holds
 nine.
@@ -28,33 +28,33 @@ nine.
      - -EMF
      - Run
    * - inductor current at each M1 turn-on, 0.2 V EMF (R1 target 5 mA)
-     - -0.0, -4.0, -2.7, -1.4, 0.5, -0.9, 0.6, -0.6, 0.6, -0.3 mA
-     - -0.2, 3.1, 0.9, 2.2, 1.9, 1.9, 2.0, 2.0, 1.9 mA
+     - -0.0, -2.9, 0.8, 0.7, -2.5, 0.1, -2.6, -0.4, -2.7 mA
+     - -0.1, 2.0, 1.2, 3.4, 3.3, 4.9, 4.2, 3.7, 4.2 mA
      - rin, tt, +-0.2 V
    * - inductor current at each M1 turn-on, 1.0 V EMF
-     - 0.2, 19.1, 20.4, -1.9, -0.4, 3.4, -2.7, -6.8, -0.0, -4.6, -3.0,
-       0.5, 2.5, -0.5, 0.3, 2.9, 4.5 mA
-     - -1.1, 0.6, -5.7, 3.7, -0.4, 1.6, 1.9, 3.9, -0.1, 1.5, 0.2, 3.8,
-       1.6, 1.0, 1.9, 0.7, 2.6 mA
+     - 0.1, 20.7, 23.7, 1.7, 1.4, 0.4, 4.5, 0.9, 3.9, 3.9, -1.5, 1.7,
+       1.2, 2.2, 1.5, 2.6, 1.7 mA
+     - -0.7, 1.7, -4.6, 5.0, 1.1, 3.3, 3.4, 1.8, 2.9, -0.4, 3.2, 2.5,
+       3.8, 2.1, 2.6, 3.0, 2.2 mA
      - power, tt, +-1.0 V
    * - inductor current at each rectifier turn-off after the first cycle,
        1.0 V EMF
-     - -19.0 to 3.1 mA
-     - 5.3 to 21.2 mA
+     - -21.0 to 2.3 mA
+     - 5.3 to 21.8 mA
      - power, tt, +-1.0 V
    * - peak hv oxide voltage over every hv device
      - 2.99 V (power stage's xm4a)
-     - 3.20 V (zcd_n's xe3n)
+     - 3.21 V (zcd_n's xe3n)
      - power, tt
    * - peak lv oxide voltage over every lv device
      - 1.481 V (zcd_p's xc1n)
-     - 1.624 V (zcd_n's xl4p)
+     - 1.625 V (zcd_n's xl4p)
      - power, tt, +-1.0 V
 
-At 0.2 V EMF the counted DEAD2 restarts M1 within 4.0 mA of zero. At
-1.0 V EMF the restarts after the first two cycles (+19.1 and +20.4 mA),
-whose trips no settled count predicts, and single later ones (-6.8 and
--5.7 mA) miss R1's 5 mA target (signoff/pending, restart_valley).
+At 0.2 V EMF the counted DEAD2 restarts M1 within 4.9 mA of zero. At
+1.0 V EMF the restarts after the first two cycles (+20.7 and +23.7 mA),
+whose trips no settled count predicts, miss R1's 5 mA target, and the
+later ones lie within -1.5 to +5.0 mA (signoff/pending, restart_valley).
 
 Review table
 ------------

@@ -484,6 +484,49 @@ seeds 2 and 5 at tt -1.0 V and seeds 3 and 4 at tt +1.0 V, and rin at
 fast -1.0 V, fast +0.5 V, slow -0.2 V, slow +0.5 V, tt -1.0 V, tt +0.2 V
 and tt +1.0 V.
 
+The CI run of commit e02b1e0 (.ci/run on a clean clone with an empty HOME,
+GNU time around it), the first with the rows rin_rails_slow and
+rin_rails_fast and the restart counts set between the rails, ended in
+SIGNOFF OPEN with both planted faults caught, exit 0. It took 55 minutes
+of wall time on this machine's 8 cores, alone, and 418 CPU-minutes
+(24,958 s user, 146 s system). The share of each bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Largest CPU-s of a run
+   * - power, mismatch seeds (four cycles from EMF/2)
+     - 20
+     - 106
+     - 644
+   * - power, corners (sixteen cycles from an open-circuit Cin)
+     - 6
+     - 102
+     - 1,763
+   * - rin (nine cycles from EMF/2), each corner's own rails
+     - 18
+     - 134
+     - 607
+   * - rin_rails_slow and rin_rails_fast
+     - 4
+     - 23
+     - 389
+   * - crossing, missed_trip, vddramp
+     - 6
+     - 19
+     - 292
+
+Eight of the 54 converter runs needed a further attempt and all of them
+gave their figures: power at fast -1.0 V and slow -1.0 V, seed 6 at tt
+-1.0 V and seed 10 at tt +1.0 V, rin at slow +1.0 V, tt +0.2 V and tt
++0.5 V, and crossing at +0.1 V. The same benches took 606 CPU-minutes in
+the run of 5e80e76, which shared the machine with a reference run for 25
+minutes and needed 16 further attempts. Which of the two moved the cost
+was not measured.
+
 Attempts at missed limits
 -------------------------
 
@@ -1646,7 +1689,12 @@ M1 at -10.0 to +6.0 mA from the fourth cycle on with fast's count of 14
 and at typical +1.0 V with 13 at -1.5 to +4.5 mA. In
 negative half cycles at slow (-0.2 V), an offset of -1 gave 1.1117 ohm
 with 1.6 V rails (restarts +6.7 to +8.7 mA, M1 early) and 1.0545 with
-1.3 V, and an offset of 0 gave 1.0638 and 1.0242.
+1.3 V, and an offset of 0 gave 1.0638 and 1.0242. At typical +0.2 V the
+committed counts give 1.0768 ohm with 1.3 V rails (restarts +0.8 to +2.2
+mA) and 1.1010 with 1.6 V (-4.9 to +2.9 mA), in runs by hand only. The CI
+run of e02b1e0 gave the rin figures of these runs at every point that both
+ran, except slow +0.2 V with 1.3 V rails (1.0251 against attempt 3's
+1.0250).
 
 A loop that would have moved the count a half clock a cycle towards the
 node's valley, as read by a slope detector sampled when phi1 rises, was

@@ -29,43 +29,44 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit 5e80e76 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs sixteen switching cycles; rin runs nine cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. rin at fast +0.2 V on the bench settings (1.0403 ohm) is reproduced by the tight reference settings of `make reference-rin` (1.0476 ohm, a 300 MHz step pacer through the whole off phase, gear, reltol 1e-4, a 0.5 ns step limit; records, "Reference runs"); the power points of `make reference` have not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit e02b1e0 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs sixteen switching cycles; rin runs nine cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. rin at fast +0.2 V on the bench settings was reproduced by the tight reference settings of `make reference-rin` on commit 5e80e76 (1.0403 against 1.0476 ohm, a 300 MHz step pacer through the whole off phase, gear, reltol 1e-4, a 0.5 ns step limit; records, "Reference runs"); that comparison was not run again on the present circuit, and the power points of `make reference` have not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
 
-A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 16 of the 50 converter runs needed a further attempt for the corner transient, and every one of them gave its figures (records, "Continuous integration").
+A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 8 of the 54 converter runs needed a further attempt for the corner transient, and every one of them gave its figures (records, "Continuous integration").
 
 | Row | Limit | typical | slow | fast | Status |
 |---|---|---|---|---|---|
-| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 86.18% / 86.96% | | | met |
-| harvest | >= 74.5% | 86.18% / 86.96% | 85.45% / 87.30% | 86.32% / 86.32% | met |
-| efficiency | >= 75% | 86.35% / 87.15% | 85.63% / 87.44% | 86.45% / 86.50% | met |
+| harvest_typical (+1.0 / -1.0 V EMF) | >= 74.5% | 86.12% / 87.04% | | | met |
+| harvest | >= 74.5% | 86.12% / 87.04% | 85.43% / 87.42% | 86.29% / 86.42% | met |
+| efficiency | >= 75% | 86.33% / 87.20% | 85.51% / 87.50% | 86.45% / 86.55% | met |
 | control_power | <= 0.5 mW | 0.043 / 0.046 mW | | | met |
-| turnoff | +-150 mA | -19.0 to +3.1 / +5.3 to +21.2 mA | -11.6 to +1.1 / +5.9 to +69.3 mA | -4.3 to +4.6 / +5.5 to +26.2 mA | met |
-| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -53.8 to +54.1 mA | | | met |
+| turnoff | +-150 mA | -21.0 to +2.3 / +5.3 to +21.8 mA | -11.8 to +1.1 / +6.5 to +69.6 mA | -7.4 to +4.7 / +5.5 to +26.5 mA | met |
+| turnoff_mismatch (10 seeds at +1.0 V, 10 at -1.0 V) | +-150 mA | -52.3 to +54.1 mA | | | met |
 | startup (from an open-circuit Cin) | <= 10 cycles | 4 / 4 | 4 / 4 | 4 / 4 | met |
-| rin (six EMFs) | 0.85 to 1.15 ohm | 1.073 to 1.093 | 1.039 to 1.052 | 1.040 to 1.086 | met |
-| rin_turnoff (project, +-0.2 V) | +-150 mA | -4.6 to +14.1 mA | -10.9 to +16.9 mA | -9.1 to +18.2 mA | met |
-| hv_oxide (project) | <= 3.3 V | 3.20 V | 2.93 V | 3.49 V | pending |
+| rin (six EMFs, each corner's own rails) | 0.85 to 1.15 ohm | 1.065 to 1.106 | 1.024 to 1.047 | 1.050 to 1.096 | met |
+| rin_rails_slow, rin_rails_fast (project, +0.2 / -0.2 V; slow on 1.6 V rails, fast on 1.3 V rails) | 0.85 to 1.15 ohm | | 1.049 / 1.064 | 1.008 / 1.066 | met |
+| rin_turnoff (project, +-0.2 V) | +-150 mA | -4.1 to +17.5 mA | -10.4 to +17.3 mA | -7.3 to +17.5 mA | met |
+| hv_oxide (project) | <= 3.3 V | 3.21 V | 2.93 V | 3.49 V | pending |
 | lv_oxide (project) | <= 1.65 V | 1.62 V | 1.49 V | 1.78 V | pending |
 | offset_p (sigma, 30 seeds a corner) | <= 3 mV | 1.86 mV | 1.62 mV | 2.18 mV | met |
 | offset_n (sigma, 30 seeds a corner) | <= 3 mV | 4.39 mV | 2.13 mV | 3 seeds without a trip point; 6.95 mV over 27 | pending |
 | threshold_p (project, zcd_p's trip point above VP) | 0 to 2 mV | 1.17 mV | | | met |
 | false_trips_p, false_trips_n (project) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | tail_oxide_p (project) | <= 1.65 V | 1.23 V | 1.10 V | 1.36 V | met |
-| missed_trip_timeout, missed_trip_restart (project, +0.2 V) | +-500 mA, +-50 mA | -297.8 mA, +4.5 mA | | | met |
+| missed_trip_timeout, missed_trip_restart (project, +0.2 V) | +-500 mA, +-50 mA | -295.6 mA, +3.7 mA | | | met |
 | crossing_overlap (project, +0.1 / -0.1 V ramp) | 0 ns | 0 / 1 ns | | | pending |
 | crossing_polarity (project) | >= 1 | 1 / 1 | | | met |
-| supply_ramp_off (project) | <= 0.3 V | 0 V | 0.023 V | 0.0006 V | met |
+| supply_ramp_off (project) | <= 0.3 V | 0 V | 0 V | 0.0008 V | met |
 | supply_ramp_rails (project) | <= 10 mV | 0 mV | 0 mV | 0.001 mV | met |
 | ontime_stability | >= 60 deg | 78.9 | 81.6 | 74.2 | met |
 | ontime_startup | <= 10 us | 0.121 | 0.557 | 0.273 | met |
-| efficiency_stretch (stretch) | >= 85% | 86.35% / 87.15% | | | met |
+| efficiency_stretch (stretch) | >= 85% | 86.33% / 87.20% | | | met |
 | model rows, sequencer bench and flow rows | | | | | not built, pending |
 
 Both planted faults of zcd_p are caught: with the input pair a tenth as wide the trip point moves to -2.9 mV (row threshold_p), and with the StrongARM's nmos latch pair at minimum length the offset sigma at fast rises to 3.37 mV (row offset_p).
 
-The hv and lv oxide rows miss only at fast -1.0 V, in zcd_n (3.49 V in its enable shifter xe3n, 1.78 V in its core, which is still lv between GND and VN; design review, rows M3 and M4). M1 restarts at the valley by a count of half clocks from the trip, set by the half cycle, the discharge just ended and the trim code's process offset (design notes, "M1 restarted before the valley at the fast corner"), so rin holds 1.039 to 1.093 ohm at every corner and EMF. The restart after the first discharge, whose trip no count predicts, and single later cycles still miss R1's 5 mA target (signoff/pending, restart_valley), and a restart due before the guard's first decision in dead2 is not held by an early trip (signoff/pending, restart_guard).
+The hv and lv oxide rows miss only at fast -1.0 V, in zcd_n (3.49 V in its enable shifter xe3n, 1.78 V in its core, which is still lv between GND and VN; design review, rows M3 and M4). M1 restarts at the valley by a count of half clocks from the trip, set by the half cycle, the discharge just ended and the trim code's process offset, which is chosen between the restarts with 1.3 and 1.6 V rails (design notes, "M1 restarted early on slow silicon with 1.6 V rails"). rin holds 1.024 to 1.106 ohm at every corner and EMF with each corner's own rails (1.3 V at slow, 1.45 V at typical, 1.6 V at fast), and 1.008 to 1.066 ohm at +-0.2 V with slow silicon on 1.6 V rails and fast silicon on 1.3 V rails. The count does not sense the rails, so the restart still moves with them (about 5 ns of M1's turn-on delay and 8 ns of the trip's lead at slow between 1.3 and 1.6 V). Other pairings of rails and corners were run only by hand, at typical +0.2 V with 1.3 and 1.6 V rails (1.077 and 1.101 ohm; records, "Rails against the process corners"). The restart after the first discharge, whose trip no count predicts, and single later cycles still miss R1's 5 mA target (signoff/pending, restart_valley), and a restart due before the guard's first decision in dead2 is not held by an early trip (signoff/pending, restart_guard).
 
-That CI run took 89 minutes of wall time on this machine's 8 cores, beside one other run, and 606 CPU-minutes by GNU time (36,155 s user and 196 s system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 5 hours. The 50 converter runs took 556 of those CPU-minutes (records, "Continuous integration").
+That CI run took 55 minutes of wall time on this machine's 8 cores and 418 CPU-minutes by GNU time (24,958 s user and 146 s system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 3.5 hours. The 54 converter runs took 383 of those CPU-minutes (records, "Continuous integration").
 
 ## Changes to the published circuit
 
