@@ -803,9 +803,9 @@ M1 restarted early on slow silicon with 1.6 V rails
     with M1 restarting at -19.1 to -8.0 mA (schematic, commit eb52e1b).
     Waveforms of rin at slow and fast with 1.3 and 1.6 V rails (+0.2 V
     EMF, same commit) were read cycle by cycle. Where M1 restarted after
-    it, the valley came 81 to 86 ns after the rectifier's current zero at
-    both corners and both rails. The rails moved two delays that the
-    count spans instead.
+    the valley (slow with 1.3 V rails, fast with both), it came 80 to
+    86 ns after the rectifier's current zero. The rails moved two delays
+    that the count spans.
 
     - M1 conducts only once its pull-up has lifted the gate, which the
       clamp holds to the node below gnd in positive half cycles. The

@@ -39,11 +39,12 @@ module sequencer #(
   // arm outlasts a burst by two clocks, for a decision on the stopping ring
   parameter int ARM_HOLD = 2,
   // half clocks from the end of the half clock in which the turn-off was
-  // sampled to phi1, so that m1 conducts at the switch node's valley. The
-  // valley comes 81 to 86 ns after the rectifier's current zero (+0.2 V
-  // EMF, every corner, rails 1.3 and 1.6 V). In positive half cycles m1's
-  // gate follows the node below gnd through its clamp, so m1 conducts only
-  // 13 to 21 ns after phi1; in negative ones about 10 ns after. The count
+  // sampled to phi1, so that m1 conducts at the switch node's valley. At
+  // +0.2 V EMF the valley came 80 to 86 ns after the rectifier's current
+  // zero wherever m1 restarted after it (slow with 1.3 V rails, fast with
+  // 1.3 and 1.6 V). In positive half cycles m1's gate follows the node
+  // below gnd through its clamp, so m1 conducts only 13 to 22 ns after
+  // phi1; in negative ones about 10 ns after. The count
   // is RESTART_BASE in positive and RESTART_BASE_NEGATIVE in negative half
   // cycles, plus the trim code's process offset (restart_trim), plus
   // (positive) or less (negative) a half clock for every 2^RESTART_SHIFT
