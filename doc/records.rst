@@ -1613,6 +1613,42 @@ restart to within 3.9 mA by the tighter reference. The power points of
 limit a reference power run would take several CPU-hours and would also
 pass the power bench's 90-minute limit.
 
+``make -j4 reference-rin`` was run again on commit 281404f (the circuit
+of the CI run of e02b1e0, schematic). signoff sim now runs every rin row
+at the fast corner and +0.2 V, so each set ran three points: fast's own
+1.6 V rails (twice, once for rin_rails_slow's rail voltage) and 1.3 V.
+The reference set finished within the bench's 60-minute limit (2,166
+CPU-s a point).
+
+.. list-table:: rin at fast +0.2 V against the reference, commit 281404f
+   :header-rows: 1
+
+   * - Set
+     - 1.6 V rails: rin_ohm, restarts cycles 2 to 9 (mA)
+     - 1.3 V rails: rin_ohm
+     - Result
+   * - reference
+     - 1.0185; 6.0, 7.2, 10.6, 9.6, 4.4, 8.9, -3.2, 6.6
+     - 1.0149
+     -
+   * - bench
+     - 1.0501; 9.7, 0.1, 1.5, -0.5, 8.3, 1.7, 0.2, 0.9
+     - 1.0078
+     - not reproduced: rin 0.0316 ohm off, a restart 10.02 mA off
+   * - pacer_190
+     - 1.0500
+     - 1.0063
+     - not reproduced: rin 0.0315 ohm off, a restart 10.30 mA off
+   * - limit_8ns
+     - stopped at 13.49 us
+     -
+     - no figure
+
+With 1.6 V rails five of the bench's eight turn-offs after the first
+cycle lay within 1.2 mA of zero (-7.3 to +0.7 mA), against one of the
+reference's (-9.0 to +1.6 mA), and the restarts followed the turn-offs. The rin figures of both settings meet the limit, but on
+the present circuit they are not shown to be reproduced at this point.
+
 Rails against the process corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

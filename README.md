@@ -29,7 +29,7 @@ Every analog block is hand-written SPICE on the kit's sg13_lv and sg13_hv device
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from the CI run of commit e02b1e0 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs sixteen switching cycles; rin runs nine cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. rin at fast +0.2 V on the bench settings was reproduced by the tight reference settings of `make reference-rin` on commit 5e80e76 (1.0403 against 1.0476 ohm, a 300 MHz step pacer through the whole off phase, gear, reltol 1e-4, a 0.5 ns step limit; records, "Reference runs"); that comparison was not run again on the present circuit, and the power points of `make reference` have not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the schematic (transistors, no layout), from the CI run of commit e02b1e0 (.ci/run on a clean clone with an empty HOME, `signoff run signoff/lubeboost.toml`). power starts at the start edge with Cin at the open-circuit EMF and runs sixteen switching cycles; rin runs nine cycles and each mismatch seed four, both from Cin at EMF/2. The first cycle never counts as settled. power averages harvest, efficiency and control power only over a tail of steady cycles in which Cin gives up or takes at most 0.2% of the energy through the terminal, and prints no averaged figure where no tail settles. rin at fast +0.2 V on the bench settings was reproduced by the tight reference settings of `make reference-rin` on commit 5e80e76 (1.0403 against 1.0476 ohm; a 300 MHz step pacer through the whole off phase, gear, reltol 1e-4, a 0.5 ns step limit), but on the present circuit it is not (1.0501 against 1.0185 ohm, a restart 10 mA apart; records, "Reference runs"), and the power points of `make reference` have not been run (signoff/pending, reference_run). Rows not met stand in signoff/pending with their reasons.
 
 A converter run that stops with "Timestep too small" is run again on another set of integration settings, at most three attempts in all, and every attempt is printed. In that CI run 8 of the 54 converter runs needed a further attempt for the corner transient, and every one of them gave its figures (records, "Continuous integration").
 
@@ -105,7 +105,7 @@ The project needs these tools, which come with the machine: ngspice 45 with d_co
 | `make` | builds the sequencer and runs the whole converter at the typical corner, 1.0 V EMF, then prints the harvested power |
 | `make test` | builds everything, runs the project's own tests (measurement code, sequencer testbenches) and `signoff run` on each configuration in signoff/ |
 | `make -j12 reference` | runs power at tt +1.0 V and slow -1.0 V and rin at fast +0.2 V on the tight reference settings and on every set the benches may use, one run each, and compares them (too long for CI) |
-| `make -j4 reference-rin` | the same for the rin point alone |
+| `make -j4 reference-rin` | the same for rin at fast +0.2 V alone, at the corner's rails and at 1.3 V for the rail rows |
 
 .ci/run installs the distribution packages it uses (tcl, make) and calls `make test`.
 
