@@ -1649,6 +1649,16 @@ cycle lay within 1.2 mA of zero (-7.3 to +0.7 mA), against one of the
 reference's (-9.0 to +1.6 mA), and the restarts followed the turn-offs. The rin figures of both settings meet the limit, but on
 the present circuit they are not shown to be reproduced at this point.
 
+At the point of the rail fault, rin at slow +0.2 V with 1.6 V rails, the
+reference settings were run alone by hand (``LUBEBOOST_NUMERICS=reference
+signoff sim signoff/lubeboost.toml rin --corner slow --at vrail=1.6 --at
+emf=0.2 --samples 0``, commit 281404f, 2,128 CPU-s). It read 1.0632 ohm
+against the CI run's 1.0486, with restarts in cycles 2 to 9 of -7.3,
+-3.1, -3.4, 0.6, -2.2, 0.8, -1.3 and 0.9 mA against -3.1, 1.5, -2.1, 1.1,
+-1.2, 0.9, -0.7 and 0.8 mA: rin within 0.0146 ohm and each restart within
+4.6 mA, so the bench settings reproduce it within the comparison's bounds.
+The other sets were not run at that point.
+
 Rails against the process corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
