@@ -818,21 +818,22 @@ M1 restarted early on slow silicon with 1.6 V rails
 
     Fix: xpuc is 9 mm instead of 3 mm. M1 then reaches half the rail
     19 to 22 ns after phi1 at slow with 1.3 V rails, 15 to 17 ns with
-    1.6 V, 15 to 16 ns at typical and 13 to 17 ns at fast. The positive
+    1.6 V, 15 to 16 ns at typical and 13 to 17 ns at fast (rin at +0.2 V,
+    the runs of attempts 3 to 5 in the records, schematic). The positive
     count is 13 half clocks, and the trim code's offsets are +2, 0 and -1
     in positive half cycles and +1, 0 and 0 in negative ones (codes 3, 8
     and 12), set between the restarts with 1.3 and 1.6 V rails. At fast
     the positive count is a half clock longer than before, because with
     +1 half clock M1 restarted up to 10.0 mA early at +1.0 V EMF in
-    power. An odd count launches the cycle half a clock late, and the
+    power (attempt 4, schematic). An odd count launches the cycle half a clock late, and the
     rectifier enable then fell half a clock into dead2, so the own
     detector's clock and the guard's first decision came half a clock
     late as well. The enables now fall on the rising edge in every cycle.
 
     The count still does not see the rails. At one corner the two delays
-    above still differ by about 5 and 8 ns between 1.3 and 1.6 V rails,
-    and the offsets only split that difference (records, "Rails against
-    the process corners").
+    above still differ by about 5 and 8 ns between 1.3 and 1.6 V rails
+    (rin at slow +0.2 V, schematic), and the offsets only split that
+    difference (records, "Rails against the process corners").
 
 Co-simulator delay of a whole clock
     d_cosim's 10 ns output delay stood for the sequencer's output

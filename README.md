@@ -64,7 +64,7 @@ A converter run that stops with "Timestep too small" is run again on another set
 
 Both planted faults of zcd_p are caught: with the input pair a tenth as wide the trip point moves to -2.9 mV (row threshold_p), and with the StrongARM's nmos latch pair at minimum length the offset sigma at fast rises to 3.37 mV (row offset_p).
 
-The hv and lv oxide rows miss only at fast -1.0 V, in zcd_n (3.49 V in its enable shifter xe3n, 1.78 V in its core, which is still lv between GND and VN; design review, rows M3 and M4). M1 restarts at the valley by a count of half clocks from the trip, set by the half cycle, the discharge just ended and the trim code's process offset, which is chosen between the restarts with 1.3 and 1.6 V rails (design notes, "M1 restarted early on slow silicon with 1.6 V rails"). rin holds 1.024 to 1.106 ohm at every corner and EMF with each corner's own rails (1.3 V at slow, 1.45 V at typical, 1.6 V at fast), and 1.008 to 1.066 ohm at +-0.2 V with slow silicon on 1.6 V rails and fast silicon on 1.3 V rails. The count does not sense the rails, so the restart still moves with them (about 5 ns of M1's turn-on delay and 8 ns of the trip's lead at slow between 1.3 and 1.6 V). Other pairings of rails and corners were run only by hand, at typical +0.2 V with 1.3 and 1.6 V rails (1.077 and 1.101 ohm; records, "Rails against the process corners"). The restart after the first discharge, whose trip no count predicts, and single later cycles still miss R1's 5 mA target (signoff/pending, restart_valley), and a restart due before the guard's first decision in dead2 is not held by an early trip (signoff/pending, restart_guard).
+The hv and lv oxide rows miss only at fast -1.0 V, in zcd_n (3.49 V in its enable shifter xe3n, 1.78 V in its core, which is still lv between GND and VN; design review, rows M3 and M4). M1 restarts at the valley by a count of half clocks from the trip, set by the half cycle, the discharge just ended and the trim code's process offset, which is chosen between the restarts with 1.3 and 1.6 V rails (design notes, "M1 restarted early on slow silicon with 1.6 V rails"). rin holds 1.024 to 1.106 ohm at every corner and EMF with each corner's own rails (1.3 V at slow, 1.45 V at typical, 1.6 V at fast), and 1.008 to 1.066 ohm at +-0.2 V with slow silicon on 1.6 V rails and fast silicon on 1.3 V rails. The count does not sense the rails, so the restart still moves with them (about 5 ns of M1's turn-on delay and 8 ns of the trip's lead at slow between 1.3 and 1.6 V, from rin at slow +0.2 V run by hand, schematic; records, "Rails against the process corners"). Other pairings of rails and corners were run only by hand, at typical +0.2 V with 1.3 and 1.6 V rails (1.077 and 1.101 ohm; records, "Rails against the process corners"). The restart after the first discharge, whose trip no count predicts, and single later cycles still miss R1's 5 mA target (signoff/pending, restart_valley), and a restart due before the guard's first decision in dead2 is not held by an early trip (signoff/pending, restart_guard).
 
 That CI run took 55 minutes of wall time on this machine's 8 cores and 418 CPU-minutes by GNU time (24,958 s user and 146 s system), against the aims of 30 minutes and 200 CPU-minutes, both missed; a 2-core machine would need about 3.5 hours. The 54 converter runs took 383 of those CPU-minutes (records, "Continuous integration").
 
